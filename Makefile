@@ -1,0 +1,37 @@
+# VCO build and checks
+
+PYTHON ?= python3
+CIRCUITS := $(wildcard circuits/*.sp)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test pytest signoff saves clean
+
+all: logic saves
+
+include mk/logic.mk
+
+# save lists of the whole-circuit benches
+saves: build/saves/vco.inc
+
+build/saves/vco.inc: $(CIRCUITS) measure/saves.py measure/netlist.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m measure.saves --out $@ $(CIRCUITS)
+
+# main job: the whole circuit at typical
+sim: all
+	signoff sim signoff/vco.toml startup --corner typical
+
+# build, unit tests, then sign-off on every configuration
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff: running $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

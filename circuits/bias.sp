@@ -1,0 +1,29 @@
+* Bias currents
+.subckt bias avdd dvdd gnd en idp idn ibuf ipre icv
+
+* resistor-set reference, 50 uA at typical
+XMR pg pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u    ; diode, low overdrive leaves headroom at the outputs
+XRR pg rs gnd rppd w=1u l=36u b=0                  ; 9.4 kohm sets (avdd - Vsg) / R
+XME rs en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=14u pd=14u    ; enable, a thick-oxide device because rs rises to avdd when off
+
+* shut-off
+* With en low the pull-up holds every mirror gate at avdd, so no output leaks into a stopped block.
+XMU pg en avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; off at en high, since avdd - en is below its threshold
+
+* mirror outputs, one reference unit is 50 uA
+XMD1 idp pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u   ; 50 uA, core diode p
+XMD2 idn pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u   ; 50 uA, core diode n
+XMC1 icv pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u   ; 50 uA, cml2cmos
+XMB1 ibuf pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u  ; 100 uA, buffer, two units
+XMB2 ibuf pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u
+XMP1 ipre pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u  ; 100 uA, prescaler, two units
+XMP2 ipre pg avdd avdd sg13_hv_pmos w=20u l=1u ng=4 as=5.4p ad=5.4p ps=24u pd=24u
+
+* decoupling and wire loads
+XCG pg avdd cap_cmim w=10u l=10u                   ; 150 fF, keeps supply ripple off the mirror gates
+XCW1 idp gnd cparasitic c=10f
+XCW2 idn gnd cparasitic c=10f
+XCW3 ibuf gnd cparasitic c=20f
+XCW4 ipre gnd cparasitic c=20f
+XCW5 icv gnd cparasitic c=20f
+.ends bias

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had the requirements and the plan only.
+They worked cases by hand with the kit's model cards and simulated nothing. A second reading of the
+plan added three cases (R2-1 to R2-3). The table keeps each finding with its failing case, its
+severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
+yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At slow_cold the emitter saw the sense resistor to a shared tail node, which was a
+       differential ground, and D copied the carrier onto Q3's base. The hand loop ratio was
+       0.56 to 0.78, so the core could not start at either band edge.
+     - serious
+     - Rf is tapped and the tap is bypassed to each half's own tail node F. Each half has its own
+       tail resistor Rt. The Colpitts divider is at least 36% of each side's tank capacitance.
+     - ``margin`` bench (``margin.diff_min`` at both band edges), band rows at every corner
+   * - 2
+     - The swing on Q3's and D's junctions was rectified, so the loop cut the core current from
+       1.8 to 0.7 mA a half as the amplitude grew.
+     - serious
+     - D's cathode sits on the bypassed tap, so neither junction sees the carrier.
+     - ``startup`` bench prints the oscillating core's average I_E1 against its DC value
+   * - 3
+     - The noise reference held Q3's base at ground, which turns the held core into a latch with
+       three DC solutions.
+     - serious
+     - The held case fixes Q3's base relative to its own emitter node F at its operating Vbe.
+     - ``noise`` bench (``noise.held_ie1_error_pct`` within 1%)
+   * - 4
+     - With a 21 fF LSB the lowest band at fast_hot stayed above 5.20 GHz.
+     - serious
+     - LSB of 23.5 to 25 fF and a varactor of about 3 LSB.
+     - ``band_low`` and ``band_high`` rows at every corner
+   * - 5
+     - A varactor tied straight to the tank saw up to 1.46 V across its thin oxide.
+     - serious
+     - The varactor is AC-coupled through MIM capacitors and biased through rppd resistors.
+     - ``band`` bench prints ``band.lv_peak_v`` over the disabled state and the four band-edge runs
+   * - 6
+     - Calibration assumed a running oscillator, so a late en gave a short count or a handshake
+       that never completed.
+     - serious
+     - The wait counts from en high, a handshake time-out ends the search with cal_error, and a
+       search start flushes any window in flight.
+     - logic bench cases for late en, dead div_out, reset in a window and an out-of-band target
+   * - 7
+     - Q1's collector-emitter voltage peaked at 1.505 V with fast passives at 1.575 V and -40 C,
+       a crossing that CI does not run.
+     - serious
+     - Rt and Rc are to be sized at that crossing.
+     - ``startup.vce_max_v`` at every corner; the crossing run is listed in ``signoff/pending``
+   * - 8
+     - From reset the first decision needed 1.15 us, which would not fit a whole-circuit run.
+     - serious
+     - wait_cycles and settle_cycles are inputs, and the transistor benches use 2, 2 and a 4-cycle
+       window.
+     - CPU time of each bench in the README
+   * - 9
+     - With a 4-cycle window the compare decision lay within one count of its target.
+     - serious
+     - The compare bench sets each target at least 3 counts from the expected count and runs one
+       step that keeps its bit and one that drops it, each judged against the tank's own cycles.
+     - ``compare`` bench
+   * - 10
+     - The Leeson estimate was about 1 dB optimistic and ignored the slow_cold amplitude.
+     - minor
+     - The estimate is made at every corner from that corner's loaded Q, amplitude and flicker
+       corner.
+     - ``phase_noise`` row (model, listed in ``signoff/pending``)
+   * - R2-1
+     - With each Cf to ground and Cct grounding the centre tap, each half is a Colpitts
+       oscillator of its own, and the en step kicks the in-phase mode far above kT/C.
+     - serious
+     - The two Cf are joined at a floating node, so the in-phase mode sees no Colpitts negative
+       resistance. The coil is modelled with its lowest coupling.
+     - ``margin`` bench (``margin.cm_max`` below 1 at every corner)
+   * - R2-2
+     - en falling mid-search and rising again could either leave the code unfinished or close the
+       old window with a stale count.
+     - serious
+     - Every en rise starts a new search, and the count domain and handshake are cleared
+       asynchronously at every search start, time-out and en fall.
+     - logic bench case for en falling and rising mid-search
+   * - R2-3
+     - The LO pins had no stated load, so the swing into the prescaler was signed off with the
+       pins open.
+     - serious
+     - The LO pins are specified for 50 fF a side, DC-coupled, and every whole-circuit bench
+       loads them so.
+     - ``band.swing_min_mvpp`` with the load fitted

@@ -1,0 +1,103 @@
+"""ngspice raw files"""
+import numpy as np
+
+from measure import MeasureError
+
+
+def read_raw(path):
+    """Return the plots of an ngspice raw file as a list of dicts of arrays."""
+    try:
+        blob = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    plots = []
+    position = 0
+    while position < len(blob):
+        plot, position = _read_plot(blob, position, path)
+        plots.append(plot)
+    if not plots:
+        raise MeasureError(f"{path} holds no plot")
+    return plots
+
+
+def _read_plot(blob, position, path):
+    header = {}
+    names = []
+    while True:
+        end = blob.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends early")
+        line = blob[position:end].decode("ascii", "replace").rstrip("\r")
+        position = end + 1
+        if line.startswith("Variables:"):
+            count = int(header.get("no. variables", -1))
+            if count <= 0:
+                raise MeasureError(f"{path}: no variable count")
+            for _ in range(count):
+                end = blob.find(b"\n", position)
+                fields = blob[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+    try:
+        points = int(header["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: no point count") from error
+    complex_data = "complex" in header.get("flags", "")
+    width = 2 if complex_data else 1
+    values = len(names) * points * width
+    if line.startswith("Binary:"):
+        size = values * 8
+        if position + size > len(blob):
+            raise MeasureError(f"{path}: data ends early")
+        data = np.frombuffer(blob, dtype="<f8", count=values, offset=position).copy()
+        position += size
+    else:
+        data, position = _read_values(blob, position, values, complex_data, len(names), path)
+    data = data.reshape(points, len(names) * width)
+    plot = {"name": header.get("plotname", "")}
+    for index, name in enumerate(names):
+        if complex_data:
+            plot[name] = data[:, 2 * index] + 1j * data[:, 2 * index + 1]
+        else:
+            plot[name] = data[:, index]
+    return plot, position
+
+
+def _read_values(blob, position, values, complex_data, count, path):
+    numbers = []
+    text = blob[position:].decode("ascii", "replace").splitlines(keepends=True)
+    used = 0
+    for line in text:
+        if len(numbers) >= values:
+            break
+        used += len(line.encode("ascii", "replace"))
+        fields = line.split()
+        if not fields:
+            continue
+        if len(numbers) % (count * (2 if complex_data else 1)) == 0:
+            fields = fields[1:]
+        for field in fields:
+            for part in field.split(","):
+                try:
+                    numbers.append(float(part))
+                except ValueError as error:
+                    raise MeasureError(f"{path}: garbled value {part!r}") from error
+    if len(numbers) < values:
+        raise MeasureError(f"{path}: data ends early")
+    return np.array(numbers[:values]), position + used
+
+
+def vector(plot, name):
+    """One vector of a plot by name, which must be there."""
+    key = name.lower()
+    if key not in plot:
+        raise MeasureError(f"no vector {name} in plot {plot.get('name', '')}")
+    return plot[key]

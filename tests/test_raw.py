@@ -1,0 +1,49 @@
+"""Raw file reader tests"""
+import struct
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.raw import read_raw, vector
+
+HEADER = (
+    "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\n"
+    "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n"
+)
+
+
+def write_binary(path, values):
+    data = struct.pack("<6d", *values)
+    path.write_bytes((HEADER + "Binary:\n").encode() + data)
+
+
+def test_binary_plot_reads_back(tmp_path):
+    path = tmp_path / "a.raw"
+    write_binary(path, [0.0, 1.0, 1e-9, 2.0, 2e-9, 3.0])
+    plot = read_raw(path)[0]
+    assert np.allclose(vector(plot, "time"), [0.0, 1e-9, 2e-9])
+    assert np.allclose(vector(plot, "V(OUT)"), [1.0, 2.0, 3.0])
+
+
+def test_ascii_plot_reads_back(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(HEADER + "Values:\n 0\t0.0\n\t4.0\n 1\t1e-9\n\t5.0\n 2\t2e-9\n\t6.0\n")
+    plot = read_raw(path)[0]
+    assert np.allclose(vector(plot, "v(out)"), [4.0, 5.0, 6.0])
+
+
+def test_short_file_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes((HEADER + "Binary:\n").encode() + b"\0" * 20)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_missing_file_and_vector_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "none.raw")
+    path = tmp_path / "a.raw"
+    write_binary(path, [0.0] * 6)
+    with pytest.raises(MeasureError):
+        vector(read_raw(path)[0], "v(missing)")
