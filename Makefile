@@ -11,11 +11,11 @@ all: logic saves
 include mk/logic.mk
 
 # save lists of the whole-circuit benches
-saves: build/saves/vco.inc
+saves: build/saves/vco.inc build/saves/vco_analog.inc
 
-build/saves/vco.inc: $(CIRCUITS) measure/saves.py measure/netlist.py
+build/saves/%.inc: $(CIRCUITS) measure/saves.py measure/netlist.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) -m measure.saves --out $@ $(CIRCUITS)
+	$(PYTHON) -m measure.saves --top $* --out $@ $(CIRCUITS)
 
 # main job: the whole circuit at typical
 sim: all

@@ -60,29 +60,17 @@ Alogic [ d_ref_clk d_rst_n d_en d_cal_start d_manual d_mc3 d_mc2 d_mc1 d_mc0 d_t
 
 * Output bridges
 Aout [ d_b3 d_b2 d_b1 d_b0 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+ d_busy d_done d_error ] [ a_b3 a_b2 a_b1 a_b0 a_c11 a_c10 a_c9 a_c8 a_c7 a_c6 a_c5
-+ a_c4 a_c3 a_c2 a_c1 a_c0 a_busy a_done a_error ] logic_out
++ d_busy d_done d_error ] [ a_b3 a_b2 a_b1 a_b0 c11 c10 c9 c8 c7 c6 c5
++ c4 c3 c2 c1 c0 busy done error ] logic_out
 
 * Output buffers at the corner's dvdd
+* Only the band lines, which drive the analog bank, get the kit's buffer cells. The count and
+* status pins leave the IP as bridge outputs with 50 ps edges, which saves about a third of a
+* whole-circuit run's time per step.
 Xbuf_b0 b0 a_b0 dvdd gnd sg13g2_buf_1
 Xbuf_b1 b1 a_b1 dvdd gnd sg13g2_buf_1
 Xbuf_b2 b2 a_b2 dvdd gnd sg13g2_buf_1
 Xbuf_b3 b3 a_b3 dvdd gnd sg13g2_buf_1
-Xbuf_c0 c0 a_c0 dvdd gnd sg13g2_buf_1
-Xbuf_c1 c1 a_c1 dvdd gnd sg13g2_buf_1
-Xbuf_c2 c2 a_c2 dvdd gnd sg13g2_buf_1
-Xbuf_c3 c3 a_c3 dvdd gnd sg13g2_buf_1
-Xbuf_c4 c4 a_c4 dvdd gnd sg13g2_buf_1
-Xbuf_c5 c5 a_c5 dvdd gnd sg13g2_buf_1
-Xbuf_c6 c6 a_c6 dvdd gnd sg13g2_buf_1
-Xbuf_c7 c7 a_c7 dvdd gnd sg13g2_buf_1
-Xbuf_c8 c8 a_c8 dvdd gnd sg13g2_buf_1
-Xbuf_c9 c9 a_c9 dvdd gnd sg13g2_buf_1
-Xbuf_c10 c10 a_c10 dvdd gnd sg13g2_buf_1
-Xbuf_c11 c11 a_c11 dvdd gnd sg13g2_buf_1
-Xbuf_busy busy a_busy dvdd gnd sg13g2_buf_1
-Xbuf_done done a_done dvdd gnd sg13g2_buf_1
-Xbuf_error error a_error dvdd gnd sg13g2_buf_1
 
 * Bridge models
 * Both input thresholds sit at 0.6 V, so that an edge never passes through

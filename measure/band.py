@@ -1,12 +1,32 @@
 """Band bench figures"""
 import sys
 
+import numpy as np
+
 from measure import wave
 from measure.bench import (circuit_devices, differential, load, lv_peak, main, report, vce_peak)
+from measure.raw import vector
 from measure.saves import LV_MODELS, NPN_MODELS
 
+TOP = "vco_analog"
 RUNS = [(0, 0.2), (0, 1.3), (15, 0.2), (15, 1.3)]
 STEADY = 45e-9
+
+
+def emitter_sense(plot, start):
+    """Mean voltage across each half's upper sense resistor, which carries Q1's whole DC current.
+
+    An operating point has one sample; a transient is averaged from start to its end.
+    """
+    values = []
+    for side in ("p", "n"):
+        across = (np.real(vector(plot, f"x1.xcore.e1{side}"))
+                  - np.real(vector(plot, f"x1.xcore.tap{side}")))
+        if across.size == 1:
+            values.append(float(across[0]))
+        else:
+            values.append(wave.mean_between(plot["time"], across, start, plot["time"][-1]))
+    return values
 
 
 def measure(folder):
@@ -23,8 +43,14 @@ def measure(folder):
         print(f"band: code {code:2d} at vtune {vt} V: {frequencies[(code, vt)] / 1e9:.4f} GHz, "
               f"{swings[(code, vt)] * 1e3:.0f} mVpp into the prescaler")
     off = load(folder, "band_off.raw")
-    lv = lv_peak([off, *plots.values()], circuit_devices(folder, LV_MODELS))
-    vce = vce_peak([off, *plots.values()], circuit_devices(folder, NPN_MODELS))
+    dc = load(folder, "band_dc.raw")
+    held = emitter_sense(dc, 0)
+    shifts = []
+    for (code, vt), plot in plots.items():
+        running = emitter_sense(plot, STEADY)
+        shifts.extend(abs(run / dc_value - 1.0) * 100.0 for run, dc_value in zip(running, held))
+    lv = lv_peak([off, dc, *plots.values()], circuit_devices(folder, LV_MODELS, TOP))
+    vce = vce_peak([off, dc, *plots.values()], circuit_devices(folder, NPN_MODELS, TOP))
     print(f"band: worst lv device {lv[1]} across {lv[2]}, worst npn {vce[1]}")
     figures = {
         "f_max_ghz": max(frequencies[(0, vt)] for vt in (0.2, 1.3)) / 1e9,
@@ -32,6 +58,7 @@ def measure(folder):
         "swing_min_mvpp": min(swings.values()) * 1e3,
         "lv_peak_v": lv[0],
         "vce_max_v": vce[0],
+        "ie1_shift_pct": max(shifts),
     }
     for (code, vt), value in frequencies.items():
         figures[f"f_code{code}_vt{int(vt * 10)}_ghz"] = value / 1e9

@@ -1,4 +1,5 @@
 """Shared helpers of the bench post scripts"""
+import glob
 import os
 import sys
 
@@ -25,15 +26,18 @@ def differential(plot, plus, minus):
     return np.real(vector(plot, plus)) - np.real(vector(plot, minus))
 
 
-def circuit_devices(folder, models):
-    """Devices of the simulated netlist: the run's cells and the project's top level."""
+def circuit_devices(folder, models, top="vco"):
+    """Devices of the project's own circuits under the top level.
+
+    The kit's standard cells run from dvdd, so their devices are left out of the checks.
+    """
     texts = []
-    for path in (os.path.join(folder, "cells.spice"), os.path.join("circuits", "vco.sp")):
+    for path in sorted(glob.glob(os.path.join("circuits", "*.sp"))):
         try:
             texts.append(open(path).read())
         except OSError as error:
             raise MeasureError(f"cannot read {path}: {error}") from error
-    return saves.top_devices(texts, models=models)
+    return saves.top_devices(texts, top=top, models=models)
 
 
 def lv_peak(plots, found):
@@ -62,3 +66,37 @@ def main(measure_function):
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def bus(plot, prefix, width):
+    return [np.real(vector(plot, f"{prefix}{index}")) for index in range(width)]
+
+
+def rising_edges(plot, name, threshold):
+    from measure import wave
+    return wave.crossings(plot["time"], np.real(vector(plot, name)), threshold)
+
+
+def count_check(plot, tank, after, threshold, window_cycles, latency_cycles, division=16):
+    """The first count the logic returns after a time, against the tank's cycles in its window.
+
+    The count bus changes latency_cycles reference cycles after the window closes, so the window
+    is taken as the window_cycles reference periods that end that many edges before the change.
+    """
+    from measure import wave
+    t = plot["time"]
+    times, values, _first = wave.bus_changes(t, bus(plot, "c", 12), threshold)
+    later = np.nonzero(times > after)[0]
+    if later.size == 0:
+        raise MeasureError("the logic returned no count")
+    changed = times[later[0]]
+    settled = min(changed + 1e-9, t[-1])
+    count = wave.bus_value(t, bus(plot, "c", 12), settled, threshold)
+    edges = rising_edges(plot, "ref_clk", threshold)
+    before = np.nonzero(edges <= changed)[0]
+    if before.size < latency_cycles + window_cycles + 1:
+        raise MeasureError("too few reference edges before the count")
+    close = edges[before[-1] - latency_cycles]
+    open_ = edges[before[-1] - latency_cycles - window_cycles]
+    cycles = wave.cycles_between(t, tank, open_, close) / division
+    return count, cycles, changed

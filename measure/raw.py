@@ -96,8 +96,10 @@ def _read_values(blob, position, values, complex_data, count, path):
 
 
 def vector(plot, name):
-    """One vector of a plot by name, which must be there."""
+    """One vector of a plot by name, as ngspice may spell it, which must be there."""
     key = name.lower()
-    if key not in plot:
-        raise MeasureError(f"no vector {name} in plot {plot.get('name', '')}")
-    return plot[key]
+    inner = key[2:-1] if key[:2] in ("v(", "i(") and key.endswith(")") else key
+    for spelling in (key, inner, f"v({inner})", f"{inner}#branch"):
+        if spelling in plot:
+            return plot[spelling]
+    raise MeasureError(f"no vector {name} in plot {plot.get('name', '')}")

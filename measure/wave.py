@@ -75,12 +75,12 @@ def envelope(t, v, level=0.0):
     return np.array(times), np.array(amplitudes)
 
 
-def settle_time(t, v, start, share=0.9, final_span=10e-9):
+def settle_time(t, v, start, final_start, final_stop, share=0.9):
     """Time from start until the envelope first reaches share of its final value."""
     times, amplitudes = envelope(t, v)
-    final_part = times >= times[-1] - final_span
+    final_part = (times >= final_start) & (times <= final_stop)
     if final_part.sum() < 3:
-        raise MeasureError("too few cycles at the end to set the final amplitude")
+        raise MeasureError("too few cycles in the final window to set the final amplitude")
     final = amplitudes[final_part].mean()
     if final <= 0:
         raise MeasureError("no final amplitude")

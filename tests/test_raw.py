@@ -47,3 +47,10 @@ def test_missing_file_and_vector_fail(tmp_path):
     write_binary(path, [0.0] * 6)
     with pytest.raises(MeasureError):
         vector(read_raw(path)[0], "v(missing)")
+
+
+def test_vector_spellings():
+    plot = {"name": "t", "tp": 1, "v(lo_p)": 2, "vavdd#branch": 3}
+    assert vector(plot, "v(tp)") == 1
+    assert vector(plot, "lo_p") == 2
+    assert vector(plot, "i(vavdd)") == 3

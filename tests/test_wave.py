@@ -46,7 +46,7 @@ def test_settle_time_of_a_growing_sine():
     tau = 5e-9
     grow = np.where(t > start, 1.0 - np.exp(-(t - start) / tau), 0.0)
     v = 0.4 * grow * np.sin(2 * np.pi * 5.5e9 * t)
-    t90, final = wave.settle_time(t, v, start)
+    t90, final = wave.settle_time(t, v, start, 60e-9, 80e-9)
     assert final == pytest.approx(0.4, rel=1e-2)
     assert t90 == pytest.approx(tau * np.log(10.0), abs=0.2e-9)
 
@@ -54,7 +54,7 @@ def test_settle_time_of_a_growing_sine():
 def test_settle_time_fails_on_a_dead_oscillator():
     t = np.arange(0.0, 20e-9, 1e-12)
     with pytest.raises(MeasureError):
-        wave.settle_time(t, np.zeros_like(t), 1e-9)
+        wave.settle_time(t, np.zeros_like(t), 1e-9, 10e-9, 20e-9)
 
 
 def test_swing_is_peak_to_peak():

@@ -1,0 +1,220 @@
+CCNF core start-up margin and operating point
+
+.include $ROOT/circuits/core.sp
+.include $ROOT/circuits/coil.sp
+
+* The start-up margin is the ratio of the core's negative conductance to the
+* tank's loss at the resonance, from small-signal admittances. The core's
+* share is the whole circuit's admittance less that of the same tank alone.
+* The coil coupling is set to its lowest design value, which is the worst
+* case for the in-phase mode.
+.param kmin=0
+.param c0w=18.50u c15w=23.93u
+
+* Stand in for bank and varactor at code 0 and code 15, sized so that the
+* whole tank resonates at 6.10 and 4.85 GHz at typical (681 and 1077 fF).
+* Each side returns to ground, which gives the in-phase mode its lowest
+* resonance. The 1 ohm rppd gives the switched part a Q of 40.
+.subckt tank0 tp tn
+XCp tp 0 cap_cmim w={c0w} l={c0w}
+XCn tn 0 cap_cmim w={c0w} l={c0w}
+.ends tank0
+
+.subckt tank15 tp tn
+XCp tp 0 cap_cmim w={c0w} l={c0w}
+XCn tn 0 cap_cmim w={c0w} l={c0w}
+XCbp tp xp cap_cmim w={c15w} l={c15w}
+XCbn tn xn cap_cmim w={c15w} l={c15w}
+XRbp xp 0 0 rppd w=200u l=0.5u b=0
+XRbn xn 0 0 rppd w=200u l=0.5u b=0
+.ends tank15
+
+* Core at code 0 with its own supply. Its bias feed has a switch, which
+* opens to leave idp and idn floating when disabled, as the bias block does.
+Vavdd0 avdd0 0 {vdd}
+Ven0 enin0 0 {vlogic}
+Voff0 off0 0 dc 0
+XRen0 enin0 en0 0 rppd w=1u l=3u b=0
+XMs0 bias0 off0 avdd0 avdd0 sg13_hv_pmos w=20u l=0.5u as=10p ad=10p ps=42u pd=42u
+XRfp0 bias0 idp0 0 rppd w=2u l=80u b=0
+XRfn0 bias0 idn0 0 rppd w=2u l=80u b=0
+X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 core
+Xcoil0 tp0 tn0 ct0 coil k={kmin}
+Xtank0 tp0 tn0 tank0
+XCp0 cp0 0 cap_cmim w=4u l=4u
+XCn0 cn0 0 cap_cmim w=4u l=4u
+Idm0 tn0 tp0 dc 0 ac 1
+Icp0 0 tp0 dc 0 ac 0
+Icn0 0 tn0 dc 0 ac 0
+
+* core at code 15
+Vavdd15 avdd15 0 {vdd}
+Ven15 enin15 0 {vlogic}
+XRen15 enin15 en15 0 rppd w=1u l=3u b=0
+XRfp15 avdd15 idp15 0 rppd w=2u l=80u b=0
+XRfn15 avdd15 idn15 0 rppd w=2u l=80u b=0
+X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 core
+Xcoil15 tp15 tn15 ct15 coil k={kmin}
+Xtank15 tp15 tn15 tank15
+XCp15 cp15 0 cap_cmim w=4u l=4u
+XCn15 cn15 0 cap_cmim w=4u l=4u
+Idm15 tn15 tp15 dc 0 ac 1
+Icp15 0 tp15 dc 0 ac 0
+Icn15 0 tn15 dc 0 ac 0
+
+* the same tanks alone
+Xcoila tpa tna 0 coil k={kmin}
+Xtanka tpa tna tank0
+Idma tna tpa dc 0 ac 1
+Icpa 0 tpa dc 0 ac 0
+Icna 0 tna dc 0 ac 0
+Xcoilb tpb tnb 0 coil k={kmin}
+Xtankb tpb tnb tank15
+Idmb tnb tpb dc 0 ac 1
+Icpb 0 tpb dc 0 ac 0
+Icnb 0 tnb dc 0 ac 0
+
+.control
+echo "margin: operating point, enabled"
+op
+let ie1 = -1000*(@q.x0.xq1p.qnpn13g2[ie] + @q.x0.xq1p2.qnpn13g2[ie])
+let core = -1000*i(vavdd0)
+let vsupply = v(avdd0)
+
+* largest Vce of Q1, Q3 and D, both halves
+let va = v(cp0) - v(x0.e1p)
+let vb = v(cn0) - v(x0.e1n)
+let vce = (va + vb + abs(va - vb))/2
+let va = v(tp0) - v(x0.fp)
+let vce = (va + vce + abs(va - vce))/2
+let va = v(tn0) - v(x0.fn)
+let vce = (va + vce + abs(va - vce))/2
+let va = v(idp0) - v(x0.tapp)
+let vce = (va + vce + abs(va - vce))/2
+let va = v(idn0) - v(x0.tapn)
+let vce = (va + vce + abs(va - vce))/2
+
+* footer terminal pairs, gate and drain against source and bulk at gnd
+let va = abs(v(x0.foot) - v(en0))
+let vb = abs(v(x0.foot))
+let lv = (va + vb + abs(va - vb))/2
+let va = abs(v(en0))
+let lv = (va + lv + abs(va - lv))/2
+set ie1 = "$&ie1"
+set core = "$&core"
+set vce = "$&vce"
+set lv = "$&lv"
+set vsupply = "$&vsupply"
+
+echo "margin: differential admittance, 3 to 9 GHz"
+ac lin 601 3g 9g
+let yt0 = 1/(v(tp0) - v(tn0))
+let yk0 = 1/(v(tpa) - v(tna))
+let yt15 = 1/(v(tp15) - v(tn15))
+let yk15 = 1/(v(tpb) - v(tnb))
+let im0 = imag(yt0)
+let im15 = imag(yt15)
+let gc0 = -real(yt0 - yk0)
+let gk0 = real(yk0)
+let gc15 = -real(yt15 - yk15)
+let gk15 = real(yk15)
+meas ac f0 when im0=0 rise=1
+meas ac f15 when im15=0 rise=1
+meas ac gcore0 find gc0 at=f0
+meas ac gtank0 find gk0 at=f0
+meas ac gcore15 find gc15 at=f15
+meas ac gtank15 find gk15 at=f15
+let m0 = gcore0/gtank0
+let m15 = gcore15/gtank15
+let dmin = (m0 + m15 - abs(m0 - m15))/2
+let f0g = f0/1e9
+let f15g = f15/1e9
+set m0 = "$&m0"
+set m15 = "$&m15"
+set dmin = "$&dmin"
+set f0g = "$&f0g"
+set f15g = "$&f15g"
+
+echo "margin: in-phase admittance, 0.1 to 40 GHz"
+alter @idm0[acmag] = 0
+alter @idm15[acmag] = 0
+alter @idma[acmag] = 0
+alter @idmb[acmag] = 0
+alter @icp0[acmag] = 1
+alter @icn0[acmag] = 1
+alter @icp15[acmag] = 1
+alter @icn15[acmag] = 1
+alter @icpa[acmag] = 1
+alter @icna[acmag] = 1
+alter @icpb[acmag] = 1
+alter @icnb[acmag] = 1
+ac dec 40 100meg 40g
+
+* Take each rising zero of the susceptance as a resonance. A negative ratio
+* means that the core damps the mode.
+let cmax = -1e9
+let ncm = 0
+let yt = 1/v(tp0)
+let yk = 1/v(tpa)
+let yt2 = 1/v(tp15)
+let yk2 = 1/v(tpb)
+let it = imag(yt)
+let rc = -real(yt - yk)
+let rk = real(yk)
+let it2 = imag(yt2)
+let rc2 = -real(yt2 - yk2)
+let rk2 = real(yk2)
+let n = length(it)
+let j = 1
+while j < n
+  if it[j-1] < 0
+    if it[j] >= 0
+      let x = -it[j-1]/(it[j] - it[j-1])
+      let r = (rc[j-1] + x*(rc[j] - rc[j-1]))/(rk[j-1] + x*(rk[j] - rk[j-1]))
+      let cmax = (r + cmax + abs(r - cmax))/2
+      let ncm = ncm + 1
+    end
+  end
+  if it2[j-1] < 0
+    if it2[j] >= 0
+      let x = -it2[j-1]/(it2[j] - it2[j-1])
+      let r = (rc2[j-1] + x*(rc2[j] - rc2[j-1]))/(rk2[j-1] + x*(rk2[j] - rk2[j-1]))
+      let cmax = (r + cmax + abs(r - cmax))/2
+      let ncm = ncm + 1
+    end
+  end
+  let j = j + 1
+end
+echo "margin: $&ncm in-phase resonances found"
+set ncm = "$&ncm"
+set cmax = "$&cmax"
+
+echo "margin: operating point, disabled"
+alter ven0 dc = 0
+alter voff0 dc = $vsupply
+op
+let vce = $vce
+let lv = $lv
+let va = v(cp0) - v(x0.e1p)
+let vce = (va + vce + abs(va - vce))/2
+let va = v(tp0) - v(x0.fp)
+let vce = (va + vce + abs(va - vce))/2
+let va = abs(v(x0.foot) - v(en0))
+let lv = (va + lv + abs(va - lv))/2
+let va = abs(v(x0.foot))
+let lv = (va + lv + abs(va - lv))/2
+
+echo "f0_ghz = $f0g"
+echo "f15_ghz = $f15g"
+echo "diff_code0 = $m0"
+echo "diff_code15 = $m15"
+echo "diff_min = $dmin"
+if $ncm > 0
+  echo "cm_max = $cmax"
+end
+echo "ie1_ma = $ie1"
+echo "core_ma = $core"
+echo "vce_max_v = $&vce"
+echo "lv_peak_v = $&lv"
+.endc
+.end

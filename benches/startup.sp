@@ -1,0 +1,41 @@
+Start-up of the whole VCO
+* The whole circuit from en low, with the logic running its first search step at a 4-cycle window.
+* The post script times the envelope, reads the first count and checks every npn and lv device,
+* disabled before en rises and running after.
+.include circuits/vco.sp
+.include circuits/band_cal.sp
+.include $ROOT/build/saves/vco.inc
+
+.param code = 8
+.param vt = 0.75
+.param man = 0
+.param ten = 5n
+.param en0 = 0
+.include benches/vco_bench.inc
+
+* target 34 counts, near code 8 at a 4-cycle window
+Vt0 t0 0 0
+Vt1 t1 0 {vlogic}
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {vlogic}
+Vt6 t6 0 0
+Vt7 t7 0 0
+Vt8 t8 0 0
+Vt9 t9 0 0
+Vt10 t10 0 0
+Vt11 t11 0 0
+
+.save v(x1.xa.tp) v(x1.xa.tn) v(lo_p) v(lo_n) v(en) v(ref_clk) v(div_out) v(dvdd) i(vavdd) i(vdvdd)
+.save v(b0) v(b1) v(b2) v(b3) v(cal_busy) v(cal_done) v(cal_error)
+.save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
+
+.control
+* The logic's bridges make ngspice cut trtol to 1, which doubles the steps; its events are far
+* slower than the carrier, so the usual 7 is restored.
+set xtrtol=7
+tran 2p 370n 0 4p
+write startup.raw
+.endc
+.end

@@ -1,0 +1,54 @@
+"""Start-up bench figures"""
+import sys
+
+import numpy as np
+
+from measure import MeasureError, wave
+from measure.bench import (circuit_devices, count_check, differential, load, lv_peak, main,
+                           report, vce_peak)
+from measure.raw import vector
+from measure.saves import LV_MODELS, NPN_MODELS
+
+WINDOW_CYCLES = 4
+LATENCY_CYCLES = 3
+FINAL_FROM = 100e-9
+FINAL_TO = 300e-9
+
+
+def measure(folder):
+    plot = load(folder, "startup.raw")
+    t = plot["time"]
+    vlogic = float(np.max(np.real(vector(plot, "v(dvdd)")))) if "v(dvdd)" in plot else 1.2
+    threshold = 0.5 * vlogic
+    enable = wave.crossings(t, np.real(vector(plot, "en")), threshold)
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    t_en = enable[0]
+    tank = differential(plot, "x1.xa.tp", "x1.xa.tn")
+
+    t90, final = wave.settle_time(t, tank, t_en, t_en + FINAL_FROM, t_en + FINAL_TO)
+    print(f"startup: en at {t_en * 1e9:.2f} ns, final amplitude {final * 1e3:.0f} mV, "
+          f"t90 {t90 * 1e9:.2f} ns")
+
+    supply = -(np.real(vector(plot, "i(vavdd)")) + np.real(vector(plot, "i(vdvdd)")))
+    idd = wave.mean_between(t, supply, t_en + 200e-9, t_en + 300e-9)
+
+    count, cycles, when = count_check(plot, tank, t_en, threshold, WINDOW_CYCLES, LATENCY_CYCLES)
+    print(f"startup: count {count} at {when * 1e9:.1f} ns against {cycles:.2f} tank cycles / 16")
+
+    lv = lv_peak([plot], circuit_devices(folder, LV_MODELS))
+    vce = vce_peak([plot], circuit_devices(folder, NPN_MODELS))
+    print(f"startup: worst lv device {lv[1]}, worst npn {vce[1]}")
+    report("startup", {
+        "t90_ns": t90 * 1e9,
+        "idd_ma": idd * 1e3,
+        "count_error": abs(count - cycles),
+        "vce_max_v": vce[0],
+        "lv_peak_v": lv[0],
+        "amplitude_mv": final * 1e3,
+        "f_ghz": wave.frequency(t, tank, start=t_en + FINAL_FROM, stop=t_en + FINAL_TO) / 1e9,
+    })
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
