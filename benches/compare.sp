@@ -14,8 +14,8 @@ Two search steps of the whole VCO
 .include benches/vco_bench.inc
 
 * targets before and after the first decision
-.param target1 = 31
-.param target2 = 36
+.param target1 = 30
+.param target2 = 35
 .param tswitch = 460n
 .func tbit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
 Vt0 t0_src 0 pwl(0 {vlogic * tbit(target1, 0)} {tswitch} {vlogic * tbit(target1, 0)} {tswitch + 50p} {vlogic * tbit(target2, 0)})
@@ -46,7 +46,7 @@ Vt11 t11 0 0
 * The logic's bridges make ngspice cut trtol to 1, which doubles the steps; its events are far
 * slower than the carrier, so the usual 7 is restored.
 set xtrtol=7
-tran 2p 600n 0 4p
+tran 2p 640n 0 4p
 write compare.raw
 .endc
 .end

@@ -4,15 +4,16 @@ import sys
 import numpy as np
 
 from measure import MeasureError, wave
-from measure.bench import (circuit_devices, count_check, differential, load, lv_peak, main,
+from measure.bench import (bus, circuit_devices, count_check, differential, load, lv_peak, main,
                            report, vce_peak)
 from measure.raw import vector
 from measure.saves import LV_MODELS, NPN_MODELS
 
 WINDOW_CYCLES = 4
 LATENCY_CYCLES = 3
-FINAL_FROM = 100e-9
-FINAL_TO = 300e-9
+FINAL_FROM = 20e-9
+SUPPLY_FROM = 200e-9
+SUPPLY_TO = 300e-9
 
 
 def measure(folder):
@@ -26,12 +27,16 @@ def measure(folder):
     t_en = enable[0]
     tank = differential(plot, "x1.xa.tp", "x1.xa.tn")
 
-    t90, final = wave.settle_time(t, tank, t_en, t_en + FINAL_FROM, t_en + FINAL_TO)
+    # final amplitude at the code that the circuit starts on, before the search moves it
+    changes, _values, _first = wave.bus_changes(t, bus(plot, "b", 4), threshold)
+    later = changes[changes > t_en + FINAL_FROM]
+    final_to = (later[0] if later.size else t[-1]) - 2e-9
+    t90, final = wave.settle_time(t, tank, t_en, t_en + FINAL_FROM, final_to)
     print(f"startup: en at {t_en * 1e9:.2f} ns, final amplitude {final * 1e3:.0f} mV, "
           f"t90 {t90 * 1e9:.2f} ns")
 
     supply = -(np.real(vector(plot, "i(vavdd)")) + np.real(vector(plot, "i(vdvdd)")))
-    idd = wave.mean_between(t, supply, t_en + 200e-9, t_en + 300e-9)
+    idd = wave.mean_between(t, supply, t_en + SUPPLY_FROM, t_en + SUPPLY_TO)
 
     count, cycles, when = count_check(plot, tank, t_en, threshold, WINDOW_CYCLES, LATENCY_CYCLES)
     print(f"startup: count {count} at {when * 1e9:.1f} ns against {cycles:.2f} tank cycles / 16")
@@ -46,7 +51,7 @@ def measure(folder):
         "vce_max_v": vce[0],
         "lv_peak_v": lv[0],
         "amplitude_mv": final * 1e3,
-        "f_ghz": wave.frequency(t, tank, start=t_en + FINAL_FROM, stop=t_en + FINAL_TO) / 1e9,
+        "f_ghz": wave.frequency(t, tank, start=t_en + SUPPLY_FROM, stop=t_en + SUPPLY_TO) / 1e9,
     })
 
 

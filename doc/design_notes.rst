@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause and the fix taken.
+The figures come from schematic runs of the named bench at the named corner.
+
+Core and coil
+-------------
+
+Too little start-up margin at code 15
+   With Q1 as one Nx=4 device at 3 mA the ``margin`` bench gave 1.08 at typical. The device sat
+   near high injection and had about 29 ohm of base resistance. Q1 is now two Nx=8 devices in
+   parallel, which with the divider change below gives 1.56.
+
+No Colpitts divider without a base-emitter capacitor
+   Q1's own base-emitter capacitance is only about 80 fF, far short of the 420 fF differential
+   divider that the start-up budget needs. An explicit 1.84 pF MIM C1 now sits from base to emitter,
+   equal to Cf.
+
+Cf joined at a floating node
+   With each Cf to ground and Cct grounding the centre tap, each half is a Colpitts oscillator of
+   its own and can start in phase. The two Cf now meet at one node with a 20 kohm rhigh to ground
+   for its DC level. The ``margin`` bench finds the in-phase loop gain negative (-4.1 at typical),
+   and an in-phase kick decays in a transient at coil couplings of 0 and 0.5.
+
+Noise suppression limited by the diode reference
+   D's shot noise, Q3's base resistance and Rf2's noise form a reference that the loop copies onto
+   Rf2, which the held case does not see. The rppd 1/f noise is also about 12 times its thermal
+   noise at 10 kHz in small resistors carrying milliamperes. With Rct at 1 kohm and Q3 at Nx=1 the
+   ``noise`` bench gave 6.9 dB at fast_hot. Rct went to 1.5 kohm, Q3 to Nx=2, Rf2 was widened and
+   D enlarged, which gives 7.55 dB at fast_hot.
+
+A smaller Rf2 broke the noise row
+   Raising the core current through a 22 to 27 ohm Rf2 gave 5.7 to 6.9 dB at fast_hot, because D's
+   noise reaches I_E1 as v_D / Rf2. The current is now set by D's area instead.
+
+Low amplitude with a small C1
+   In the current-limited regime the amplitude scales with C1 / (C1 + Cf). With C1 below Cf, code
+   15 at slow_cold swung only 0.38 Vpp. Equal capacitors raised it to 0.51 Vpp.
+
+Loop crossing too low
+   With Cct at 9.8 pF the CCNF loop crossed at 18 to 24 MHz, below the planned 50 MHz. Cct of
+   1.84 pF gives 81 to 101 MHz with 112 degrees or more of phase margin.
+
+Coil loss element refused
+   The kit's ``Rparasitic`` is not a subcircuit that the sign-off netlist provides. The coil's
+   1.73 ohm a half is an rsil resistor, whose temperature coefficient is close to aluminium's.
+
+Kick excited the wrong mode
+   Two in-phase kick sources with separate ``agauss`` draws differ in amplitude, so the pair
+   started the differential mode. Every bench now kicks the tank with one differential source.
+
+Prescaler and converter
+-----------------------
+
+Balanced dividers never divide
+   With no noise and no mismatch the latches sit at their symmetric point. The ``prescaler``
+   bench sets each master latch's outputs with ``.ic``, and the slave outputs start at their common
+   mode, because a split start charged the coupling capacitors to a 0.5 V offset that read as a
+   ratio of 16.026. The ratio window starts at the fifth output edge.
+
+Tail in triode from a supply-ratio clock bias
+   With the first clock pair at 0.75 of dvdd, the tail sat at 0.06 to 0.15 V. Every clock pair is
+   now AC-coupled and biased one resistor drop above the ``ipre`` mirror diode, so its common mode
+   follows the diode. DC-coupled later stages had fallen into triode and oscillated near 3.2 GHz.
+
+Latch gain too low at fast_hot
+   With 0.4 to 0.5 V of swing and narrow pairs the hold loop gain was near 1, and the stages
+   collapsed. The latches now swing 0.6 V or more with wider sample and hold pairs, and the hold
+   pair is about 0.7 of the sample pair, which divides from 4.5 to 7 GHz at every corner.
+
+Bias spread at slow_cold
+   The resistor-set bias gives about 70% of its nominal current at slow_cold, which left stage 1's
+   output at 0.2 Vpp. Stage 1 now has 64 tail fingers with 750 ohm loads and stage 2 has 32.
+
+Bank, varactor and bias
+-----------------------
+
+The lv PMOS gives no accumulation in range
+   The kit's sg13_lv_pmos has a p+ gate, so its flat band lies about 1 V above the well and a
+   gate on the tank side reaches accumulation only there. The varactor keeps the well on vtune and
+   biases the AC-coupled gates at 0.34 V, which puts the steep part of the C-V curve at vtune of
+   0.6 to 0.9 V. Capacitance rises with vtune, so frequency falls with it.
+
+Bias resistors loaded the bank
+   With 21 kohm rppd bias resistors on each switch node the bank's Q at code 0 was 13. They are now
+   110 kohm rhigh, and with 30 um switches the Q at code 15 is 40 or more at every corner.
+
+Bias spread over corners
+   The reference is (avdd - Vsg) / R through a thick-oxide PMOS, which gives 47 uA a unit at
+   typical but 34 uA at slow_cold and 62 uA at fast_hot. Every block was sized for that spread.
+   A reference with a smaller spread is left for a later cut.
+
+Whole circuit
+-------------
+
+The co-simulation cannot be restarted
+   Icarus under d_cosim runs once, so a deck with an operating point before its transient, or
+   several transients with ``reset``, loses the logic. Benches that need several analyses use the
+   analog top level ``vco_analog`` and drive the band code through the logic's kit buffer cells.
+
+Steps halved under XSPICE
+   ngspice cuts trtol to 1 when XSPICE devices are present, which doubled the number of steps of a
+   whole-circuit run. The decks with the logic set ``xtrtol`` back to 7. Lowering reltol to 1e-3
+   as well stopped the startup run at 40 ns with 'timestep too small' at Q1, so reltol stays 1e-4.
+
+Output cells dominated the step time
+   The logic's 19 output buffers cost about 0.9 ms a step. Only the four band lines, which drive the
+   analog bank, keep the kit's buffer cells; the count and status pins leave through bridges.
