@@ -106,34 +106,15 @@ set vce = "$&vce"
 set lv = "$&lv"
 set vsupply = "$&vsupply"
 
+* The post script finds each resonance, where the susceptance rises through zero, and takes the
+* ratio of the core's negative conductance to the tank's loss there.
 echo "margin: differential admittance, 3 to 9 GHz"
 ac lin 601 3g 9g
-let yt0 = 1/(v(tp0) - v(tn0))
-let yk0 = 1/(v(tpa) - v(tna))
-let yt15 = 1/(v(tp15) - v(tn15))
-let yk15 = 1/(v(tpb) - v(tnb))
-let im0 = imag(yt0)
-let im15 = imag(yt15)
-let gc0 = -real(yt0 - yk0)
-let gk0 = real(yk0)
-let gc15 = -real(yt15 - yk15)
-let gk15 = real(yk15)
-meas ac f0 when im0=0 rise=1
-meas ac f15 when im15=0 rise=1
-meas ac gcore0 find gc0 at=f0
-meas ac gtank0 find gk0 at=f0
-meas ac gcore15 find gc15 at=f15
-meas ac gtank15 find gk15 at=f15
-let m0 = gcore0/gtank0
-let m15 = gcore15/gtank15
-let dmin = (m0 + m15 - abs(m0 - m15))/2
-let f0g = f0/1e9
-let f15g = f15/1e9
-set m0 = "$&m0"
-set m15 = "$&m15"
-set dmin = "$&dmin"
-set f0g = "$&f0g"
-set f15g = "$&f15g"
+let ydiff0 = 1/(v(tp0) - v(tn0))
+let ytank0 = 1/(v(tpa) - v(tna))
+let ydiff15 = 1/(v(tp15) - v(tn15))
+let ytank15 = 1/(v(tpb) - v(tnb))
+write margin_diff.raw ydiff0 ytank0 ydiff15 ytank15
 
 echo "margin: in-phase admittance, 0.1 to 40 GHz"
 alter @idm0[acmag] = 0
@@ -149,45 +130,11 @@ alter @icna[acmag] = 1
 alter @icpb[acmag] = 1
 alter @icnb[acmag] = 1
 ac dec 40 100meg 40g
-
-* Take each rising zero of the susceptance as a resonance. A negative ratio
-* means that the core damps the mode.
-let cmax = -1e9
-let ncm = 0
-let yt = 1/v(tp0)
-let yk = 1/v(tpa)
-let yt2 = 1/v(tp15)
-let yk2 = 1/v(tpb)
-let it = imag(yt)
-let rc = -real(yt - yk)
-let rk = real(yk)
-let it2 = imag(yt2)
-let rc2 = -real(yt2 - yk2)
-let rk2 = real(yk2)
-let n = length(it)
-let j = 1
-while j < n
-  if it[j-1] < 0
-    if it[j] >= 0
-      let x = -it[j-1]/(it[j] - it[j-1])
-      let r = (rc[j-1] + x*(rc[j] - rc[j-1]))/(rk[j-1] + x*(rk[j] - rk[j-1]))
-      let cmax = (r + cmax + abs(r - cmax))/2
-      let ncm = ncm + 1
-    end
-  end
-  if it2[j-1] < 0
-    if it2[j] >= 0
-      let x = -it2[j-1]/(it2[j] - it2[j-1])
-      let r = (rc2[j-1] + x*(rc2[j] - rc2[j-1]))/(rk2[j-1] + x*(rk2[j] - rk2[j-1]))
-      let cmax = (r + cmax + abs(r - cmax))/2
-      let ncm = ncm + 1
-    end
-  end
-  let j = j + 1
-end
-echo "margin: $&ncm in-phase resonances found"
-set ncm = "$&ncm"
-set cmax = "$&cmax"
+let ycm0 = 1/v(tp0)
+let ytankcm0 = 1/v(tpa)
+let ycm15 = 1/v(tp15)
+let ytankcm15 = 1/v(tpb)
+write margin_cm.raw ycm0 ytankcm0 ycm15 ytankcm15
 
 echo "margin: operating point, disabled"
 alter ven0 dc = 0
@@ -204,14 +151,6 @@ let lv = (va + lv + abs(va - lv))/2
 let va = abs(v(x0.foot))
 let lv = (va + lv + abs(va - lv))/2
 
-echo "f0_ghz = $f0g"
-echo "f15_ghz = $f15g"
-echo "diff_code0 = $m0"
-echo "diff_code15 = $m15"
-echo "diff_min = $dmin"
-if $ncm > 0
-  echo "cm_max = $cmax"
-end
 echo "ie1_ma = $ie1"
 echo "core_ma = $core"
 echo "vce_max_v = $&vce"

@@ -84,18 +84,17 @@ echo "noise: held core, common mode of both halves"
 noise v(cm2) vnin lin 1 10k 10k 1
 let sc = onoise_spectrum^2 - onoise_n.xb.xrf1p.nr1^2 - onoise_n.xb.xrf1n.nr1^2
 
-let supp = 10*log10($sb/$sa)
-let share = 100*sc/$sb
 let ia = 1e12*sqrt($sa)/$rf1
 let ib = 1e12*sqrt($sb)/$rf1
+let ic = 1e12*sqrt(sc)/$rf1
 
-* Leave the rows unprinted unless the poly resistors made noise.
+* Leave the densities unprinted unless the poly resistors made noise. The post script turns
+* them into the suppression and the common-mode share.
 if $poly > 0
-  echo "suppression_db = $&supp"
-  echo "cm_share_pct = $&share"
   echo "held_ie1_error_pct = $ie1err"
   echo "ie1_noise_pa = $&ia"
   echo "held_ie1_noise_pa = $&ib"
+  echo "held_cm_noise_pa = $&ic"
 else
   echo "noise: the rppd resistors made no noise, so no figure is given"
 end

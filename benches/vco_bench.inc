@@ -9,9 +9,11 @@ Vdvdd dvdd_src 0 {vlogic}
 Rdvdd dvdd_src dvdd 0.1
 
 * controls through their source impedance, 50 ps edges
+* The reset pulse comes after time zero because the co-simulation passes on only the logic's
+* output changes, and a reset from time zero would leave the band lines at code 0.
 Ven en_src 0 pwl(0 {en0 * vlogic} {ten} {en0 * vlogic} {ten + 50p} {vlogic})
 Ren en_src en 100
-Vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vlogic})
+Vrst rst_src 0 pwl(0 {vlogic} 0.3n {vlogic} 0.35n 0 1n 0 1.05n {vlogic})
 Rrst rst_src rst_n 100
 Vclk clk_src 0 pulse(0 {vlogic} 2.5n 50p 50p 12.45n 25n)
 Rclk clk_src ref_clk 50

@@ -29,7 +29,9 @@ yet is listed in ``signoff/pending``.
        1.8 to 0.7 mA a half as the amplitude grew.
      - serious
      - D's cathode sits on the bypassed tap, so neither junction sees the carrier.
-     - ``startup`` bench prints the oscillating core's average I_E1 against its DC value
+     - ``band`` bench, row ``carrier_free_loop``: average I_E1 at each band edge within 10% of its
+       DC value (the whole-circuit start-up run cannot hold the DC operating point, because the
+       logic's co-simulation does not survive a second analysis)
    * - 3
      - The noise reference held Q3's base at ground, which turns the held core into a latch with
        three DC solutions.
@@ -57,8 +59,10 @@ yet is listed in ``signoff/pending``.
      - Q1's collector-emitter voltage peaked at 1.505 V with fast passives at 1.575 V and -40 C,
        a crossing that CI does not run.
      - serious
-     - Rt and Rc are to be sized at that crossing.
-     - ``startup.vce_max_v`` at every corner; the crossing run is listed in ``signoff/pending``
+     - Rt and Rc were checked at that crossing. A core transient there (ff, 1.575 V, -40 C, fast
+       passives, code 0) peaked at 1.40 V.
+     - ``vce_max`` row at every corner; the whole-circuit crossing runs are listed in
+       ``signoff/pending``
    * - 8
      - From reset the first decision needed 1.15 us, which would not fit a whole-circuit run.
      - serious
@@ -95,6 +99,7 @@ yet is listed in ``signoff/pending``.
      - The LO pins had no stated load, so the swing into the prescaler was signed off with the
        pins open.
      - serious
-     - The LO pins are specified for 50 fF a side, DC-coupled, and every whole-circuit bench
-       loads them so.
+     - The LO pins are specified for at most 50 fF a side, DC-coupled, and every whole-circuit
+       bench loads them so. The followers carry about 1 mA a side, and the least swing into the
+       prescaler with that load is 450 mVpp at slow_cold.
      - ``band.swing_min_mvpp`` with the load fitted

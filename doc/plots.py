@@ -1,0 +1,69 @@
+"""Datasheet plots"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import wave  # noqa: E402
+from measure.bench import differential  # noqa: E402
+from measure.raw import read_raw  # noqa: E402
+
+RUNS = os.path.join("build", "signoff", "vco", "spec")
+CORNERS = ("slow_cold", "typical", "fast_hot")
+OUT = os.path.join("doc", "img")
+
+
+def startup_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        plot = read_raw(os.path.join(RUNS, "startup", corner, "startup.raw"))[0]
+        t = plot["time"]
+        times, amplitudes = wave.envelope(t, differential(plot, "x1.xa.tp", "x1.xa.tn"))
+        axis.plot(times * 1e9, amplitudes * 2e3, label=corner)
+    axis.set_xlim(0, 60)
+    axis.set_xlabel("time (ns), en rises at 5 ns")
+    axis.set_ylabel("tank swing (mVpp differential)")
+    axis.set_title("Start-up from a kT/C kick, whole circuit (schematic)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "startup.png"), dpi=110)
+    print("plots: doc/img/startup.png")
+
+
+def band_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for index, corner in enumerate(CORNERS):
+        for code in (0, 15):
+            values = []
+            for vt in (0.2, 1.3):
+                plot = read_raw(os.path.join(RUNS, "band", corner, f"band_{code}_{vt}.raw"))[0]
+                tank = differential(plot, "x1.tp", "x1.tn")
+                values.append(wave.frequency(plot["time"], tank, start=45e-9) / 1e9)
+            axis.plot([index + (0.1 if code else -0.1)] * 2, values, "o-",
+                      color="C0" if code == 0 else "C1", label=f"code {code}" if index == 0 else None)
+    for limit in (5.2, 5.8):
+        axis.axhline(limit, color="k", lw=0.8, ls="--")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("frequency (GHz), vtune 0.2 to 1.3 V")
+    axis.set_title("Band edges, whole analog circuit (schematic)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "band.png"), dpi=110)
+    print("plots: doc/img/band.png")
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    startup_plot()
+    band_plot()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

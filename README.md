@@ -1,0 +1,93 @@
+# 5.5 GHz CCNF Colpitts VCO in IHP SG13G2
+
+This IP is the local oscillator of a 5 GHz transceiver. It is a differential Colpitts VCO whose core
+uses current-current negative feedback (CCNF): in each half an npn13G2 follower's emitter current is
+sampled by an rppd resistor and fed back to its base by a second npn13G2, so low-frequency noise is
+suppressed before the core can upconvert it. A 4-bit switched MIM bank and an sg13_lv MOS varactor
+tune the tank, emitter followers drive the LO pins and a CML divide-by-16 prescaler, and
+SystemVerilog logic calibrates the band code at power-up by counting the divided clock against a
+reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 to 85 C.
+
+This is a first cut on transistors. Every analog block exists as a schematic and the whole circuit
+oscillates, calibrates and divides in ngspice at all three corners. The core is not drawn yet and
+the behavioural model is not written, so the rows that need them stay open (see Sign-off).
+
+```
+            avdd                                    dvdd
+             |                                       |
+  en ──> [bias] ──┬──────────┬───────────┬───────────┐
+                  v          v           v           v
+ vtune ─> [varactor]   [core + CCNF] ─> [buffer] ─> [prescaler /16] ─> [cml2cmos] ─> div_out
+          [bank] <─┐   coil (model)       |  lo_p/lo_n                      |
+                   │                      v                                  v
+                   └──── band[3:0] <── [band_cal logic] <── en, ref_clk, rst_n, cal_start
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| avdd, dvdd, gnd | supply | 1.5 V, 1.2 V, 0 V | analog supply, logic supply, one ground and substrate tie |
+| en | input | 1.2 V CMOS | enables bias, core, buffer and prescaler; every rising edge starts a new search |
+| vtune | input | 0.2 to 1.3 V | varactor control; frequency falls as vtune rises; hold at 0.75 V while cal_busy is high |
+| ref_clk | input | 1.2 V CMOS, 40 MHz | calibration reference |
+| rst_n, cal_start | input | 1.2 V CMOS | reset, start a calibration |
+| manual, manual_code[3:0] | input | 1.2 V CMOS | band override with count readback |
+| target[11:0], window_log2[3:0] | input | 1.2 V CMOS | count target (2200) and window (8, so 256 reference cycles) |
+| wait_cycles[5:0], settle_cycles[3:0] | input | 1.2 V CMOS | start wait after en (32) and settling after a code change (8) |
+| lo_p, lo_n | output | about 0.55 V DC, 0.45 to 0.9 Vpp differential | LO outputs, DC-coupled, for at most 50 fF a side besides the prescaler |
+| div_out | output | 1.2 V CMOS | oscillator divided by 16, for the PLL, 20 fF load |
+| band[3:0], count[11:0] | output | 1.2 V CMOS | current band and last count |
+| cal_busy, cal_done, cal_error | output | 1.2 V CMOS | calibration status |
+
+Code 0 is the highest band and code 15 the lowest.
+
+## Getting started
+
+You need the machine's tools on PATH (ngspice 45 with its Icarus co-simulation library, Icarus
+Verilog 13, Python 3 with NumPy and pytest) and the kit in `$PDK_ROOT/ihp-sg13g2`. The project also
+needs the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in the pending list.
+
+Two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the logic and the save lists, then runs the whole circuit at typical (start-up, first search step, supply current) and prints its figures |
+| `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
+
+The figures that are not met yet, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints at each run.
+
+## Benches
+
+| Bench | Contents | CPU time a run |
+|---|---|---|
+| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, first search step at a 4-cycle window, 370 ns | CPU_STARTUP |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | CPU_BAND |
+| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | CPU_COMPARE |
+| noise | .noise of the core at its operating point, CCNF against the held core | CPU_NOISE |
+| loop | low-frequency CCNF loop gain at the centre tap | CPU_LOOP |
+| margin | small-signal start-up margin at both band edges, in-phase loop gain | CPU_MARGIN |
+| prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | CPU_PRESCALER |
+| logic | self-checking Icarus bench and reset test of `band_cal` | CPU_LOGIC |
+
+Each time is the user CPU time of one ngspice thread, from the run named in the Results section.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the top levels `vco` and `vco_analog` in `vco.sp` |
+| `rtl/` | `band_cal.sv`, the calibration logic |
+| `benches/` | ngspice decks, one a bench |
+| `measure/` | the waveform measurements that the benches' post scripts run |
+| `tb/`, `mk/` | the logic's Icarus benches and their make fragment |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements, and planted faults |
+| `doc/` | datasheet, design review table, design notes, plots and their generator |
