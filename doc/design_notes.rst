@@ -107,3 +107,22 @@ Steps halved under XSPICE
 Output cells dominated the step time
    The logic's 19 output buffers cost about 0.9 ms a step. Only the four band lines, which drive the
    analog bank, keep the kit's buffer cells; the count and status pins leave through bridges.
+
+The co-simulation drops the logic's reset value
+   With rst_n low from time zero, the band lines stayed at code 0 until the first search step at
+   128 ns, because the co-simulation passes on only the logic's output changes. The whole-circuit
+   benches now pulse the reset after time zero, and the band lines show code 8 from 1 ns.
+
+Slow start at slow_cold on code 8
+   Started on code 8 instead of code 0, the ``startup`` bench at slow_cold grows from the kT/C kick
+   with a time constant of about 2.5 ns and settles slowly over the next 40 ns, which gives a t90 of
+   27.5 ns against 6.7 ns at typical. The row is met; the margin to its 50 ns limit is smallest there.
+
+Thin-oxide stress above 1.32 V (first attempt)
+   The ``band`` and ``startup`` benches find up to 1.59 V across an own sg13_lv device at fast_hot.
+   The prescaler's first clock pair carries the buffer's full swing, which reaches 0.9 Vpp because
+   the core's current doubles from slow_cold to fast_hot. The bank's on switches see the tank's
+   common mode fall from avdd when en rises, which pulls their channels 0.3 V below ground for a
+   few nanoseconds. An input attenuator at the prescaler alone would cut the peak by only about
+   0.1 V and leave slow_cold short of swing, so the fix needs amplitude control or a lower clock
+   bias, and stands open.

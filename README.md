@@ -25,7 +25,38 @@ the behavioural model is not written, so the rows that need them stay open (see 
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is extracted yet) in the sign-off run that CI
+makes, `signoff run signoff/vco.toml`, on this revision. Rows marked open are listed in
+`signoff/pending`. Rows below the line are the project's own, taken from the design review.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.869 | 4.639 | 5.132 | met |
+| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.172 | 5.920 | 6.429 | met |
+| swing into the prescaler, least band edge | at least 400 mVpp | 635 | 450 | 912 | met |
+| startup, t90 after en | at most 50 ns | 6.7 | 27.5 | 5.4 | met |
+| supply_current, avdd and dvdd, code held | at most 15 mA | 12.4 | | | met |
+| vce_max of any npn13G2 | at most 1.5 V | 1.31 | 1.29 | 1.37 | met |
+| function, count against tank cycles | at most 1 count | 0.49 | 0.19 | 0.05 | met |
+| compare_count, two search steps | at most 1 count | 0.49 | | | met |
+| compare_decision | 1 | 1 | | | met |
+| noise_suppression at 10 kHz | at least 6 dB | 7.9 | 8.3 | 7.6 | met |
+| loop_margin of the CCNF loop | at least 45 deg | 115 | 112 | 116 | met |
+| prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 | | | met |
+| logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | met |
+| band_overlap, calibration_error, model_agreement, phase_noise | model rows | | | | open, no model yet |
+| logic_setup, logic_hold, logic_route | flow rows | | | | open, no flow yet |
+| startup_margin, small-signal, least band edge | at least 1.3 | 1.56 | 1.58 | 1.62 | met |
+| inphase_margin, greatest in-phase resonance | at most 1 | -4.1 | -3.7 | -4.3 | met |
+| held_reference, held core's I_E1 error | at most 1 % | 0.001 | 0.0003 | 0.0008 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 9.9 | 9.7 | 8.9 | met |
+| prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.008 | 0.011 | met |
+| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.48 | 1.46 | 1.59 | open |
+| lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.44 | 1.29 | 1.57 | open |
+
+The startup_margin and inphase_margin rows come from the ``margin`` bench, which loads the core and
+coil with kit capacitors standing in for the bank and varactor at the two band edges. The plots and
+the block summary are in `doc/datasheet.rst`.
 
 ## Ports
 
@@ -68,16 +99,20 @@ The figures that are not met yet, and every part of the specification not built 
 
 | Bench | Contents | CPU time a run |
 |---|---|---|
-| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, first search step at a 4-cycle window, 370 ns | CPU_STARTUP |
-| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | CPU_BAND |
-| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | CPU_COMPARE |
-| noise | .noise of the core at its operating point, CCNF against the held core | CPU_NOISE |
-| loop | low-frequency CCNF loop gain at the centre tap | CPU_LOOP |
-| margin | small-signal start-up margin at both band edges, in-phase loop gain | CPU_MARGIN |
-| prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | CPU_PRESCALER |
-| logic | self-checking Icarus bench and reset test of `band_cal` | CPU_LOGIC |
+| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, first search step at a 4-cycle window, 370 ns | 5.2 min at typical |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 4.0 min at typical, 5.2 min at fast_hot |
+| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 8.7 min at typical |
+| noise | .noise of the core at its operating point, CCNF against the held core | about 1 s |
+| loop | low-frequency CCNF loop gain at the centre tap | about 1 s |
+| margin | small-signal start-up margin at both band edges, in-phase loop gain | about 1 s |
+| prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | 17 s a sample |
+| logic | self-checking Icarus bench and reset test of `band_cal` | 1.2 s |
 
-Each time is the user CPU time of one ngspice thread, from the run named in the Results section.
+Each time is the user CPU time of one ngspice thread, measured with `signoff sim signoff/vco.toml
+BENCH --corner CORNER` on this machine while at most one other run was going. A whole-circuit step
+costs about 2.7 ms on the analog top level and about 4 ms with the logic's co-simulation, at steps
+of about 3 ps. The whole `signoff run` took 8.9 min of wall time and 42 min of CPU time on 8 cores
+in the CI run, fault included.
 
 ## Files
 
