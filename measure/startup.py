@@ -19,7 +19,7 @@ SUPPLY_TO = 300e-9
 def measure(folder):
     plot = load(folder, "startup.raw")
     t = plot["time"]
-    vlogic = float(np.max(np.real(vector(plot, "v(dvdd)")))) if "v(dvdd)" in plot else 1.2
+    vlogic = float(np.max(np.real(vector(plot, "v(dvdd)"))))
     threshold = 0.5 * vlogic
     enable = wave.crossings(t, np.real(vector(plot, "en")), threshold)
     if enable.size == 0:
