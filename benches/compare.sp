@@ -17,13 +17,12 @@ Two search steps of the whole VCO
 .param target1 = 30
 .param target2 = 35
 .param tswitch = 460n
-.func tbit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
-Vt0 t0_src 0 pwl(0 {vlogic * tbit(target1, 0)} {tswitch} {vlogic * tbit(target1, 0)} {tswitch + 50p} {vlogic * tbit(target2, 0)})
-Vt1 t1_src 0 pwl(0 {vlogic * tbit(target1, 1)} {tswitch} {vlogic * tbit(target1, 1)} {tswitch + 50p} {vlogic * tbit(target2, 1)})
-Vt2 t2_src 0 pwl(0 {vlogic * tbit(target1, 2)} {tswitch} {vlogic * tbit(target1, 2)} {tswitch + 50p} {vlogic * tbit(target2, 2)})
-Vt3 t3_src 0 pwl(0 {vlogic * tbit(target1, 3)} {tswitch} {vlogic * tbit(target1, 3)} {tswitch + 50p} {vlogic * tbit(target2, 3)})
-Vt4 t4_src 0 pwl(0 {vlogic * tbit(target1, 4)} {tswitch} {vlogic * tbit(target1, 4)} {tswitch + 50p} {vlogic * tbit(target2, 4)})
-Vt5 t5_src 0 pwl(0 {vlogic * tbit(target1, 5)} {tswitch} {vlogic * tbit(target1, 5)} {tswitch + 50p} {vlogic * tbit(target2, 5)})
+Vt0 t0_src 0 pwl(0 {vlogic * codebit(target1, 0)} {tswitch} {vlogic * codebit(target1, 0)} {tswitch + 50p} {vlogic * codebit(target2, 0)})
+Vt1 t1_src 0 pwl(0 {vlogic * codebit(target1, 1)} {tswitch} {vlogic * codebit(target1, 1)} {tswitch + 50p} {vlogic * codebit(target2, 1)})
+Vt2 t2_src 0 pwl(0 {vlogic * codebit(target1, 2)} {tswitch} {vlogic * codebit(target1, 2)} {tswitch + 50p} {vlogic * codebit(target2, 2)})
+Vt3 t3_src 0 pwl(0 {vlogic * codebit(target1, 3)} {tswitch} {vlogic * codebit(target1, 3)} {tswitch + 50p} {vlogic * codebit(target2, 3)})
+Vt4 t4_src 0 pwl(0 {vlogic * codebit(target1, 4)} {tswitch} {vlogic * codebit(target1, 4)} {tswitch + 50p} {vlogic * codebit(target2, 4)})
+Vt5 t5_src 0 pwl(0 {vlogic * codebit(target1, 5)} {tswitch} {vlogic * codebit(target1, 5)} {tswitch + 50p} {vlogic * codebit(target2, 5)})
 Rt0 t0_src t0 100
 Rt1 t1_src t1 100
 Rt2 t2_src t2 100

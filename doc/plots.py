@@ -17,6 +17,15 @@ CORNERS = ("slow_cold", "typical", "fast_hot")
 OUT = os.path.join("doc", "img")
 
 
+def finish(figure, axis, title, name):
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, name), dpi=110)
+    print(f"plots: doc/img/{name}")
+
+
 def startup_plot():
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
@@ -27,12 +36,7 @@ def startup_plot():
     axis.set_xlim(0, 60)
     axis.set_xlabel("time (ns), en rises at 5 ns")
     axis.set_ylabel("tank swing (mVpp differential)")
-    axis.set_title("Start-up from a kT/C kick, whole circuit (schematic)")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "startup.png"), dpi=110)
-    print("plots: doc/img/startup.png")
+    finish(figure, axis, "Start-up from a kT/C kick, whole circuit (schematic)", "startup.png")
 
 
 def band_plot():
@@ -50,12 +54,7 @@ def band_plot():
         axis.axhline(limit, color="k", lw=0.8, ls="--")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("frequency (GHz), vtune 0.2 to 1.3 V")
-    axis.set_title("Band edges, whole analog circuit (schematic)")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "band.png"), dpi=110)
-    print("plots: doc/img/band.png")
+    finish(figure, axis, "Band edges, whole analog circuit (schematic)", "band.png")
 
 
 def main():

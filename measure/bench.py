@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError
-from measure import netlist, saves
+from measure import netlist, saves, wave
 from measure.raw import read_raw, vector
 
 
@@ -68,22 +68,35 @@ def main(measure_function):
     return 0
 
 
+# logic settings of the whole-circuit benches
+WINDOW_CYCLES = 4
+LATENCY_CYCLES = 3
+
+
+def logic_timing(plot):
+    """Half of dvdd as the logic threshold, and the time at which en rises."""
+    threshold = 0.5 * float(np.max(np.real(vector(plot, "dvdd"))))
+    enable = rising_edges(plot, "en", threshold)
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    return threshold, enable[0]
+
+
 def bus(plot, prefix, width):
     return [np.real(vector(plot, f"{prefix}{index}")) for index in range(width)]
 
 
 def rising_edges(plot, name, threshold):
-    from measure import wave
     return wave.crossings(plot["time"], np.real(vector(plot, name)), threshold)
 
 
-def count_check(plot, tank, after, threshold, window_cycles, latency_cycles, division=16):
+def count_check(plot, tank, after, threshold, window_cycles=WINDOW_CYCLES,
+                latency_cycles=LATENCY_CYCLES, division=16):
     """The first count the logic returns after a time, against the tank's cycles in its window.
 
     The count bus changes latency_cycles reference cycles after the window closes, so the window
     is taken as the window_cycles reference periods that end that many edges before the change.
     """
-    from measure import wave
     t = plot["time"]
     times, values, _first = wave.bus_changes(t, bus(plot, "c", 12), threshold)
     later = np.nonzero(times > after)[0]

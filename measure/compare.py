@@ -1,14 +1,9 @@
 """Compare bench figures"""
 import sys
 
-import numpy as np
-
 from measure import MeasureError, wave
-from measure.bench import bus, count_check, differential, load, main, report
-from measure.raw import vector
+from measure.bench import bus, count_check, differential, load, logic_timing, main, report
 
-WINDOW_CYCLES = 4
-LATENCY_CYCLES = 3
 BAND_READ_DELAY = 30e-9
 
 
@@ -29,17 +24,14 @@ def judge(steps):
 def measure(folder):
     plot = load(folder, "compare.raw")
     t = plot["time"]
-    vlogic = float(np.max(np.real(vector(plot, "dvdd"))))
-    threshold = 0.5 * vlogic
-    t_en = wave.crossings(t, np.real(vector(plot, "en")), threshold)[0]
+    threshold, t_en = logic_timing(plot)
     tank = differential(plot, "x1.xa.tp", "x1.xa.tn")
 
     steps = []
     errors = []
     after = t_en
     for step, bit in ((1, 3), (2, 2)):
-        count, cycles, when = count_check(plot, tank, after, threshold, WINDOW_CYCLES,
-                                          LATENCY_CYCLES)
+        count, cycles, when = count_check(plot, tank, after, threshold)
         target = wave.bus_value(t, bus(plot, "t", 12), when, threshold)
         band = wave.bus_value(t, bus(plot, "b", 4), min(when + BAND_READ_DELAY, t[-1]), threshold)
         kept = bool(band >> bit & 1)

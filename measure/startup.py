@@ -3,14 +3,12 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, wave
-from measure.bench import (bus, circuit_devices, count_check, differential, load, lv_peak, main,
-                           report, vce_peak)
+from measure import wave
+from measure.bench import (bus, circuit_devices, count_check, differential, load, logic_timing,
+                           lv_peak, main, report, vce_peak)
 from measure.raw import vector
 from measure.saves import LV_MODELS, NPN_MODELS
 
-WINDOW_CYCLES = 4
-LATENCY_CYCLES = 3
 FINAL_FROM = 20e-9
 SUPPLY_FROM = 200e-9
 SUPPLY_TO = 300e-9
@@ -19,12 +17,7 @@ SUPPLY_TO = 300e-9
 def measure(folder):
     plot = load(folder, "startup.raw")
     t = plot["time"]
-    vlogic = float(np.max(np.real(vector(plot, "v(dvdd)"))))
-    threshold = 0.5 * vlogic
-    enable = wave.crossings(t, np.real(vector(plot, "en")), threshold)
-    if enable.size == 0:
-        raise MeasureError("en never rises")
-    t_en = enable[0]
+    threshold, t_en = logic_timing(plot)
     tank = differential(plot, "x1.xa.tp", "x1.xa.tn")
 
     # final amplitude at the code that the circuit starts on, before the search moves it
@@ -38,7 +31,7 @@ def measure(folder):
     supply = -(np.real(vector(plot, "i(vavdd)")) + np.real(vector(plot, "i(vdvdd)")))
     idd = wave.mean_between(t, supply, t_en + SUPPLY_FROM, t_en + SUPPLY_TO)
 
-    count, cycles, when = count_check(plot, tank, t_en, threshold, WINDOW_CYCLES, LATENCY_CYCLES)
+    count, cycles, when = count_check(plot, tank, t_en, threshold)
     print(f"startup: count {count} at {when * 1e9:.1f} ns against {cycles:.2f} tank cycles / 16")
 
     lv = lv_peak([plot], circuit_devices(folder, LV_MODELS))

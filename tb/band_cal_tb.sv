@@ -172,6 +172,22 @@ module band_cal_tb;
     end
 
     // Cases
+    task automatic out_of_band(input string name, input logic [11:0] value,
+                               input logic [3:0] code);
+        int failures_before;
+        bit finished;
+        failures_before = failures;
+        $display("case %s", name);
+        restart(1.0);
+        target = value;
+        en = 1'b1;
+        wait_done(20000, finished);
+        check(finished && cal_error, "no cal_error");
+        check(band == code, $sformatf("code %0d, expected %0d", band, code));
+        $display("  %s: code %0d, count %0d, error flag %0b", name, band, count, cal_error);
+        finish_case(name, failures_before);
+    endtask
+
     initial begin
         int      start_failures;
         bit      finished;
@@ -260,27 +276,8 @@ module band_cal_tb;
         finish_case("reset_in_window", start_failures);
 
         // Targets outside the band
-        start_failures = failures;
-        $display("case target_above");
-        restart(1.0);
-        target = 12'd2600;
-        en = 1'b1;
-        wait_done(20000, finished);
-        check(finished && cal_error, "no cal_error");
-        check(band == 4'd0, $sformatf("code %0d, expected 0", band));
-        $display("  target_above: code %0d, count %0d, error flag %0b", band, count, cal_error);
-        finish_case("target_above", start_failures);
-
-        start_failures = failures;
-        $display("case target_below");
-        restart(1.0);
-        target = 12'd1800;
-        en = 1'b1;
-        wait_done(20000, finished);
-        check(finished && cal_error, "no cal_error");
-        check(band == 4'd15, $sformatf("code %0d, expected 15", band));
-        $display("  target_below: code %0d, count %0d, error flag %0b", band, count, cal_error);
-        finish_case("target_below", start_failures);
+        out_of_band("target_above", 12'd2600, 4'd0);
+        out_of_band("target_below", 12'd1800, 4'd15);
 
         // Target just inside the top band, so code 0 is counted last
         start_failures = failures;

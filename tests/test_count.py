@@ -21,7 +21,7 @@ def record(count, changed=400.3e-9, f_tank=5.5e9):
 
 def test_a_right_count_is_within_quantisation():
     plot, tank = record(34)
-    count, cycles, when = count_check(plot, tank, 10e-9, 0.6, 4, 3)
+    count, cycles, when = count_check(plot, tank, 10e-9, 0.6)
     assert count == 34
     assert cycles == pytest.approx(5.5e9 * 100e-9 / 16, rel=1e-3)
     assert when == pytest.approx(400.3e-9, abs=STEP)
@@ -29,23 +29,35 @@ def test_a_right_count_is_within_quantisation():
 
 def test_a_halved_division_is_far_off():
     plot, tank = record(17)
-    count, cycles, _when = count_check(plot, tank, 10e-9, 0.6, 4, 3)
+    count, cycles, _when = count_check(plot, tank, 10e-9, 0.6)
     assert abs(count - cycles) > 10
 
 
 def test_the_window_follows_the_tank_frequency():
     plot, tank = record(34, f_tank=2.75e9)
-    _count, cycles, _when = count_check(plot, tank, 10e-9, 0.6, 4, 3)
+    _count, cycles, _when = count_check(plot, tank, 10e-9, 0.6)
     assert cycles == pytest.approx(2.75e9 * 100e-9 / 16, rel=1e-3)
 
 
 def test_no_count_fails():
     plot, tank = record(0)
     with pytest.raises(MeasureError):
-        count_check(plot, tank, 10e-9, 0.6, 4, 3)
+        count_check(plot, tank, 10e-9, 0.6)
 
 
 def test_a_count_too_early_for_its_window_fails():
     plot, tank = record(34, changed=60e-9)
     with pytest.raises(MeasureError):
-        count_check(plot, tank, 10e-9, 0.6, 4, 3)
+        count_check(plot, tank, 10e-9, 0.6)
+
+
+def test_logic_timing_finds_en_and_fails_without_it():
+    from measure.bench import logic_timing
+    t = np.linspace(0.0, 10e-9, 101)
+    plot = {"time": t, "dvdd": np.full_like(t, 1.14), "en": np.where(t >= 5e-9, 1.14, 0.0)}
+    threshold, t_en = logic_timing(plot)
+    assert threshold == pytest.approx(0.57)
+    assert t_en == pytest.approx(5e-9, abs=1e-10)
+    plot["en"] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        logic_timing(plot)
