@@ -42,7 +42,7 @@ XC1 mid gnd cap_cmim w=6u l=6u                 ; 55 fF, holds the bias against s
 .subckt bank_unit tp tn b bias gnd
 XCP tp xp cap_cmim w=6.5u l=6.5u               ; 63 fF, 24 fF differential step after the off switch's share
 XCN tn xn cap_cmim w=6.5u l=6.5u
-XMS xp b xn gnd sg13_lv_nmos w=30u l=0.13u ng=10 as=5.6p ad=5.6p ps=41u pd=41u    ; 3 um fingers, unit Q about 40 at code 15
+XMS xp b xn gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=6.7p ad=6.7p ps=49u pd=49u    ; 3 um fingers, Q of 40 at code 15 with dvdd at 1.14 V
 XRP xp bias gnd rhigh w=0.5u l=40u b=0        ; 110 kohm, sets the node level without loading the tank
 XRN xn bias gnd rhigh w=0.5u l=40u b=0
 .ends bank_unit

@@ -41,33 +41,43 @@ signoff/vco.toml``.
 Blocks
 ------
 
+The figures in this table are typical, from the bench named in each row, in the sign-off run.
+Sizes are design values.
+
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Design
+     - Typical figures (bench)
    * - core
-     - Two npn13G2 followers (2 x Nx=8 a half) at 3.4 mA a half, 1.84 pF base-emitter and
-       emitter Colpitts capacitors with the Cf pair joined at a floating node, 25 + 32 ohm rppd
-       sense resistor tapped and bypassed by 2 pF, 50 ohm tail resistors, Q3 Nx=2 fed back
-       through a 30 to 1 diode level shift, centre tap biased through 1.5 kohm with 1.84 pF
+     - Two npn13G2 followers (2 x Nx=8 a half), 1.84 pF base-emitter and emitter Colpitts
+       capacitors with the Cf pair joined at a floating node, 25 + 32 ohm rppd sense resistor
+       tapped and bypassed by 2 pF, 50 ohm tail resistors, Q3 Nx=2 fed back through a 30 to 1
+       diode level shift, centre tap biased through 1.5 kohm with 1.84 pF
+     - Q1 at 3.41 mA a half, core 7.09 mA, start-up margin 1.56 at code 15 (``margin``)
    * - coil
-     - 1.0 nH differential, Q of 10 at 5.5 GHz, lowest coupling 0 and 0.5 by default
+     - 1.0 nH differential, Q of 10 at 5.5 GHz, coupling 0.5 by default and 0 at the lowest
+     - in-phase loop gain -4.1 at coupling 0 (``margin``)
    * - bank
-     - 15 units of two 63 fF cap_cmim with a 30 um sg13_lv switch, binary weighted, 24.8 fF step
-       at typical, Q of 40 or more at code 15
+     - 15 units of two 63 fF cap_cmim with a 36 um sg13_lv switch, binary weighted
+     - 125 fF off, 23.9 fF step, Q of 50 at code 15 (``bank``)
    * - varactor
      - Two 22 um2 sg13_lv PMOS with the well on vtune, AC-coupled through 1.2 pF, gates biased at
-       0.34 V through 7.5 kohm, 38 to 111 fF differential
+       0.34 V through 7.5 kohm
+     - 38 to 111 fF differential, Q of 22 or more (``varactor``)
    * - buffer
-     - npn13G2 followers (Nx=2) on npn mirrors, about 1 mA a side at typical
+     - npn13G2 followers (Nx=2) on npn mirrors of 12 to 1 from a 100 uA reference
+     - 456 mVpp or more into the prescaler at every corner (``band``)
    * - prescaler
-     - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks, 2.8 mA with the converter
+     - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks
+     - ratio error 0.010% at 7 GHz, 2.84 mA with the converter (``prescaler``)
    * - cml2cmos
-     - Symmetrical OTA into two inverters on dvdd, 51% duty cycle at typical
+     - Symmetrical OTA into two inverters on dvdd
+     - 51% duty cycle (``prescaler``)
    * - bias
-     - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, 47 uA a unit at typical,
-       gated by en
+     - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, gated by en
+     - 47.2 uA a unit, 34 at slow_cold and 62 at fast_hot (``bias``)
 
 Known limits of this cut
 ------------------------

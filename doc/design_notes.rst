@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the first cut was built, with its cause and the fix taken.
-The figures come from schematic runs of the named bench at the named corner.
+The figures come from schematic runs of the named bench at the named corner, on the design as it
+stood at the time. Where a note says so, the figure came from a scratch deck that was not kept.
 
 Core and coil
 -------------
@@ -20,8 +21,7 @@ No Colpitts divider without a base-emitter capacitor
 Cf joined at a floating node
    With each Cf to ground and Cct grounding the centre tap, each half is a Colpitts oscillator of
    its own and can start in phase. The two Cf now meet at one node with a 20 kohm rhigh to ground
-   for its DC level. The ``margin`` bench finds the in-phase loop gain negative (-4.1 at typical),
-   and an in-phase kick decays in a transient at coil couplings of 0 and 0.5.
+   for its DC level. The ``margin`` bench finds the in-phase loop gain negative (-4.1 at typical).
 
 Noise suppression limited by the diode reference
    D's shot noise, Q3's base resistance and Rf2's noise form a reference that the loop copies onto
@@ -36,7 +36,13 @@ A smaller Rf2 broke the noise row
 
 Low amplitude with a small C1
    In the current-limited regime the amplitude scales with C1 / (C1 + Cf). With C1 below Cf, code
-   15 at slow_cold swung only 0.38 Vpp. Equal capacitors raised it to 0.51 Vpp.
+   15 at slow_cold swung only 0.38 Vpp in the scratch core transient (not kept). Equal capacitors
+   raised it to 0.51 Vpp there.
+
+In-phase kick decays
+   A core transient from a scratch deck (not kept), kicked in phase, decayed at coil couplings of 0
+   and 0.5 at every corner. The same deck at ff, 1.575 V and -40 C with fast passives put Q1's Vce
+   at 1.40 V at code 0. The ``margin`` bench keeps the in-phase check as a row.
 
 Loop crossing too low
    With Cct at 9.8 pF the CCNF loop crossed at 18 to 24 MHz, below the planned 50 MHz. Cct of
@@ -62,7 +68,8 @@ Balanced dividers never divide
 Tail in triode from a supply-ratio clock bias
    With the first clock pair at 0.75 of dvdd, the tail sat at 0.06 to 0.15 V. Every clock pair is
    now AC-coupled and biased one resistor drop above the ``ipre`` mirror diode, so its common mode
-   follows the diode. DC-coupled later stages had fallen into triode and oscillated near 3.2 GHz.
+   follows the diode. DC-coupled later stages had fallen into triode and oscillated near 3.2 GHz
+   in a scratch stage-by-stage deck (not kept).
 
 Latch gain too low at fast_hot
    With 0.4 to 0.5 V of swing and narrow pairs the hold loop gain was near 1, and the stages
@@ -71,7 +78,8 @@ Latch gain too low at fast_hot
 
 Bias spread at slow_cold
    The resistor-set bias gives about 70% of its nominal current at slow_cold, which left stage 1's
-   output at 0.2 Vpp. Stage 1 now has 64 tail fingers with 750 ohm loads and stage 2 has 32.
+   output at 0.2 Vpp (scratch sweep deck, not kept). Stage 1 now has 64 tail fingers with 750 ohm
+   loads and stage 2 has 32.
 
 Bank, varactor and bias
 -----------------------
@@ -83,16 +91,51 @@ The lv PMOS gives no accumulation in range
    0.6 to 0.9 V. Capacitance rises with vtune, so frequency falls with it.
 
 Bias resistors loaded the bank
-   With 21 kohm rppd bias resistors on each switch node the bank's Q at code 0 was 13. They are now
-   110 kohm rhigh, and with 30 um switches the Q at code 15 is 40 or more at every corner.
+   With 21 kohm rppd bias resistors on each switch node the bank's Q at code 0 was 13 (scratch AC
+   deck, not kept). They are now 110 kohm rhigh.
+
+Switch Q at slow_cold hidden by an ideal gate drive
+   The scratch AC deck drove the switch gates at 1.2 V at every corner and gave a Q of 40 at code
+   15 at slow_cold. The ``bank`` bench drives them from the corner's dvdd through 100 ohm and gave
+   36.5 with 30 um switches. The switches are now 36 um, which gives 43.7 at slow_cold and adds
+   14 fF of off capacitance.
 
 Bias spread over corners
    The reference is (avdd - Vsg) / R through a thick-oxide PMOS, which gives 47 uA a unit at
-   typical but 34 uA at slow_cold and 62 uA at fast_hot. Every block was sized for that spread.
+   typical but 34 uA at slow_cold and 62 uA at fast_hot (``bias`` bench). Every block was sized for that spread.
    A reference with a smaller spread is left for a later cut.
+
+Logic
+-----
+
+Count domain unknown after reset
+   With rst_n low from time zero and div_clk dead, the count domain's flip-flops stayed unknown in
+   Icarus, because their asynchronous clear never had an edge. The flush signal now resets low, so
+   the clear falls one cycle after reset while the window is closed.
+
+Icarus refused two constructs
+   Icarus 13 rejects an enum assigned from a conditional expression without a cast, and would not
+   parse a variable named ``before``. The first is an if/else and the second was renamed.
+
+Smoke deck too slow
+   A ``tran 10p`` limit held the co-simulation smoke deck at 3.5 minutes. A 1 ns limit keeps the
+   sources' edges as breakpoints and runs it in about 30 s.
+
+Testbench race
+   Checks made right after ``@(posedge dut.window_open)`` raced the block that records the time.
+   They now wait 1 ns.
 
 Whole circuit
 -------------
+
+Kit cells counted as own devices
+   The first band post script flattened the run's netlist, which holds the kit's standard cells,
+   and asked for nodes that no save list held. The checks now flatten the project's own circuits,
+   since the kit cells run from dvdd and cannot exceed it.
+
+Compare target too close
+   The first compare target of 31 lay 2.5 counts from code 8's 33.5, under the 3 counts the review
+   asks. It is now 30, with 35 for the second step at code 12, both more than 3 counts away.
 
 The co-simulation cannot be restarted
    Icarus under d_cosim runs once, so a deck with an operating point before its transient, or

@@ -59,8 +59,8 @@ yet is listed in ``signoff/pending``.
      - Q1's collector-emitter voltage peaked at 1.505 V with fast passives at 1.575 V and -40 C,
        a crossing that CI does not run.
      - serious
-     - Rt and Rc were checked at that crossing. A core transient there (ff, 1.575 V, -40 C, fast
-       passives, code 0) peaked at 1.40 V.
+     - Rt and Rc were checked at that crossing. A core transient from a scratch deck, not kept
+       (ff, 1.575 V, -40 C, fast passives, code 0), peaked at 1.40 V.
      - ``vce_max`` row at every corner; the whole-circuit crossing runs are listed in
        ``signoff/pending``
    * - 8

@@ -99,7 +99,7 @@ def vector(plot, name):
     """One vector of a plot by name, as ngspice may spell it, which must be there."""
     key = name.lower()
     inner = key[2:-1] if key[:2] in ("v(", "i(") and key.endswith(")") else key
-    for spelling in (key, inner, f"v({inner})", f"{inner}#branch"):
+    for spelling in (key, inner, f"v({inner})", f"i({inner})", f"{inner}#branch"):
         if spelling in plot:
             return plot[spelling]
     raise MeasureError(f"no vector {name} in plot {plot.get('name', '')}")

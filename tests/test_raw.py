@@ -50,7 +50,8 @@ def test_missing_file_and_vector_fail(tmp_path):
 
 
 def test_vector_spellings():
-    plot = {"name": "t", "tp": 1, "v(lo_p)": 2, "vavdd#branch": 3}
+    plot = {"name": "t", "tp": 1, "v(lo_p)": 2, "vavdd#branch": 3, "i(y0)": 4}
     assert vector(plot, "v(tp)") == 1
     assert vector(plot, "lo_p") == 2
     assert vector(plot, "i(vavdd)") == 3
+    assert vector(plot, "y0") == 4
