@@ -159,7 +159,7 @@ The co-simulation drops the logic's reset value
 Slow start at slow_cold on code 8
    Started on code 8 instead of code 0, the ``startup`` bench at slow_cold grows from the kT/C kick
    with a time constant of about 2.5 ns and settles slowly over the next 40 ns, which gives a t90 of
-   27.5 ns against 6.7 ns at typical. The row is met; the margin to its 50 ns limit is smallest there.
+   28.1 ns against 5.9 ns at typical. The row is met; the margin to its 50 ns limit is smallest there.
 
 Thin-oxide stress above 1.32 V (first attempt)
    The ``band`` and ``startup`` benches find up to 1.59 V across an own sg13_lv device at fast_hot.

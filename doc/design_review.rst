@@ -42,7 +42,7 @@ yet is listed in ``signoff/pending``.
      - With a 21 fF LSB the lowest band at fast_hot stayed above 5.20 GHz.
      - serious
      - LSB of 23.5 to 25 fF and a varactor of about 3 LSB.
-     - ``band_low`` and ``band_high`` rows at every corner
+     - ``band_low`` and ``band_high`` rows at every corner, ``bank_step`` at typical
    * - 5
      - A varactor tied straight to the tank saw up to 1.46 V across its thin oxide.
      - serious

@@ -31,14 +31,14 @@ makes, `signoff run signoff/vco.toml`, on this revision. Rows marked open are li
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.869 | 4.639 | 5.132 | met |
-| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.172 | 5.920 | 6.429 | met |
-| swing into the prescaler, least band edge | at least 400 mVpp | 635 | 450 | 912 | met |
-| startup, t90 after en | at most 50 ns | 6.7 | 27.5 | 5.4 | met |
+| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.867 | 4.637 | 5.129 | met |
+| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.111 | 5.862 | 6.365 | met |
+| swing into the prescaler, least band edge | at least 400 mVpp | 642 | 456 | 918 | met |
+| startup, t90 after en | at most 50 ns | 5.9 | 28.1 | 4.7 | met |
 | supply_current, avdd and dvdd, code held | at most 15 mA | 12.4 | | | met |
-| vce_max of any npn13G2 | at most 1.5 V | 1.31 | 1.29 | 1.37 | met |
-| function, count against tank cycles | at most 1 count | 0.49 | 0.19 | 0.05 | met |
-| compare_count, two search steps | at most 1 count | 0.49 | | | met |
+| vce_max of any npn13G2 | at most 1.5 V | 1.31 | 1.28 | 1.37 | met |
+| function, count against tank cycles | at most 1 count | 0.39 | 0.07 | 0.08 | met |
+| compare_count, two search steps | at most 1 count | 0.39 | | | met |
 | compare_decision | 1 | 1 | | | met |
 | noise_suppression at 10 kHz | at least 6 dB | 7.9 | 8.3 | 7.6 | met |
 | loop_margin of the CCNF loop | at least 45 deg | 115 | 112 | 116 | met |
@@ -49,9 +49,11 @@ makes, `signoff run signoff/vco.toml`, on this revision. Rows marked open are li
 | startup_margin, small-signal, least band edge | at least 1.3 | 1.56 | 1.58 | 1.62 | met |
 | inphase_margin, greatest in-phase resonance | at most 1 | -4.1 | -3.7 | -4.3 | met |
 | held_reference, held core's I_E1 error | at most 1 % | 0.001 | 0.0003 | 0.0008 | met |
-| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 9.9 | 9.7 | 8.9 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 9.6 | 9.4 | 8.8 | met |
 | prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.008 | 0.011 | met |
-| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.48 | 1.46 | 1.59 | open |
+| bank_switch_q at code 15 | at least 40 | 50.1 | 43.7 | 52.3 | met |
+| bank_step, mean step at typical | at least 23.5 fF | 23.9 | | | met |
+| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.46 | 1.43 | 1.59 | open |
 | lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.44 | 1.29 | 1.57 | open |
 
 The startup_margin and inphase_margin rows come from the ``margin`` bench, which loads the core and
@@ -106,12 +108,15 @@ The figures that are not met yet, and every part of the specification not built 
 | loop | low-frequency CCNF loop gain at the centre tap | about 1 s |
 | margin | small-signal start-up margin at both band edges, in-phase loop gain | about 1 s |
 | prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | 17 s a sample |
+| bias | the bias block into copies of its loads, enabled and disabled | 1.1 s |
+| bank | sixteen copies of the bank at 5.5 GHz, one a code | 2.0 s |
+| varactor | twelve copies of the varactor at 5.5 GHz, vtune 0.2 to 1.3 V | 1.2 s |
 | logic | self-checking Icarus bench and reset test of `band_cal` | 1.2 s |
 
 Each time is the user CPU time of one ngspice thread, measured with `signoff sim signoff/vco.toml
 BENCH --corner CORNER` on this machine while at most one other run was going. A whole-circuit step
 costs about 2.7 ms on the analog top level and about 4 ms with the logic's co-simulation, at steps
-of about 3 ps. The whole `signoff run` took 8.9 min of wall time and 42 min of CPU time on 8 cores
+of about 3 ps. The whole `signoff run` took 9.0 min of wall time and 43 min of CPU time on 8 cores
 in the CI run, fault included.
 
 ## Files
