@@ -19,7 +19,7 @@ build/saves/%.inc: $(CIRCUITS) measure/saves.py measure/netlist.py
 
 # main job: the whole circuit at typical
 sim: all
-	signoff sim signoff/vco.toml startup --corner typical
+	$(PYTHON) -m scripts.sim
 
 # build, unit tests, then sign-off on every configuration
 test: all pytest signoff

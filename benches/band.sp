@@ -10,6 +10,8 @@ Band edges of the whole VCO
 .param vt = 0.2
 .param ten = 1n
 .param en0 = 0
+.param toff = 1
+.param ton = 2
 
 .include benches/supplies.inc
 

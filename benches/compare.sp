@@ -11,6 +11,8 @@ Two search steps of the whole VCO
 .param man = 0
 .param ten = 5n
 .param en0 = 0
+.param toff = 1
+.param ton = 2
 .include benches/vco_bench.inc
 
 * targets before and after the first decision

@@ -2,6 +2,7 @@ CCNF loop gain
 
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/bias.sp
 
 * The loop gain is taken at the centre tap by Blackman's relation,
 * T = Zheld/Zclosed - 1, where Zclosed is the impedance from ct to ground and
@@ -10,14 +11,14 @@ CCNF loop gain
 * opens the loop as well, so the short-circuit return ratio is zero.
 
 Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vlogic}
 Ven enin 0 {vlogic}
 
 * Closed loop. The stand-in sits across the tank, which leaves the loop the
 * least common-mode capacitance and so the least phase margin. The coil has
 * its lowest coupling.
 XRena enin ena 0 rppd w=1u l=3u b=0
-XRfpa avdd idpa 0 rppd w=2u l=80u b=0
-XRfna avdd idna 0 rppd w=2u l=80u b=0
+XBa avdd dvdd 0 ena idpa idna ibufa iprea icva bias
 Xa avdd 0 ena tpa tna cta cpa cna idpa idna core
 Xcoila tpa tna cta coil k=0
 XCta tpa tna cap_cmim w=13.1u l=13.1u
@@ -27,8 +28,7 @@ Ia 0 cta dc 0 ac 1
 
 * held open
 XRenb enin enb 0 rppd w=1u l=3u b=0
-XRfpb avdd idpb 0 rppd w=2u l=80u b=0
-XRfnb avdd idnb 0 rppd w=2u l=80u b=0
+XBb avdd dvdd 0 enb idpb idnb ibufb ipreb icvb bias
 Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb core
 Xcoilb tpb tnb ctb coil k=0
 XCtb tpb tnb cap_cmim w=13.1u l=13.1u
@@ -37,6 +37,14 @@ XCnb cnb 0 cap_cmim w=4u l=4u
 Ib 0 ctb dc 0 ac 1
 Vholdp idpb xb.fp dc 0.8
 Vholdn idnb xb.fn dc 0.8
+
+* bias outputs into their usual levels
+Vbufa ibufa 0 0.8
+Vprea iprea 0 0.8
+Vcva icva 0 0.6
+Vbufb ibufb 0 0.8
+Vpreb ipreb 0 0.8
+Vcvb icvb 0 0.6
 
 .control
 echo "loop: operating point"

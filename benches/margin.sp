@@ -2,6 +2,7 @@ CCNF core start-up margin and operating point
 
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/bias.sp
 
 * The start-up margin is the ratio of the core's negative conductance to the
 * tank's loss at the resonance, from small-signal admittances. The core's
@@ -29,15 +30,16 @@ XRbp xp 0 0 rppd w=200u l=0.5u b=0
 XRbn xn 0 0 rppd w=200u l=0.5u b=0
 .ends tank15
 
-* Core at code 0 with its own supply. Its bias feed has a switch, which
-* opens to leave idp and idn floating when disabled, as the bias block does.
+* Core at code 0 with its own supply and bias block, which the disabled
+* operating point turns off
 Vavdd0 avdd0 0 {vdd}
+Vdvdd0 dvdd0 0 {vlogic}
 Ven0 enin0 0 {vlogic}
-Voff0 off0 0 dc 0
 XRen0 enin0 en0 0 rppd w=1u l=3u b=0
-XMs0 bias0 off0 avdd0 avdd0 sg13_hv_pmos w=20u l=0.5u as=10p ad=10p ps=42u pd=42u
-XRfp0 bias0 idp0 0 rppd w=2u l=80u b=0
-XRfn0 bias0 idn0 0 rppd w=2u l=80u b=0
+XB0 avdd0 dvdd0 0 en0 idp0 idn0 ibuf0 ipre0 icv0 bias
+Vbuf0 ibuf0 0 0.8
+Vpre0 ipre0 0 0.8
+Vcv0 icv0 0 0.6
 X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 core
 Xcoil0 tp0 tn0 ct0 coil k={kmin}
 Xtank0 tp0 tn0 tank0
@@ -49,10 +51,13 @@ Icn0 0 tn0 dc 0 ac 0
 
 * core at code 15
 Vavdd15 avdd15 0 {vdd}
+Vdvdd15 dvdd15 0 {vlogic}
 Ven15 enin15 0 {vlogic}
 XRen15 enin15 en15 0 rppd w=1u l=3u b=0
-XRfp15 avdd15 idp15 0 rppd w=2u l=80u b=0
-XRfn15 avdd15 idn15 0 rppd w=2u l=80u b=0
+XB15 avdd15 dvdd15 0 en15 idp15 idn15 ibuf15 ipre15 icv15 bias
+Vbuf15 ibuf15 0 0.8
+Vpre15 ipre15 0 0.8
+Vcv15 icv15 0 0.6
 X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 core
 Xcoil15 tp15 tn15 ct15 coil k={kmin}
 Xtank15 tp15 tn15 tank15
@@ -79,7 +84,6 @@ echo "margin: operating point, enabled"
 op
 let ie1 = -1000*(@q.x0.xq1p.qnpn13g2[ie] + @q.x0.xq1p2.qnpn13g2[ie])
 let core = -1000*i(vavdd0)
-let vsupply = v(avdd0)
 
 * largest Vce of Q1, Q3 and D, both halves
 let va = v(cp0) - v(x0.e1p)
@@ -104,7 +108,6 @@ set ie1 = "$&ie1"
 set core = "$&core"
 set vce = "$&vce"
 set lv = "$&lv"
-set vsupply = "$&vsupply"
 
 * The post script finds each resonance, where the susceptance rises through zero, and takes the
 * ratio of the core's negative conductance to the tank's loss there.
@@ -138,7 +141,6 @@ write margin_cm.raw ycm0 ytankcm0 ycm15 ytankcm15
 
 echo "margin: operating point, disabled"
 alter ven0 dc = 0
-alter voff0 dc = $vsupply
 op
 let vce = $vce
 let lv = $lv

@@ -1,19 +1,22 @@
 Start-up of the whole VCO
-* The whole circuit from en low, with the logic running its first search step at a 4-cycle window.
-* The post script times the envelope, reads the first count and checks every npn and lv device,
-* disabled before en rises and running after.
+* The whole circuit from en low, with the logic holding code 8 in manual mode and reading the count
+* back at a 4-cycle window. The post script times the envelope, reads the first count, takes the
+* supply current with the code held and checks every npn and lv device, disabled before en rises
+* and running after.
 .include circuits/vco.sp
 .include circuits/band_cal.sp
 .include $ROOT/build/saves/vco.inc
 
 .param code = 8
 .param vt = 0.75
-.param man = 0
+.param man = 1
 .param ten = 5n
 .param en0 = 0
+.param toff = 1
+.param ton = 2
 .include benches/vco_bench.inc
 
-* target 34 counts, near code 8 at a 4-cycle window
+* target 34 counts, unused in manual mode
 Vt0 t0 0 0
 Vt1 t1 0 {vlogic}
 Vt2 t2 0 0

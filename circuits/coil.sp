@@ -12,9 +12,11 @@ Lp tp xp {0.5n/(1+k)}
 Ln xn tn {0.5n/(1+k)}
 Kpn Lp Ln {max(k,1e-6)}
 
-* series loss, 1.73 ohm a half for Q = 10 at 5.5 GHz
-XRp xp ct 0 rsil w=10u l=1.18u b=0
-XRn xn ct 0 rsil w=10u l=1.18u b=0
+* series loss, 1.73 ohm a half for Q = 10 at 5.5 GHz and 27 C
+* The loss takes the temperature coefficient of the kit's aluminium wire model and no process
+* corner, as a coil has. A kit resistor would bring a poly or silicide corner.
+Rp xp ct 1.728 tc1=3.53e-3
+Rn xn ct 1.728 tc1=3.53e-3
 
 * substrate capacitance, estimated
 XCsp tp 0 cparasitic c={csub}

@@ -10,7 +10,7 @@ XCfp e1p cj cap_cmim w=35u l=35u             $ 1.84 pF Cf, with C1 a 460 fF diff
 XRf1p e1p tapp gnd rppd w=40u l=3.58u b=0    $ 25 ohm, with Rt the emitter load at the carrier
 XRf2p tapp fp gnd rppd w=120u l=14.5u b=0    $ 32 ohm sense, wide to cut its 1/f noise
 XCbp tapp fp cap_cmim w=36.5u l=36.5u        $ 2.0 pF, keeps the carrier off D and Q3
-XRtp fp foot gnd rppd w=40u l=7.42u b=0      $ 50 ohm tail
+XRtp fp foot gnd rppd w=40u l=5.19u b=0      $ 35 ohm tail, low enough to leave Rct the drop that the loop gain needs at 1.425 V
 XQ3p tp idp fp gnd npn13G2 Nx=2              $ 0.1 mA feedback device, Nx=2 for low rbb
 XDp1 idp idp tapp gnd npn13G2 Nx=10          $ D is 6 x Nx=10, 30 times the area of Q3
 XDp2 idp idp tapp gnd npn13G2 Nx=10
@@ -18,6 +18,7 @@ XDp3 idp idp tapp gnd npn13G2 Nx=10
 XDp4 idp idp tapp gnd npn13G2 Nx=10
 XDp5 idp idp tapp gnd npn13G2 Nx=10
 XDp6 idp idp tapp gnd npn13G2 Nx=10
+XCdp idp tapp cap_cmim w=20u l=20u           $ 0.6 pF across D, so Q3's base follows the tap at the carrier
 XRcp avdd cp gnd rppd w=10u l=1.65u b=0      $ 50 ohm pick-off for the buffer
 
 * n half, sized as the p half
@@ -28,7 +29,7 @@ XCfn e1n cj cap_cmim w=35u l=35u
 XRf1n e1n tapn gnd rppd w=40u l=3.58u b=0
 XRf2n tapn fn gnd rppd w=120u l=14.5u b=0
 XCbn tapn fn cap_cmim w=36.5u l=36.5u
-XRtn fn foot gnd rppd w=40u l=7.42u b=0
+XRtn fn foot gnd rppd w=40u l=5.19u b=0
 XQ3n tn idn fn gnd npn13G2 Nx=2
 XDn1 idn idn tapn gnd npn13G2 Nx=10
 XDn2 idn idn tapn gnd npn13G2 Nx=10
@@ -36,6 +37,7 @@ XDn3 idn idn tapn gnd npn13G2 Nx=10
 XDn4 idn idn tapn gnd npn13G2 Nx=10
 XDn5 idn idn tapn gnd npn13G2 Nx=10
 XDn6 idn idn tapn gnd npn13G2 Nx=10
+XCdn idn tapn cap_cmim w=20u l=20u
 XRcn avdd cn gnd rppd w=10u l=1.65u b=0
 
 * The two Cf meet at cj rather than ground, so that only the differential

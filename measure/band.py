@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import wave
+from measure import MeasureError, wave
 from measure.bench import (circuit_devices, differential, load, lv_peak, main, report, vce_peak)
 from measure.raw import vector
 from measure.saves import LV_MODELS, NPN_MODELS
@@ -11,6 +11,17 @@ from measure.saves import LV_MODELS, NPN_MODELS
 TOP = "vco_analog"
 RUNS = [(0, 0.2), (0, 1.3), (15, 0.2), (15, 1.3)]
 STEADY = 45e-9
+
+# band that the specification requires at every corner
+BAND_LOW = 5.20e9
+BAND_HIGH = 5.80e9
+
+
+def edge_margins(f_low, f_high):
+    """How far each band edge reaches past the required band, in %."""
+    if not (f_low > 0 and f_high > 0):
+        raise MeasureError("band edges must be positive frequencies")
+    return 100.0 * (1.0 - f_low / BAND_LOW), 100.0 * (f_high / BAND_HIGH - 1.0)
 
 
 def emitter_sense(plot, start):
@@ -52,9 +63,14 @@ def measure(folder):
     lv = lv_peak([off, dc, *plots.values()], circuit_devices(folder, LV_MODELS, TOP))
     vce = vce_peak([off, dc, *plots.values()], circuit_devices(folder, NPN_MODELS, TOP))
     print(f"band: worst lv device {lv[1]} across {lv[2]}, worst npn {vce[1]}")
+    f_high = max(frequencies[(0, vt)] for vt in (0.2, 1.3))
+    f_low = min(frequencies[(15, vt)] for vt in (0.2, 1.3))
+    low_margin, high_margin = edge_margins(f_low, f_high)
     figures = {
-        "f_max_ghz": max(frequencies[(0, vt)] for vt in (0.2, 1.3)) / 1e9,
-        "f_min_ghz": min(frequencies[(15, vt)] for vt in (0.2, 1.3)) / 1e9,
+        "f_max_ghz": f_high / 1e9,
+        "f_min_ghz": f_low / 1e9,
+        "low_margin_pct": low_margin,
+        "high_margin_pct": high_margin,
         "swing_min_mvpp": min(swings.values()) * 1e3,
         "lv_peak_v": lv[0],
         "vce_max_v": vce[0],
