@@ -4,7 +4,7 @@ PYTHON ?= python3
 CIRCUITS := $(wildcard circuits/*.sp)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff saves clean
+.PHONY: all sim test pytest signoff saves crossings clean
 
 all: logic saves
 
@@ -20,6 +20,10 @@ build/saves/%.inc: $(CIRCUITS) measure/saves.py measure/netlist.py
 # main job: the whole circuit at typical
 sim: all
 	$(PYTHON) -m scripts.sim
+
+# crossings outside CI, recorded in doc/crossings.rst
+crossings: all
+	$(PYTHON) -m scripts.crossings
 
 # build, unit tests, then sign-off on every configuration
 test: all pytest signoff
