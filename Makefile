@@ -4,11 +4,12 @@ PYTHON ?= python3
 CIRCUITS := $(wildcard circuits/*.sp)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff saves crossings clean
+.PHONY: all sim test pytest signoff saves crossings sense-run clean
 
 all: logic saves
 
 include mk/logic.mk
+include mk/layout.mk
 
 # save lists of the whole-circuit benches
 saves: build/saves/vco.inc build/saves/vco_analog.inc
@@ -24,6 +25,10 @@ sim: all
 # crossings outside CI, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) -m scripts.crossings
+
+# band bench at slow_cold with the drawn sense-path resistance added to the schematic
+sense-run: all
+	$(PYTHON) -m scripts.patched_run tests/cases/sense_wires.patch band --corner slow_cold
 
 # build, unit tests, then sign-off on every configuration
 test: all pytest signoff

@@ -31,12 +31,14 @@ XRbn xn 0 0 rppd w=200u l=0.5u b=0
 .ends tank15
 
 * Core at code 0 with its own supply and bias block, which the disabled
-* operating point turns off
+* operating point turns off. The bias block has a supply of its own, so that
+* the core's current is read alone.
 Vavdd0 avdd0 0 {vdd}
 Vdvdd0 dvdd0 0 {vlogic}
 Ven0 enin0 0 {vlogic}
 XRen0 enin0 en0 0 rppd w=1u l=3u b=0
-XB0 avdd0 dvdd0 0 en0 idp0 idn0 ibuf0 ipre0 icv0 bias
+Vbias0 avddb0 0 {vdd}
+XB0 avddb0 dvdd0 0 en0 idp0 idn0 ibuf0 ipre0 icv0 bias
 Vbuf0 ibuf0 0 0.8
 Vpre0 ipre0 0 0.8
 Vcv0 icv0 0 0.6
@@ -67,6 +69,12 @@ Idm15 tn15 tp15 dc 0 ac 1
 Icp15 0 tp15 dc 0 ac 0
 Icn15 0 tn15 dc 0 ac 0
 
+* copy of Rf1 for its value
+* Device probes do not survive extraction, so I_E1 is read across Rf1, whose
+* resistance comes from an equal resistor outside the core at 1 mA.
+Irf1 0 rf1 dc 1m
+XRf1 rf1 0 0 rppd w=40u l=3.58u b=0
+
 * the same tanks alone
 Xcoila tpa tna 0 coil k={kmin}
 Xtanka tpa tna tank0
@@ -82,7 +90,7 @@ Icnb 0 tnb dc 0 ac 0
 .control
 echo "margin: operating point, enabled"
 op
-let ie1 = -1000*(@q.x0.xq1p.qnpn13g2[ie] + @q.x0.xq1p2.qnpn13g2[ie])
+let ie1 = (v(x0.e1p) - v(x0.tapp))/v(rf1)
 let core = -1000*i(vavdd0)
 
 * largest Vce of Q1, Q3 and D, both halves

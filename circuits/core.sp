@@ -49,12 +49,4 @@ XRct avdd ct gnd rppd w=4u l=22.8u b=0       $ 1.5 kohm, 0.3 V drop sets the loo
 XCct ct gnd cap_cmim w=35u l=35u             $ 1.84 pF, dominant pole, loop crossing 80 to 100 MHz
 XMf foot en gnd gnd sg13_lv_nmos w=200u l=0.13u ng=20 as=48p ad=48p ps=220u pd=220u $ about 25 mV at 9 mA
 
-* wire loads
-XCW1 tp gnd cparasitic c=5f
-XCW2 tn gnd cparasitic c=5f
-XCW3 e1p gnd cparasitic c=5f
-XCW4 e1n gnd cparasitic c=5f
-XCW5 cp gnd cparasitic c=5f
-XCW6 cn gnd cparasitic c=5f
-XCW7 cj gnd cparasitic c=5f
 .ends core
