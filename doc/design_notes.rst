@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, with its cause and the fix taken.
+Each note records a failure met while the design was built, with its cause and the fix taken.
 The figures come from schematic runs of the named bench at the named corner, on the design as it
 stood at the time. Where a note says so, the figure came from a scratch deck that was not kept.
 
@@ -55,6 +55,47 @@ Coil loss element refused
 Kick excited the wrong mode
    Two in-phase kick sources with separate ``agauss`` draws differ in amplitude, so the pair
    started the differential mode. Every bench now kicks the tank with one differential source.
+
+Mirror noise into D
+   Fed from two PMOS mirror outputs, as in the first cut, D carried the mirror's flicker noise,
+   and the ``noise`` bench with the bias block in place gave 0.6 dB at typical. Resistors from
+   avdd behind a 10 um thick-oxide switch gave 6.0 dB at typical and 5.2 dB at fast_hot, because
+   the switch's own flicker noise was common to both halves. An 80 um switch in deep triode gives
+   7.9 and 7.5 dB with 50 ohm tails.
+
+Little loop gain at low supply and high temperature
+   The crossing at fast transistors, 85 C and 1.425 V gave 5.5 dB of suppression with a loop gain
+   of only 2.1 dB, because the drop across Rct, which sets the loop gain, shrinks with the supply.
+   The tail resistors went from 50 to 35 ohm, which lowers the emitters by about 50 mV. That gives
+   7.1 dB there and 9.1 to 9.8 dB at the three corners, for about 5% less start-up margin.
+
+Held reference off under mismatch
+   With mismatch the held copy at the CCNF copy's Vbe3 carried up to 12% more or less emitter
+   current. A search on each half's hold voltage did not converge, because the coil joins the two
+   tank nodes and the holds set only their common level. The bench now shifts both holds together
+   until the mean emitter currents agree.
+
+Device probes lost in extraction
+   The noise and margin benches read Q1's current through device probes and took Rf1's noise out
+   by its instance name, and neither survives extraction. Rf1's value now comes from an equal
+   resistor outside the core, and the post script finds the sense resistor by the nets it joins.
+
+Coil loss with a process corner
+   The rsil loss element took the silicide's +14% at the slow corners. The kit's aluminium wire
+   model, Rparasitic, is refused in a cell's schematic by the sign-off netlister, so the loss is a
+   plain resistor with that model's temperature coefficient, 3.53e-3 per K.
+
+Tank frequency on the drawn core
+   The extracted core lowers the tank frequency by 1.7 to 2.1% at code 0 and 1.1 to 1.3% at code
+   15 (``margin`` bench), from many nets together, about 43 fF on each tank node. Moving C1 and Cf
+   off the tap plate gained only 5 MHz, so the band was moved instead (see Band).
+
+Start-up margin at slow and hot
+   The ``margin`` bench gives 1.02 to 1.07 at code 15 with slow transistors, wcs passives, 85 C and
+   1.425 V, against 1.71 at slow_cold. The coil's Q at 4.5 GHz and 85 C is only 6.8, and the
+   Colpitts divider's limit of about omega Cs / 2 leaves no room. A larger divider or Q1 gained
+   little, because it lowers the frequency with it. The ``band`` bench still swings 574 mVpp
+   there, so the crossing is recorded and the row is listed.
 
 Prescaler and converter
 -----------------------
@@ -127,6 +168,11 @@ Testbench race
 
 Whole circuit
 -------------
+
+Circuit fault hidden by extraction
+   The planted fault that tied Q3's base to Q1's emitter patched the core's schematic, which the
+   sign-off no longer simulates once the core is drawn. The circuit fault now feeds D from the
+   mirror, in the bias block, which the ``noise`` bench still simulates as a schematic.
 
 Kit cells counted as own devices
    The first band post script flattened the run's netlist, which holds the kit's standard cells,

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had the requirements and the plan only.
 They worked cases by hand with the kit's model cards and simulated nothing. A second reading of the
-plan added three cases (R2-1 to R2-3). The table keeps each finding with its failing case, its
+plan added three cases (R2-1 to R2-3). The first cut on transistors was then read and run as a
+whole, which added cases 11 to 17. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
 yet is listed in ``signoff/pending``.
 
@@ -28,7 +29,7 @@ yet is listed in ``signoff/pending``.
      - The swing on Q3's and D's junctions was rectified, so the loop cut the core current from
        1.8 to 0.7 mA a half as the amplitude grew.
      - serious
-     - D's cathode sits on the bypassed tap, so neither junction sees the carrier.
+     - D's cathode sits on the bypassed tap, so little carrier reaches either junction (see 12).
      - ``band`` bench, row ``carrier_free_loop``: average I_E1 at each band edge within 10% of its
        DC value (the whole-circuit start-up run cannot hold the DC operating point, because the
        logic's co-simulation does not survive a second analysis)
@@ -103,3 +104,62 @@ yet is listed in ``signoff/pending``.
        bench loads them so. The followers carry about 1 mA a side, and the least swing into the
        prescaler with that load is 450 mVpp at slow_cold.
      - ``band.swing_min_mvpp`` with the load fitted
+   * - 11
+     - The noise bench fed D from a 10 kohm resistor, but the product fed it from two PMOS mirror
+       outputs. With the product's feed the suppression fell to 0.6 dB at typical and -0.4 dB at
+       fast_hot, because the mirror's flicker noise moves D's voltage and the loop copies it onto
+       I_E1.
+     - serious
+     - D is fed through two 10 kohm rppd resistors behind one wide thick-oxide switch in deep
+       triode, and the noise, loop and margin benches take D's feed from the bias block itself.
+       The tail resistors went from 50 to 35 ohm, which leaves more drop across Rct and more loop
+       gain at 1.425 V.
+     - ``noise`` bench with two bias blocks, rows ``noise_suppression`` at every corner on the
+       extracted core (``vco`` and ``vco_core``) and ``noise_mismatch`` over 10 samples; planted
+       fault ``diode_fed_from_mirror``
+   * - 12
+     - Only D's junction capacitance tied idp to the bypassed tap, so part of the carrier on F
+       reached Q3's base-emitter junction. 20 fF more on idp raised carrier_free_loop from 9.6 to
+       11.0% at typical.
+     - serious
+     - A 0.6 pF MIM capacitor across D holds idp on the tap at the carrier.
+     - ``carrier_free_loop`` at every corner on the extracted core
+   * - 13
+     - The varactor's gate bias was an unfiltered divider with 7.5 kohm gate resistors, and the
+       tuning gain at vtune = 0.75 V was four times its average. That network alone gave about
+       -102 dBc/Hz at 1 MHz.
+     - serious
+     - See the varactor section of the datasheet.
+     - ``varactor_noise`` bench, row ``varactor_fm`` at every corner
+   * - 14
+     - The top band edge was 1.1% above 5.80 GHz at slow_cold on the schematic, and the drawn core
+       lowers the tank frequency by 1.2 to 2.1%.
+     - serious
+     - The band was re-centred and widened on the extracted core.
+     - rows ``band_low_margin`` and ``band_high_margin`` at every corner on the extracted core, and
+       the crossing runs
+   * - 15
+     - No bench dropped en while the circuit ran, the band bench's collector-emitter peak gated
+       nothing, and the supply current was taken during the search.
+     - serious
+     - The ``toggle`` bench drops en while the tank oscillates and raises it again. The band
+       bench's peak is a row. The start-up bench holds code 8 in manual mode, so the supply
+       current is taken with the code held.
+     - rows ``vce_band``, ``vce_toggle``, ``lv_stress_toggle`` and ``supply_current``
+   * - 16
+     - I_E1 is set by dVbe across a 32 ohm resistor, so each ohm of wire shared by D's cathode,
+       Q3's emitter and Rf2 moves it by about 3%, and a capacitance-only extraction shows none.
+     - serious
+     - D's cathode and Q3's emitter reach Rf2's heads through their own wires. The drawn sense
+       paths are estimated at 1.37 and 1.49 ohm in series with D and Q3, and no wire that carries
+       Q1's current is shared with them.
+     - ``make layout-sense`` (estimate) and ``make sense-run`` (band bench at slow_cold with the
+       estimate added), recorded in the datasheet
+   * - 17
+     - Documents claimed more than was run: a whole calibration at three corners, carrier-free
+       junctions, a varactor noise figure without its bias divider, accumulation mode, the lo_p
+       level and the supply current's conditions, and a coil loss with a resistor's process corner.
+     - minor
+     - Each claim was corrected. The coil's loss has the aluminium temperature coefficient of the
+       kit's wire model and no process corner.
+     - README and datasheet

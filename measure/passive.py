@@ -62,12 +62,57 @@ def varactor_figures(values):
     }
 
 
+# tank at the band centre, from the architecture's tank budget
+F_OSC = 5.5e9
+C_TANK = 837e-15
+
+# varactor bench grid, 0.2 to 1.3 V in 0.05 V steps
+VTUNE = [round(0.2 + 0.05 * index, 2) for index in range(23)]
+
+
+def tuning_gain(capacitance):
+    """Tuning gain in Hz/V for a differential capacitance slope in F/V, on the centre tank."""
+    return F_OSC / (2 * C_TANK) * capacitance
+
+
+def varactor_tuning(vtune, values):
+    """Tuning gain at 0.75 V, greatest and least gain between adjacent points, in GHz/V.
+
+    The gain at 0.75 V is the slope from 0.70 to 0.80 V. Frequency falls as capacitance rises, so
+    the gain is given as a magnitude and a least gain at or below zero means that frequency rises
+    somewhere in the range.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    capacitance = np.array([c for c, _q in values])
+    if vtune.size != capacitance.size or vtune.size < 3:
+        raise MeasureError("need one capacitance for each of three tuning voltages at least")
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("the tuning voltages must rise")
+    if not np.all(np.isfinite(capacitance)):
+        raise MeasureError("a capacitance is not finite")
+    below = np.nonzero(np.isclose(vtune, 0.70))[0]
+    above = np.nonzero(np.isclose(vtune, 0.80))[0]
+    if below.size != 1 or above.size != 1:
+        raise MeasureError("the sweep must hold 0.70 and 0.80 V")
+    slope_075 = (capacitance[above[0]] - capacitance[below[0]]) / 0.10
+    slopes = np.diff(capacitance) / np.diff(vtune)
+    return {
+        "k_075_ghz_per_v": tuning_gain(slope_075) / 1e9,
+        "k_max_ghz_per_v": tuning_gain(slopes.max()) / 1e9,
+        "k_min_ghz_per_v": tuning_gain(slopes.min()) / 1e9,
+    }
+
+
 def measure_bank(folder):
     report("bank", bank_figures(sweep(folder, "bank", 16)))
 
 
 def measure_varactor(folder):
-    report("varactor", varactor_figures(sweep(folder, "varactor", 12)))
+    values = sweep(folder, "varactor", len(VTUNE))
+    print(f"varactor: {len(values)} copies from {VTUNE[0]} to {VTUNE[-1]} V")
+    figures = varactor_figures(values)
+    figures.update(varactor_tuning(VTUNE, values))
+    report("varactor", figures)
 
 
 if __name__ == "__main__":

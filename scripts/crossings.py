@@ -9,8 +9,8 @@ OUT = "build/crossings"
 TABLE = "doc/crossings_table.rst"
 CROSSINGS = ["slow_mos_fast_rc", "fast_mos_slow_rc", "fast_hot_low", "slow_hot_low",
              "fast_rc_high_cold"]
-BENCHES = ["bias", "bank", "varactor", "varactor_noise", "noise", "loop", "margin", "prescaler",
-           "band", "toggle"]
+BENCHES = ["bias", "bank", "varactor", "varactor_noise", "varactor_stress", "noise", "loop",
+           "margin", "prescaler", "band", "toggle"]
 CORES = 6
 
 

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.passive import bank_figures, capacitance_q, varactor_figures
+from measure.passive import VTUNE, bank_figures, capacitance_q, varactor_figures, varactor_tuning
 
 F = 5.5e9
 
@@ -53,3 +53,60 @@ def test_varactor_figures_in_either_order():
         assert figures["cmax_ff"] == pytest.approx(111.0)
         assert figures["range_ff"] == pytest.approx(73.0)
         assert figures["q_min"] == pytest.approx(23.0)
+
+
+# tuning gain of the varactor sweep
+GAIN = 5.5e9 / (2 * 837e-15) / 1e9      # GHz/V for 1 F/V
+
+
+def ramp(slope, bump_at=None, bump=0.0):
+    """A capacitance ramp over the bench's grid, with one extra step if asked."""
+    values = []
+    for v in VTUNE:
+        c = 40e-15 + slope * (v - 0.2)
+        if bump_at is not None and v >= bump_at - 1e-9:
+            c += bump
+        values.append((c, 30.0))
+    return values
+
+
+def test_tuning_gain_of_a_known_ramp():
+    figures = varactor_tuning(VTUNE, ramp(60e-15))
+    assert figures["k_075_ghz_per_v"] == pytest.approx(60e-15 * GAIN)
+    assert figures["k_max_ghz_per_v"] == pytest.approx(60e-15 * GAIN)
+    assert figures["k_min_ghz_per_v"] == pytest.approx(60e-15 * GAIN)
+
+
+def test_tuning_gain_catches_a_doubled_slope():
+    single = varactor_tuning(VTUNE, ramp(60e-15))["k_075_ghz_per_v"]
+    double = varactor_tuning(VTUNE, ramp(120e-15))["k_075_ghz_per_v"]
+    assert double == pytest.approx(2 * single)
+
+
+def test_steepest_and_flattest_steps_are_found_wherever_they_sit():
+    for place in (0.45, 1.05):
+        steep = varactor_tuning(VTUNE, ramp(60e-15, place, 5e-15))
+        assert steep["k_max_ghz_per_v"] == pytest.approx((60e-15 + 5e-15 / 0.05) * GAIN)
+        dip = varactor_tuning(VTUNE, ramp(60e-15, place, -5e-15))
+        assert dip["k_min_ghz_per_v"] == pytest.approx((60e-15 - 5e-15 / 0.05) * GAIN)
+        assert dip["k_min_ghz_per_v"] < 0
+
+
+def test_tuning_gain_at_075_uses_the_points_either_side():
+    figures = varactor_tuning(VTUNE, ramp(60e-15, 0.8, 2e-15))
+    assert figures["k_075_ghz_per_v"] == pytest.approx((60e-15 + 2e-15 / 0.1) * GAIN)
+
+
+@pytest.mark.parametrize("broken", ["short", "falling", "no_point", "nan"])
+def test_garbled_sweeps_fail(broken):
+    vtune, values = list(VTUNE), ramp(60e-15)
+    if broken == "short":
+        values = values[:-1]
+    elif broken == "falling":
+        vtune = list(reversed(vtune))
+    elif broken == "no_point":
+        vtune = [v + 0.01 for v in vtune]
+    else:
+        values[5] = (float("nan"), 30.0)
+    with pytest.raises(MeasureError):
+        varactor_tuning(vtune, values)

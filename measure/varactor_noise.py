@@ -1,0 +1,101 @@
+"""Varactor bias FM noise figures"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure import MeasureError
+from measure.bench import main, report
+from measure.passive import tuning_gain
+from measure.printed import read_printed
+
+OFFSET = 1e6
+
+
+def correlation(density_i, density_j, density_sum):
+    """Correlation coefficient of two noise voltages from their densities and that of their sum."""
+    if min(density_i, density_j) <= 0 or density_sum < 0:
+        raise MeasureError("a noise density must be positive")
+    rho = (density_sum ** 2 - density_i ** 2 - density_j ** 2) / (2 * density_i * density_j)
+    # A little rounding past 1 is kept as 1; more than that cannot come from three noise runs.
+    if abs(rho) > 1.01:
+        raise MeasureError(f"pair density {density_sum:.3g} does not fit densities "
+                           f"{density_i:.3g} and {density_j:.3g}")
+    return float(np.clip(rho, -1.0, 1.0))
+
+
+def fm_noise(slopes, densities, pairs, offset=OFFSET):
+    """FM contribution in dBc/Hz and each section's term in Hz/rtHz.
+
+    Section i's term is its tuning gain, from the slope of differential capacitance against its
+    mean gate voltage, times the density of that voltage. The terms are summed with the correlation
+    that the pair runs measured: total^2 = sum over i, j of t_i t_j rho_ij. Sections whose bias
+    networks share no resistor come out near zero, and the sign of each slope is kept, so that
+    correlated noise on sections of opposite slope partly cancels as it does in the tank.
+    """
+    count = len(slopes)
+    if count < 1 or len(densities) != count:
+        raise MeasureError("need one slope and one density for each section")
+    if not all(np.isfinite(value) for value in list(slopes) + list(densities)):
+        raise MeasureError("a slope or density is not finite")
+    terms = [tuning_gain(slope) * density for slope, density in zip(slopes, densities)]
+    total = 0.0
+    for i in range(count):
+        for j in range(count):
+            if i == j:
+                rho = 1.0
+            else:
+                key = (min(i, j), max(i, j))
+                if key not in pairs:
+                    raise MeasureError(f"no pair run for sections {key[0] + 1} and {key[1] + 1}")
+                rho = correlation(densities[key[0]], densities[key[1]], pairs[key])
+            total += terms[i] * terms[j] * rho
+    if total <= 0:
+        raise MeasureError("the summed FM noise is not positive")
+    return 10 * math.log10(total / (2 * offset ** 2)), terms
+
+
+def value(printed, name):
+    if name not in printed:
+        raise MeasureError(f"the deck printed no {name}")
+    return printed[name]
+
+
+def figures(printed):
+    """FM figure and tuning gains from the deck's printed slopes and densities."""
+    count = int(round(value(printed, "sections")))
+    if count < 1 or count > 9:
+        raise MeasureError(f"{count} sections is not a varactor this bench knows")
+    slopes = [value(printed, f"slope{i}") for i in range(1, count + 1)]
+    densities = [value(printed, f"noise{i}") for i in range(1, count + 1)]
+    resistors = [value(printed, f"rg{i}") for i in range(1, count + 1)]
+    if min(resistors) <= 0:
+        raise MeasureError("a gate resistor made no noise")
+    pairs = {(i, j): value(printed, f"noise{i + 1}{j + 1}")
+             for i in range(count) for j in range(i + 1, count)}
+    level, terms = fm_noise(slopes, densities, pairs)
+    for index, (slope, density, term) in enumerate(zip(slopes, densities, terms), 1):
+        print(f"varactor_noise: section {index}: {slope * 1e15:.1f} fF/V, "
+              f"{density * 1e9:.2f} nV/rtHz, {term:.2f} Hz/rtHz")
+    return {
+        "fm_1mhz_dbc": level,
+        "k_gate_ghz_per_v": tuning_gain(sum(slopes)) / 1e9,
+    }
+
+
+def names(count):
+    listed = ["sections"]
+    listed += [f"{kind}{i}" for kind in ("slope", "noise", "rg") for i in range(1, count + 1)]
+    listed += [f"noise{i}{j}" for i in range(1, count + 1) for j in range(i + 1, count + 1)]
+    return listed
+
+
+def measure(folder):
+    log = os.path.join(folder, "run.log")
+    count = int(round(read_printed(log, ["sections"])["sections"]))
+    report("varactor_noise", figures(read_printed(log, names(count))))
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
