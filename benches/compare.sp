@@ -16,7 +16,7 @@ Two search steps of the whole VCO
 .include benches/vco_bench.inc
 
 * targets before and after the first decision
-.param target1 = 30
+.param target1 = 29
 .param target2 = 35
 .param tswitch = 460n
 Vt0 t0_src 0 pwl(0 {vlogic * codebit(target1, 0)} {tswitch} {vlogic * codebit(target1, 0)} {tswitch + 50p} {vlogic * codebit(target2, 0)})

@@ -10,25 +10,33 @@ CCNF core start-up margin and operating point
 * The coil coupling is set to its lowest design value, which is the worst
 * case for the in-phase mode.
 .param kmin=0
-.param c0w=18.50u c15w=23.93u
+.param vt_lo=0.2 vt_hi=1.3
 
-* Stand in for bank and varactor at code 0 and code 15, sized so that the
-* whole tank resonates at 6.10 and 4.85 GHz at typical (681 and 1077 fF).
-* Each side returns to ground, which gives the in-phase mode its lowest
-* resonance. The 1 ohm rppd gives the switched part a Q of 40.
-.subckt tank0 tp tn
-XCp tp 0 cap_cmim w={c0w} l={c0w}
-XCn tn 0 cap_cmim w={c0w} l={c0w}
+* The real bank and varactor load the tank at code 0 with vtune at its low end and at code 15
+* with vtune at its high end, so that the margin sees their loss at the two band edges.
+
+* tank at code 0, vtune low
+.subckt tank0 tp tn dvdd avdd
+XB tp tn 0 0 0 0 dvdd 0 bank
+Vt vts 0 {vt_lo}
+XRt vts vt 0 rppd w=2u l=3.8u b=0
+XV tp tn vt avdd 0 varactor
 .ends tank0
 
-.subckt tank15 tp tn
-XCp tp 0 cap_cmim w={c0w} l={c0w}
-XCn tn 0 cap_cmim w={c0w} l={c0w}
-XCbp tp xp cap_cmim w={c15w} l={c15w}
-XCbn tn xn cap_cmim w={c15w} l={c15w}
-XRbp xp 0 0 rppd w=200u l=0.5u b=0
-XRbn xn 0 0 rppd w=200u l=0.5u b=0
+* tank at code 15, vtune high
+.subckt tank15 tp tn dvdd avdd
+XR0 dvdd b0 0 rppd w=1u l=3u b=0
+XR1 dvdd b1 0 rppd w=1u l=3u b=0
+XR2 dvdd b2 0 rppd w=1u l=3u b=0
+XR3 dvdd b3 0 rppd w=1u l=3u b=0
+XB tp tn b0 b1 b2 b3 dvdd 0 bank
+Vt vts 0 {vt_hi}
+XRt vts vt 0 rppd w=2u l=3.8u b=0
+XV tp tn vt avdd 0 varactor
 .ends tank15
+
+* varactor supply, apart from the core's
+Vavddt avddt 0 {vdd}
 
 * Core at code 0 with its own supply and bias block, which the disabled
 * operating point turns off. The bias block has a supply of its own, so that
@@ -44,7 +52,7 @@ Vpre0 ipre0 0 0.8
 Vcv0 icv0 0 0.6
 X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 core
 Xcoil0 tp0 tn0 ct0 coil k={kmin}
-Xtank0 tp0 tn0 tank0
+Xtank0 tp0 tn0 dvdd0 avddt tank0
 XCp0 cp0 0 cap_cmim w=4u l=4u
 XCn0 cn0 0 cap_cmim w=4u l=4u
 Idm0 tn0 tp0 dc 0 ac 1
@@ -62,7 +70,7 @@ Vpre15 ipre15 0 0.8
 Vcv15 icv15 0 0.6
 X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 core
 Xcoil15 tp15 tn15 ct15 coil k={kmin}
-Xtank15 tp15 tn15 tank15
+Xtank15 tp15 tn15 dvdd15 avddt tank15
 XCp15 cp15 0 cap_cmim w=4u l=4u
 XCn15 cn15 0 cap_cmim w=4u l=4u
 Idm15 tn15 tp15 dc 0 ac 1
@@ -76,13 +84,19 @@ Irf1 0 rf1 dc 1m
 XRf1 rf1 0 0 rppd w=40u l=3.58u b=0
 
 * the same tanks alone
-Xcoila tpa tna 0 coil k={kmin}
-Xtanka tpa tna tank0
+* Each centre tap follows its core's tap through 100 kohm and is held by 5 pF at the carrier, so
+* that the varactor sees the same tank level as with the core.
+XRta ct0 cta 0 rhigh w=0.5u l=33.8u b=0
+XCta cta 0 cap_cmim w=65u l=65u
+Xcoila tpa tna cta coil k={kmin}
+Xtanka tpa tna dvdd0 avddt tank0
 Idma tna tpa dc 0 ac 1
 Icpa 0 tpa dc 0 ac 0
 Icna 0 tna dc 0 ac 0
-Xcoilb tpb tnb 0 coil k={kmin}
-Xtankb tpb tnb tank15
+XRtb ct15 ctb 0 rhigh w=0.5u l=33.8u b=0
+XCtb ctb 0 cap_cmim w=65u l=65u
+Xcoilb tpb tnb ctb coil k={kmin}
+Xtankb tpb tnb dvdd15 avddt tank15
 Idmb tnb tpb dc 0 ac 1
 Icpb 0 tpb dc 0 ac 0
 Icnb 0 tnb dc 0 ac 0

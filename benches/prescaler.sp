@@ -32,9 +32,14 @@ Vicv icvf icv 0
 
 * buffer outputs through about 50 Ohm
 * The source is set a little above 400 mVpp, so that the prescaler pins see
-* at least 400 mVpp differential at every corner.
-Vsp sp 0 SIN(0.6 0.108 {fin} 0 0 0)
-Vsn sn 0 SIN(0.6 0.108 {fin} 0 0 180)
+* at least 400 mVpp differential at every corner. The first clock pair takes
+* 0.31 of the input's DC level, so the source sits at the buffer's mean
+* output level, which the band bench puts at 0.43, 0.52 and 0.60 V from
+* slow_cold to fast_hot at code 15. With en low the buffer's outputs float
+* up to dvdd, and the source follows them there.
+.param lodc = {en > 0 ? 0.52 + 1.133*(vdd - 1.5) : vlogic}
+Vsp sp 0 SIN({lodc} 0.109 {fin} 0 0 0)
+Vsn sn 0 SIN({lodc} 0.109 {fin} 0 0 180)
 XRsp sp ip 0 rppd w=4u l=0.5u b=0
 XRsn sn in 0 rppd w=4u l=0.5u b=0
 XClp ip 0 cap_cmim w=5.7u l=5.7u

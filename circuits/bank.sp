@@ -40,9 +40,17 @@ XC1 mid gnd cap_cmim w=6u l=6u                 ; 55 fF, holds the bias against s
 
 * One switched unit
 .subckt bank_unit tp tn b bias gnd
-XCP tp xp cap_cmim w=6.5u l=6.5u               ; 63 fF, 24 fF differential step after the off switch's share
-XCN tn xn cap_cmim w=6.5u l=6.5u
-XMS xp b xn gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=6.7p ad=6.7p ps=49u pd=49u    ; 3 um fingers, Q of 40 at code 15 with dvdd at 1.14 V
+XCP tp xp cap_cmim w=7.55u l=7.55u             ; 86 fF, 32 fF differential step after the off switch's share
+XCN tn xn cap_cmim w=7.55u l=7.55u
+XMS xp b xn gnd sg13_lv_nmos w=48u l=0.13u ng=16 as=8.9p ad=8.9p ps=65u pd=65u    ; 3 um fingers, Q of 40 at code 15 with dvdd at 1.14 V
 XRP xp bias gnd rhigh w=0.5u l=40u b=0        ; 110 kohm, sets the node level without loading the tank
 XRN xn bias gnd rhigh w=0.5u l=40u b=0
+
+* on-state pull-downs
+* When en rises, the tank's common mode falls by about 0.4 V within 0.2 ns and the unit capacitors
+* carry that step onto the switch nodes. Through the 110 kohm bias alone an on switch's nodes fell
+* 0.3 V below gnd, which put dvdd plus 0.3 V across its gate. These small switches hold an on
+* unit's nodes within about 30 mV of gnd instead. They add about 0.5 fF of off capacitance a unit.
+XMDP xp b gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u    ; two fingers on one drain, for little off capacitance
+XMDN xn b gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 .ends bank_unit

@@ -9,6 +9,12 @@
 XMb icv icv gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36e-12 ad=0.76e-12 ps=9.36e-6 pd=4.76e-6 $ 50 uA, long for mirror matching
 XMt tail icv gnd gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=14.12e-6 pd=9.52e-6 $ twice the diode, 100 uA
 
+* bias line filter
+* The bias block's mirror kicks icv about 50 mV below gnd when en rises, while the detector's
+* drain kd still sits at dvdd. This capacitor halves the kick. Without it that pair reached 1.31 V
+* at fast_hot.
+XCi icv gnd cap_cmim w=8u l=8u $ 100 fF
+
 * input pair
 XM1 pa inp tail gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ switches 100 uA fully on 0.4 V of drive
 XM2 pb inn tail gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ switches 100 uA fully on 0.4 V of drive

@@ -5,22 +5,35 @@
 * the tails are off. avdd is not used inside.
 
 * tail bias
-* ipre sits one resistor drop above the diode's Vgs and biases every clock
-* pair, which leaves 0.07 to 0.23 V on the tails from slow_cold to fast_hot.
-* The tails sit at the edge of saturation and carry 70 to 95% of their
-* mirror ratio. A larger drop would push the clock pairs into triode at
-* fast_hot, and a smaller one starves the tails at slow_cold, where the bias
-* block also delivers about 30% less.
+* ipre sits one resistor drop above the diode's Vgs and biases every tail
+* and the clock pairs of stages 2 to 4, which leaves 0.07 to 0.23 V on the
+* tails from slow_cold to fast_hot. The tails sit at the edge of saturation
+* and carry 70 to 95% of their mirror ratio. A larger drop would push the
+* clock pairs into triode at fast_hot, and a smaller one starves the tails at
+* slow_cold, where the bias block also delivers about 30% less.
 XRs ipre nb gnd rppd w=1u l=14.3u b=0 $ 3.8 kOhm, 0.38 V at 100 uA
 XMb nb nb gnd gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28e-12 ad=6.08e-12 ps=43.64e-6 pd=35.04e-6 $ 4u fingers like every tail, long for matching
 XCb nb gnd cap_cmim w=18u l=18u $ 0.5 pF holds the tail gates against clock kickback
 XCr ipre gnd cap_cmim w=18u l=18u $ 0.5 pF keeps the clock bias quiet
 
-* input coupling
+* input coupling and first clock bias
+* Each clock gate is biased from its own input through Rs and from dvdd
+* through Ru, and a sink mirrored from nb pulls it down to its running level
+* of about 0.71 V, as ipre would. With en low the sinks are off and no path
+* reaches gnd, so the inputs and the clock gates rest at dvdd and draw no
+* current. When en rises, the buffer's outputs fall by about 0.7 V while ipre
+* is still rising, and the gates follow them down from dvdd. An input biased
+* from ipre alone was pulled to -0.6 V there, 1.5 V below the clock pair's
+* drain. The gates carry 0.31 of the input's DC level, so the buffer's level
+* moves them little.
 XCip ip ck1p cap_cmim w=14u l=14u $ 300 fF, about nine times the clock pair gate
 XCin in ck1n cap_cmim w=14u l=14u $ 300 fF, about nine times the clock pair gate
-XRip ck1p ipre gnd rppd w=0.5u l=19u b=0 $ 10 kOhm, corner near 50 MHz
-XRin ck1n ipre gnd rppd w=0.5u l=19u b=0 $ 10 kOhm, corner near 50 MHz
+XRsp ip ck1p gnd rppd w=0.5u l=57.9u b=0 $ 30.7 kOhm, with Ru a 9.4 kOhm source, corner near 50 MHz
+XRsn in ck1n gnd rppd w=0.5u l=57.9u b=0 $ 30.7 kOhm, with Ru a 9.4 kOhm source, corner near 50 MHz
+XRup dvdd ck1p gnd rppd w=0.5u l=25.5u b=0 $ 13.5 kOhm, 0.69 of dvdd
+XRun dvdd ck1n gnd rppd w=0.5u l=25.5u b=0 $ 13.5 kOhm, 0.69 of dvdd
+XMsp ck1p nb gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 $ 25 uA, 0.24 V below the divider, small to spare the input
+XMsn ck1n nb gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 $ 25 uA, 0.24 V below the divider, small to spare the input
 XCwp ck1p gnd cparasitic c=5f
 XCwn ck1n gnd cparasitic c=5f
 

@@ -2,6 +2,10 @@
 * Three sections of sg13_lv PMOS pairs, each AC-coupled to the tank and biased from its own filtered
 * node, with staggered gate biases so that the C-V steps fall near 0.35, 0.6 and 0.9 V of vtune at
 * typical. The well, source and drain of every varactor device sit on vtune.
+* The varactor devices use the kit's RF mode, whose channel and well resistances give them a Q of
+* 4 to 9 at 5.5 GHz. The quasi-static mode shows no channel loss and overstates the tank's Q. The
+* channel is 0.25 um long, because at 0.5 um the Q is only 2 to 3, and shorter channels lose
+* range to the fixed overlap capacitance.
 .subckt varactor tp tn vtune avdd gnd
 
 * tank common-mode sense for the bias dividers of sections 2 and 3
@@ -25,8 +29,8 @@ XCCP1 tp gp1 cap_cmim w=37.7u l=37.7u            ; 2.1 pF, 13 times the device a
 XCCN1 tn gn1 cap_cmim w=37.7u l=37.7u
 XRGP1 vb1 gp1 gnd rhigh w=0.5u l=10.6u b=0        ; 31 kohm, the least that keeps Q at 20 at fast_hot
 XRGN1 vb1 gn1 gnd rhigh w=0.5u l=10.6u b=0
-XMVP1 vtune gp1 vtune vtune sg13_lv_pmos w=13.3u l=0.5u ng=13 as=3.19p ad=3.19p ps=33.1u pd=33.1u
-XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=13.3u l=0.5u ng=13 as=3.19p ad=3.19p ps=33.1u pd=33.1u
+XMVP1 vtune gp1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 * The shunt's channel opens as vtune rises, where the devices' capacitance is large and the Q has
 * room, and brings the gates back to their bias after the en kick faster than the resistors alone.
 * Its inversion charge also adds a few fF at the top of the range.
@@ -44,8 +48,8 @@ XCCP2 tp gp2 cap_cmim w=37.7u l=37.7u
 XCCN2 tn gn2 cap_cmim w=37.7u l=37.7u
 XRGP2 vb2 gp2 gnd rhigh w=0.5u l=10.6u b=0
 XRGN2 vb2 gn2 gnd rhigh w=0.5u l=10.6u b=0
-XMVP2 vtune gp2 vtune vtune sg13_lv_pmos w=12.35u l=0.5u ng=12 as=2.96p ad=2.96p ps=30.7u pd=30.7u
-XMVN2 vtune gn2 vtune vtune sg13_lv_pmos w=12.35u l=0.5u ng=12 as=2.96p ad=2.96p ps=30.7u pd=30.7u
+XMVP2 vtune gp2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p ps=22.0u pd=22.0u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN2 vtune gn2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p ps=22.0u pd=22.0u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMSP2 gp2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMSN2 gn2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XRA2 vcm y2 gnd rhigh w=0.5u l=575u b=0           ; 1.7 Mohm
@@ -59,8 +63,8 @@ XCCP3 tp gp3 cap_cmim w=37.7u l=37.7u
 XCCN3 tn gn3 cap_cmim w=37.7u l=37.7u
 XRGP3 vb3 gp3 gnd rhigh w=0.5u l=10.6u b=0
 XRGN3 vb3 gn3 gnd rhigh w=0.5u l=10.6u b=0
-XMVP3 vtune gp3 vtune vtune sg13_lv_pmos w=10.85u l=0.5u ng=11 as=2.6p ad=2.6p ps=27.2u pd=27.2u
-XMVN3 vtune gn3 vtune vtune sg13_lv_pmos w=10.85u l=0.5u ng=11 as=2.6p ad=2.6p ps=27.2u pd=27.2u
+XMVP3 vtune gp3 vtune vtune sg13_lv_pmos w=13.2u l=0.25u ng=13 as=2.66p ad=2.66p ps=19.5u pd=19.5u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN3 vtune gn3 vtune vtune sg13_lv_pmos w=13.2u l=0.25u ng=13 as=2.66p ad=2.66p ps=19.5u pd=19.5u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMSP3 gp3 vts vb3 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMSN3 gn3 vts vb3 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XRA3 vcm y3 gnd rhigh w=0.5u l=744u b=0           ; 2.2 Mohm

@@ -4,9 +4,10 @@ Datasheet
 The VCO is a differential Colpitts oscillator with current-current negative feedback in its core,
 tuned by a 4-bit switched MIM bank and an sg13_lv MOS varactor, in IHP SG13G2. It drives two LO
 pins through emitter followers and a divide-by-16 CML prescaler whose output feeds the PLL and the
-band calibration logic. Every figure below comes from schematic simulations in ngspice with the
-kit's devices, junction areas and estimated wire loads. None comes from an extracted layout yet,
-and none from the behavioural model, which is not written yet.
+band calibration logic. The core is drawn, and the sign-off runs its rows on the core's extracted
+netlist with every other block as a schematic. Every figure below comes from ngspice with the kit's
+devices, junction areas and estimated wire loads. None comes from the behavioural model, which is
+not written yet.
 
 Operation
 ---------
@@ -20,7 +21,10 @@ lower frequency, and a higher ``vtune`` gives a lower frequency too.
 
 With ``manual`` high the band follows ``manual_code`` and the logic keeps counting for readback.
 Every rising edge of ``en`` starts a new search. If no count returns within 2^``window_log2`` + 16
-reference cycles, the search stops with ``cal_error`` and ``cal_done`` high.
+reference cycles, the search stops with ``cal_error`` and ``cal_done`` high. When ``en`` falls the
+core, buffer and prescaler stop and their nodes rest at the supplies. The ``toggle`` bench drops
+``en`` while the core oscillates and raises it again, and every device stays inside its voltage
+budget.
 
 Main curves
 -----------
@@ -32,8 +36,8 @@ Main curves
 
 .. figure:: img/band.png
 
-   Band edges at both tuning ends, from the ``band`` bench of the sign-off run. The dashed lines
-   are the specification's 5.20 and 5.80 GHz.
+   Band edges at both tuning ends, from the ``band`` bench of the sign-off run, on the extracted
+   core. The dashed lines are the specification's 5.20 and 5.80 GHz.
 
 The plots are made by ``python3 doc/plots.py`` from the run folders of ``signoff run
 signoff/vco.toml``.
@@ -53,38 +57,106 @@ Sizes are design values.
    * - core
      - Two npn13G2 followers (2 x Nx=8 a half), 1.84 pF base-emitter and emitter Colpitts
        capacitors with the Cf pair joined at a floating node, 25 + 32 ohm rppd sense resistor
-       tapped and bypassed by 2 pF, 50 ohm tail resistors, Q3 Nx=2 fed back through a 30 to 1
-       diode level shift, centre tap biased through 1.5 kohm with 1.84 pF
-     - Q1 at 3.41 mA a half, core 7.09 mA, start-up margin 1.56 at code 15 (``margin``)
+       tapped and bypassed by 2 pF, 35 ohm tail resistors, Q3 Nx=2 fed back through a 30 to 1
+       diode level shift bypassed by 0.6 pF, centre tap biased through 1.5 kohm with 1.84 pF
+     - @CORE@
    * - coil
-     - 1.0 nH differential, Q of 10 at 5.5 GHz, coupling 0.5 by default and 0 at the lowest
-     - in-phase loop gain -4.1 at coupling 0 (``margin``)
+     - 0.905 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
+       lowest
+     - @COIL@
    * - bank
-     - 15 units of two 63 fF cap_cmim with a 36 um sg13_lv switch, binary weighted
-     - 125 fF off, 23.9 fF step, Q of 50 at code 15 (``bank``)
+     - 15 units of two 86 fF cap_cmim with a 48 um sg13_lv switch and two small pull-downs,
+       binary weighted
+     - @BANK@
    * - varactor
-     - Two 22 um2 sg13_lv PMOS with the well on vtune, AC-coupled through 1.2 pF, gates biased at
-       0.34 V through 7.5 kohm
-     - 38 to 111 fF differential, Q of 22 or more (``varactor``)
+     - Three sections of two sg13_lv PMOS (0.25 um, 13 to 16 um wide) with the well on vtune,
+       AC-coupled through 2.1 pF, gates biased from filtered nodes staggered by about 0.3 V
+     - @VAR@
    * - buffer
      - npn13G2 followers (Nx=2) on npn mirrors of 12 to 1 from a 100 uA reference
-     - 456 mVpp or more into the prescaler at every corner (``band``)
+     - @BUF@
    * - prescaler
-     - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks
-     - ratio error 0.010% at 7 GHz, 2.84 mA with the converter (``prescaler``)
+     - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks, the first biased from its
+       own input and dvdd
+     - @PRE@
    * - cml2cmos
      - Symmetrical OTA into two inverters on dvdd
-     - 51% duty cycle (``prescaler``)
+     - @CV@
    * - bias
-     - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, gated by en
-     - 47.2 uA a unit, 34 at slow_cold and 62 at fast_hot (``bias``)
+     - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, gated by en, with D fed
+       through rppd resistors behind an 80 um thick-oxide switch
+     - @BIAS@
+
+Varactor
+--------
+
+The varactor works in depletion and inversion, not in accumulation. The kit's sg13_lv PMOS has a
+p+ gate, so its flat band lies about 1 V above the well, and a gate on the tank side would reach
+accumulation only with the tank well above vtune. The well, source and drain sit on vtune and the
+AC-coupled gates sit below it, so capacitance rises with vtune as the channel inverts, and the
+frequency falls. Each of the three sections steps at its own vtune, which flattens the tuning
+gain. The gate biases are filtered far below 1 MHz, so that their noise adds little FM noise
+(``varactor_noise`` bench, @FM@ dBc/Hz at 1 MHz at the worst corner).
+
+The varactor devices use the kit's RF mode, which models the channel's and the well's resistance.
+In the default mode the devices show no channel loss at all. Their Q is 4 to 9 at 5.5 GHz, so the
+varactor takes about 8% of the tank's loss at code 15.
+
+Coil
+----
+
+The coil is a lumped model outside the drawn core. Its loss is a series resistor of 1.56 ohm a
+half, which gives a Q of 10 at 5.5 GHz and 27 C. The resistor follows the temperature coefficient
+of the kit's aluminium wire model, 3.53e-3 per K, and takes no resistor process corner, as a drawn
+coil's metal would not. At 85 C and 5.2 GHz its Q is about 7.9. The coupling between the halves
+is 0.5 by default, and the benches of the in-phase mode set it to 0.
+
+Layout
+------
+
+The core is drawn by ``layout/core.py`` from the kit's PCells and is 302 by 118 um. The two halves
+mirror each other about the centre line, and in each half D and Q3 sit side by side about 62 um
+from the middle of the Q1 pair. ``make layout`` writes ``build/gds/core.gds`` and ``make
+layout-png`` the picture below. The sign-off configuration ``signoff/vco_core.toml`` runs DRC,
+LVS and the noise row on the extracted core alone.
+
+.. figure:: img/core_layout.png
+
+   The drawn core, from ``layout/plot.py``.
+
+D's cathode, Q3's emitter and Rf2's two heads are Kelvin connected, so the Q1 emitter current
+does not flow in the sense wires. ``make layout-sense`` prints each sense wire's resistance from
+the drawn widths, lengths and via counts with the kit's typical sheet and via resistances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense net
+     - Series resistance
+     - Shift of I_E1
+   * - D's cathode to Rf2's top head
+     - 1.37 ohm
+     - -0.067 %
+   * - Q3's emitter to Rf2's bottom head
+     - 1.49 ohm
+     - +0.146 %
+   * - force plates spread between Rf1, Cb, Rt and the resistor heads
+     - 0.020 and 0.035 ohm
+     - -0.062 and -0.110 %
+
+Together they shift I_E1 by -0.09% at typical, where a single shared ohm would shift it by 3.1%. ``make sense-run`` adds these resistances to the core's
+schematic and runs the ``band`` bench at slow_cold on that copy and on the project, side by side.
+In the run of this revision on the schematic, both copies gave 6.002 and 4.592 GHz at the band
+edges, 439.07 and 439.11 mVpp of least swing, and a carrier shift of I_E1 of 5.49 and 5.45%, so
+the drawn sense wires move no band row.
 
 Known limits of this cut
 ------------------------
 
-The largest voltage across an sg13_lv device's terminals is above the 1.32 V budget. It reaches
-1.59 V at fast_hot in the prescaler's first clock pair, whose gates carry the buffer's full swing,
-and 1.50 V in the bank's on switches while the tank's common mode falls from avdd when ``en``
-rises. The core's current, and so its swing, doubles from slow_cold to fast_hot. The bias
-reference spreads from 34 to 62 uA a unit over the corners. These items stand in
-``signoff/pending``.
+The small-signal start-up margin at code 15 is 1.25 at fast_hot against the project's 1.3, and
+lower at three crossings. At slow transistors, wcs passives, 85 C and 1.425 V code 15 does not
+start, although the codes that the band needs there do. At fast transistors, -40 C and 1.575 V the
+buffer's followers see 1.53 V from collector to emitter and the varactor's gates 1.35 V. The
+core's current, and so its swing, nearly doubles from slow_cold to fast_hot, and the bias
+reference spreads from 34 to 62 uA a unit over the corners. The crossings are recorded in
+``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

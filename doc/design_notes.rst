@@ -97,6 +97,17 @@ Start-up margin at slow and hot
    little, because it lowers the frequency with it. The ``band`` bench still swings 574 mVpp
    there, so the crossing is recorded and the row is listed.
 
+Start-up margin with the real tank at fast_hot
+   The ``margin`` bench first loaded the core with lossless kit capacitors standing in for the bank
+   and varactor. With the real bank and varactor in their place, and the band widened (see Band),
+   it gives 1.25 at code 15 at fast_hot on the extracted core, against 1.34 at typical and 1.51
+   at slow_cold. The coil's series loss at 85 C and 5.2 GHz is about 85% of the tank's loss, and at
+   the divider's limit the margin scales with the divider's share of the tank capacitance. Tail
+   resistors of 45 ohm gave 1.29 but take loop gain from the 1.425 V crossings. A 2.4 pF Cf gave
+   1.34 on the schematic but lowered the band by 2.5% and the swing by about 13%. A 1.45 pF C1 with
+   that Cf gave 1.30 at the same frequency but cut the swing by about a quarter. A 0.18 um varactor
+   gave 1.22. The row stays listed with its best figure.
+
 Prescaler and converter
 -----------------------
 
@@ -111,6 +122,15 @@ Tail in triode from a supply-ratio clock bias
    now AC-coupled and biased one resistor drop above the ``ipre`` mirror diode, so its common mode
    follows the diode. DC-coupled later stages had fallen into triode and oscillated near 3.2 GHz
    in a scratch stage-by-stage deck (not kept).
+
+First clock pair pulled below ground at en
+   Biased from ``ipre`` alone, the first clock gates followed the buffer's outputs, which fall by
+   about 0.7 V when en rises, to -0.6 V while ``ipre`` was still rising, 1.5 V below the clock
+   pair's drains. Each gate is now biased from its own input through 30.7 kohm and from dvdd
+   through 13.5 kohm, with a small sink mirrored from the tail bias. With en low no path reaches
+   ground, so the gates rest at dvdd. The converter's bias line also got 100 fF, which halves the
+   kick that reached its detector pair. The ``band``, ``startup`` and ``toggle`` benches give 1.29
+   to 1.31 V at the three corners.
 
 Latch gain too low at fast_hot
    With 0.4 to 0.5 V of swing and narrow pairs the hold loop gain was near 1, and the stages
@@ -140,6 +160,21 @@ Switch Q at slow_cold hidden by an ideal gate drive
    15 at slow_cold. The ``bank`` bench drives them from the corner's dvdd through 100 ohm and gave
    36.5 with 30 um switches. The switches are now 36 um, which gives 43.7 at slow_cold and adds
    14 fF of off capacitance.
+
+Varactor loss hidden by the quasi-static model
+   The kit's sg13_lv PMOS in its default mode has no channel resistance in its charge model, so the
+   0.5 um varactor showed a Q of 28 to 44, set by its gate resistors. In the kit's RF mode the same
+   devices give a Q of 2.2 to 3.3 at 5.5 GHz (scratch AC deck, not kept). At 0.25 um the RF-mode Q
+   is 4 to 9, and at 0.18 um the overlap capacitance adds 28 fF to the varactor's minimum. The
+   varactor now uses the RF mode at 0.25 um, and its width was cut by a quarter, to 58 fF of range,
+   so that its loss and its FM noise stay small. The ``varactor`` bench gives a least Q of 4.0 at
+   fast_hot and the ``varactor_noise`` bench -118 to -120 dBc/Hz at 1 MHz.
+
+Bank switch nodes pulled below ground at en
+   When en rises the tank's common mode falls by about 0.4 V in 0.2 ns, and the unit capacitors
+   carry that step onto an on switch's nodes, which fell 0.3 V below ground through the 110 kohm
+   bias. That put dvdd plus 0.3 V across the switch's gate. Two small NMOS on each unit now hold an
+   on unit's nodes at ground. The ``toggle`` bench gives 1.30 V at the three corners.
 
 Bias spread over corners
    The reference is (avdd - Vsg) / R through a thick-oxide PMOS, which gives 47 uA a unit at
@@ -181,7 +216,8 @@ Kit cells counted as own devices
 
 Compare target too close
    The first compare target of 31 lay 2.5 counts from code 8's 33.5, under the 3 counts the review
-   asks. It is now 30, with 35 for the second step at code 12, both more than 3 counts away.
+   asks. It was moved to 30, with 35 for the second step at code 12. After the band was widened,
+   code 8 counted 32.97 against 30, so the first target is now 29.
 
 The co-simulation cannot be restarted
    Icarus under d_cosim runs once, so a deck with an operating point before its transient, or
@@ -207,11 +243,26 @@ Slow start at slow_cold on code 8
    with a time constant of about 2.5 ns and settles slowly over the next 40 ns, which gives a t90 of
    28.1 ns against 5.9 ns at typical. The row is met; the margin to its 50 ns limit is smallest there.
 
-Thin-oxide stress above 1.32 V (first attempt)
-   The ``band`` and ``startup`` benches find up to 1.59 V across an own sg13_lv device at fast_hot.
-   The prescaler's first clock pair carries the buffer's full swing, which reaches 0.9 Vpp because
-   the core's current doubles from slow_cold to fast_hot. The bank's on switches see the tank's
-   common mode fall from avdd when en rises, which pulls their channels 0.3 V below ground for a
-   few nanoseconds. An input attenuator at the prescaler alone would cut the peak by only about
-   0.1 V and leave slow_cold short of swing, so the fix needs amplitude control or a lower clock
-   bias, and stands open.
+Thin-oxide stress above 1.32 V
+   The ``band`` and ``startup`` benches first found up to 1.59 V across an own sg13_lv device at
+   fast_hot. The prescaler's first clock pair carried the buffer's full swing, which reaches 0.9
+   Vpp because the core's current doubles from slow_cold to fast_hot. The bank's on switches saw the
+   tank's common mode fall from avdd when en rises, which pulled their channels 0.3 V below ground
+   for a few nanoseconds. An input attenuator at the prescaler alone cut the peak by only about
+   0.1 V. The second attempt mended each device where its peak arose (see the prescaler and bank
+   notes), and the ``band``, ``startup`` and ``toggle`` benches now give 1.18 to 1.31 V at the three
+   corners.
+
+Band too narrow for the corners and the drawn core
+   With the drawn core and the larger bank units that the stress fix needed, the top band edge
+   fell to 5.71 GHz at slow_cold, 1.5% below 5.80 GHz. Capacitor corners move the tank by 18 to
+   24% in capacitance between slow_cold and fast_hot, so the band's ratio had to grow as well as
+   move. The coil went from 1.0 to 0.905 nH with its loss scaled to keep a Q of 10, and the bank's
+   units from 65 to 86 fF with 48 um switches, which keeps its Q at 44 at slow_cold. The ``band``
+   bench gives the top edge 1.6% above 5.80 GHz at slow_cold and the bottom edge 2.7% below 5.20
+   GHz at fast_hot, on the extracted core.
+
+Sense-path shift overstated
+   The layout's sense-path estimate took Q3's current from the architecture's hand figure of 500
+   uA. The operating point gives about 0.23 mA through Rct for both halves, so Q3 carries about
+   100 uA. With that figure the drawn sense wires shift I_E1 by -0.09%, not +0.49%.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had the requirements and the plan only.
 They worked cases by hand with the kit's model cards and simulated nothing. A second reading of the
 plan added three cases (R2-1 to R2-3). The first cut on transistors was then read and run as a
-whole, which added cases 11 to 17. The table keeps each finding with its failing case, its
+whole, which added cases 11 to 17, and the drawn core's sign-off added R3-1 and R3-2. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
 yet is listed in ``signoff/pending``.
 
@@ -163,3 +163,20 @@ yet is listed in ``signoff/pending``.
      - Each claim was corrected. The coil's loss has the aluminium temperature coefficient of the
        kit's wire model and no process corner.
      - README and datasheet
+   * - R3-1
+     - The varactor's sg13_lv PMOS ran in the kit's default mode, whose charge model has no channel
+       resistance, so its Q was set only by the gate resistors. In the kit's RF mode the 0.5 um
+       devices show a Q of 2.2 to 3.3 at 5.5 GHz.
+     - serious
+     - The varactor devices use the RF mode at 0.25 um, with a quarter less width, which gives a Q
+       of 4 to 9.
+     - ``varactor`` bench (``varactor.q_min``), and the ``margin`` and ``band`` benches, which
+       carry the varactor's loss
+   * - R3-2
+     - The ``margin`` bench loaded the core with lossless capacitors in place of the bank and the
+       varactor, so the start-up margin left out their loss.
+     - serious
+     - The bench loads the core with the real bank at codes 0 and 15 and the real varactor at the
+       two tuning ends. The margin at code 15 at fast_hot is then 1.25, against 1.3, and the row
+       stands open with its attempts in the design notes.
+     - row ``startup_margin`` at every corner, listed in ``signoff/pending`` at fast_hot

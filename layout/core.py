@@ -179,9 +179,10 @@ CB = {"w": "36.5u", "l": "36.5u"}
 CD = {"w": "20u", "l": "20u"}
 MF = {"w": "200u", "l": "0.13u", "ng": "20"}
 
-# Currents at typical from the hand analysis in VCO architecture, section Core.
+# Currents at typical. Q3's is the 0.3 V drop across the 1.5 kohm Rct shared by both halves,
+# a fifth of the architecture's hand figure, which left no room for that drop.
 I_D = 50e-6
-I_Q3 = 500e-6
+I_Q3 = 100e-6
 I_E1 = 3.2e-3
 RF2_OHM = 32.0
 

@@ -29,13 +29,18 @@ def matrix(rows):
 
 
 def verdicts(lines):
-    """Met or missed for each row at each crossing, from signoff's row lines."""
-    found = {}
+    """Each row's verdict over every crossing: met everywhere, or the crossings where it missed."""
+    missed = {}
     for line in lines:
-        if line.startswith("row ") and ", " in line:
-            name, rest = line[4:].split(", ", 1)
-            found[name] = rest.split(":")[0]
-    return found
+        if not (line.startswith("row ") and ", " in line):
+            continue
+        name, rest = line[4:].split(", ", 1)
+        where = rest.rsplit(" at ", 1)[1].strip() if " at " in rest else "an unnamed corner"
+        places = missed.setdefault(name, [])
+        if not rest.startswith("met"):
+            places.append(where)
+    return {name: "missed at " + ", ".join(places) if places else "met"
+            for name, places in missed.items()}
 
 
 def rst_table(table, units, status, crossings=CROSSINGS):
@@ -58,7 +63,7 @@ def main():
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CROSSINGS),
                "--samples", "0", "-j", str(CORES), "--out", OUT]
     print(f"crossings: {len(BENCHES)} benches at {len(CROSSINGS)} crossings on {CORES} cores, "
-          "about 15 minutes")
+          "about 25 minutes")
     print("crossings: " + " ".join(command), flush=True)
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     lines = []

@@ -25,11 +25,19 @@ def test_a_garbled_value_fails():
 
 
 def test_verdicts_and_missing_runs_show_in_the_table():
-    status = verdicts(["row noise_suppression, missed on the schematic: 5.5 dB (at least 6)",
-                       "row loop_margin, met on the schematic: 150 deg (at least 45)",
-                       "noise fast_hot_low: suppression_db=5.5"])
-    assert status == {"noise_suppression": "missed on the schematic",
-                      "loop_margin": "met on the schematic"}
+    status = verdicts([
+        "row noise_suppression, missed on the schematic: 5.5 dB (at least 6) at fast_hot_low",
+        "row noise_suppression, met on the schematic: 6.2 dB (at least 6) at slow_hot_low",
+        "row loop_margin, met on the schematic: 150 deg (at least 45) at slow_hot_low",
+        "noise fast_hot_low: suppression_db=5.5"])
+    assert status == {"noise_suppression": "missed at fast_hot_low", "loop_margin": "met"}
     text = rst_table(*matrix(ROWS), status, crossings=["fast_hot_low", "slow_hot_low"])
-    assert "     - 5.5\n     - 6.2\n     - missed on the schematic" in text
-    assert "     - not run\n     - 150\n     - met on the schematic" in text
+    assert "     - 5.5\n     - 6.2\n     - missed at fast_hot_low" in text
+    assert "     - not run\n     - 150\n     - met" in text
+
+
+def test_a_miss_in_either_order_is_kept():
+    first = "row band_low, missed on the schematic: 5.3 GHz (at most 5.2) at fast_hot_low"
+    second = "row band_low, met on the schematic: 5.1 GHz (at most 5.2) at slow_hot_low"
+    assert verdicts([first, second]) == {"band_low": "missed at fast_hot_low"}
+    assert verdicts([second, first]) == {"band_low": "missed at fast_hot_low"}

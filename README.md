@@ -8,9 +8,10 @@ tune the tank, emitter followers drive the LO pins and a CML divide-by-16 presca
 SystemVerilog logic calibrates the band code at power-up by counting the divided clock against a
 reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 to 85 C.
 
-This is a first cut on transistors. Every analog block exists as a schematic and the whole circuit
-oscillates, calibrates and divides in ngspice at all three corners. The core is not drawn yet and
-the behavioural model is not written, so the rows that need them stay open (see Sign-off).
+Every analog block exists as a schematic, and the core is drawn. The whole circuit oscillates,
+calibrates and divides in ngspice at all three corners, and the sign-off runs the core's rows on
+its extracted netlist. The behavioural model and the logic's flow are not written yet, so the rows
+that need them stay open (see Sign-off).
 
 ```
             avdd                                    dvdd
@@ -25,40 +26,21 @@ the behavioural model is not written, so the rows that need them stay open (see 
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet) in the sign-off run that CI
-makes, `signoff run signoff/vco.toml`, on this revision. Rows marked open are listed in
-`signoff/pending`. Rows below the line are the project's own, taken from the design review.
+Figures marked extracted come from the sign-off run that CI makes, `signoff run
+signoff/vco.toml`, on this revision, with the core's extracted netlist and every other block as a
+schematic. Figures marked schematic come from `signoff sim signoff/vco.toml band startup noise
+--schematic` at the same corners on the same revision. Where a row shows one figure, it is the
+extracted run's. Rows marked open are listed in `signoff/pending`. Rows below the line are the
+project's own, taken from the design review.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.867 | 4.637 | 5.129 | met |
-| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.111 | 5.862 | 6.365 | met |
-| swing into the prescaler, least band edge | at least 400 mVpp | 642 | 456 | 918 | met |
-| startup, t90 after en | at most 50 ns | 5.9 | 28.1 | 4.7 | met |
-| supply_current, avdd and dvdd, code held | at most 15 mA | 12.4 | | | met |
-| vce_max of any npn13G2 | at most 1.5 V | 1.31 | 1.28 | 1.37 | met |
-| function, count against tank cycles | at most 1 count | 0.39 | 0.07 | 0.08 | met |
-| compare_count, two search steps | at most 1 count | 0.39 | | | met |
-| compare_decision | 1 | 1 | | | met |
-| noise_suppression at 10 kHz | at least 6 dB | 7.9 | 8.3 | 7.6 | met |
-| loop_margin of the CCNF loop | at least 45 deg | 115 | 112 | 116 | met |
-| prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 | | | met |
-| logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | met |
-| band_overlap, calibration_error, model_agreement, phase_noise | model rows | | | | open, no model yet |
-| logic_setup, logic_hold, logic_route | flow rows | | | | open, no flow yet |
-| startup_margin, small-signal, least band edge | at least 1.3 | 1.56 | 1.58 | 1.62 | met |
-| inphase_margin, greatest in-phase resonance | at most 1 | -4.1 | -3.7 | -4.3 | met |
-| held_reference, held core's I_E1 error | at most 1 % | 0.001 | 0.0003 | 0.0008 | met |
-| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 9.6 | 9.4 | 8.8 | met |
-| prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.008 | 0.011 | met |
-| bank_switch_q at code 15 | at least 40 | 50.1 | 43.7 | 52.3 | met |
-| bank_step, mean step at typical | at least 23.5 fF | 23.9 | | | met |
-| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.46 | 1.43 | 1.59 | open |
-| lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.44 | 1.29 | 1.57 | open |
+@TABLE@
 
-The startup_margin and inphase_margin rows come from the ``margin`` bench, which loads the core and
-coil with kit capacitors standing in for the bank and varactor at the two band edges. The plots and
-the block summary are in `doc/datasheet.rst`.
+The startup_margin and inphase_margin rows come from the `margin` bench, which loads the core and
+coil with the real bank at code 0 and 15 and the real varactor at the two tuning ends. The
+supply current is taken with the band code held in manual mode. The co-simulated logic draws no
+current from dvdd in ngspice, so the figure leaves out the logic's own current, which no bench
+here measures. The plots, the block summary and the layout are in `doc/datasheet.rst`,
+and the crossings outside CI are in `doc/crossings.rst`.
 
 ## Ports
 
@@ -72,7 +54,7 @@ the block summary are in `doc/datasheet.rst`.
 | manual, manual_code[3:0] | input | 1.2 V CMOS | band override with count readback |
 | target[11:0], window_log2[3:0] | input | 1.2 V CMOS | count target (2200) and window (8, so 256 reference cycles) |
 | wait_cycles[5:0], settle_cycles[3:0] | input | 1.2 V CMOS | start wait after en (32) and settling after a code change (8) |
-| lo_p, lo_n | output | about 0.55 V DC, 0.45 to 0.9 Vpp differential | LO outputs, DC-coupled, for at most 50 fF a side besides the prescaler |
+| lo_p, lo_n | output | 0.40 to 0.58 V DC from slow_cold to fast_hot, 0.45 to 0.85 Vpp differential (band bench), near dvdd with en low | LO outputs, DC-coupled, for at most 50 fF a side besides the prescaler |
 | div_out | output | 1.2 V CMOS | oscillator divided by 16, for the PLL, 20 fF load |
 | band[3:0], count[11:0] | output | 1.2 V CMOS | current band and last count |
 | cal_busy, cal_done, cal_error | output | 1.2 V CMOS | calibration status |
@@ -91,8 +73,16 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and the save lists, then runs the whole circuit at typical (start-up, first search step, supply current) and prints its figures |
+| `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical (start-up, first search step, supply current with the code held) in about 6 minutes, reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
 | `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
+
+Three more targets run work that CI leaves out:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | runs each block's benches at the five crossing corners, about 25 minutes on 6 cores, and writes `doc/crossings_table.rst` |
+| `make sense-run` | adds the drawn sense-wire resistance to a copy of the core's schematic and runs the `band` bench at slow_cold on the copy and on the project |
+| `make layout-png`, `make layout-sense` | draw the core's picture, and print the sense wires' resistance from the drawn geometry |
 
 The figures that are not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints at each run.
@@ -128,6 +118,9 @@ in the CI run, fault included.
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the waveform measurements that the benches' post scripts run |
 | `tb/`, `mk/` | the logic's Icarus benches and their make fragment |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, and planted faults |
+| `signoff/` | the sign-off configurations of the VCO and the drawn core, the locked limits and the pending list |
+| `layout/` | the core's layout script, its picture and its sense-path estimate |
+| `crossings/` | the configuration of the crossing runs outside CI |
+| `scripts/` | the main job, the crossing runs and the patched sense run |
+| `tests/` | unit tests of the measurements and scripts, planted faults, and the sense-run patch in `tests/cases/` |
 | `doc/` | datasheet, design review table, design notes, plots and their generator |
