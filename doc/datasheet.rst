@@ -31,8 +31,8 @@ Main curves
 
 .. figure:: img/startup.png
 
-   Tank swing after ``en`` rises, whole circuit with the logic at a 4-cycle window, from the
-   ``startup`` bench of the sign-off run. The search starts on code 8 and holds it here.
+   Tank swing after ``en`` rises, whole circuit with the logic in manual mode holding code 8, from
+   the ``startup`` bench of the sign-off run, on the extracted core.
 
 .. figure:: img/band.png
 
@@ -45,7 +45,9 @@ signoff/vco.toml``.
 Blocks
 ------
 
-The figures in this table are typical, from the bench named in each row, in the sign-off run.
+The figures in this table are typical, from the bench named in each row, in the sign-off run
+named in the README. The ``varactor`` and ``bias`` benches, which no row reads, come from
+``signoff sim`` runs of the same circuits.
 Sizes are design values.
 
 .. list-table::
@@ -59,33 +61,33 @@ Sizes are design values.
        capacitors with the Cf pair joined at a floating node, 25 + 32 ohm rppd sense resistor
        tapped and bypassed by 2 pF, 35 ohm tail resistors, Q3 Nx=2 fed back through a 30 to 1
        diode level shift bypassed by 0.6 pF, centre tap biased through 1.5 kohm with 1.84 pF
-     - @CORE@
+     - Q1 at 3.39 mA a half, core 7.01 mA, start-up margin 1.34 at code 15 (``margin``)
    * - coil
      - 0.905 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
        lowest
-     - @COIL@
+     - in-phase loop gain -0.24 at coupling 0 (``margin``)
    * - bank
      - 15 units of two 86 fF cap_cmim with a 48 um sg13_lv switch and two small pull-downs,
        binary weighted
-     - @BANK@
+     - 171 fF off, 31.9 fF step, Q of 51 at code 15 (``bank``)
    * - varactor
      - Three sections of two sg13_lv PMOS (0.25 um, 13 to 16 um wide) with the well on vtune,
        AC-coupled through 2.1 pF, gates biased from filtered nodes staggered by about 0.3 V
-     - @VAR@
+     - 37 to 96 fF differential, least Q 4.6, 0.14 GHz/V at vtune 0.75 V (``varactor``)
    * - buffer
      - npn13G2 followers (Nx=2) on npn mirrors of 12 to 1 from a 100 uA reference
-     - @BUF@
+     - 450 mVpp or more into the prescaler at every corner (``band``)
    * - prescaler
      - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks, the first biased from its
        own input and dvdd
-     - @PRE@
+     - ratio error 0.009% at 7 GHz, 2.91 mA with the converter (``prescaler``)
    * - cml2cmos
      - Symmetrical OTA into two inverters on dvdd
-     - @CV@
+     - 51% duty cycle (``prescaler``)
    * - bias
      - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, gated by en, with D fed
        through rppd resistors behind an 80 um thick-oxide switch
-     - @BIAS@
+     - 47.6 uA a unit, 34 at slow_cold and 63 at fast_hot (``bias``)
 
 Varactor
 --------
@@ -96,11 +98,11 @@ accumulation only with the tank well above vtune. The well, source and drain sit
 AC-coupled gates sit below it, so capacitance rises with vtune as the channel inverts, and the
 frequency falls. Each of the three sections steps at its own vtune, which flattens the tuning
 gain. The gate biases are filtered far below 1 MHz, so that their noise adds little FM noise
-(``varactor_noise`` bench, @FM@ dBc/Hz at 1 MHz at the worst corner).
+(``varactor_noise`` bench, -118.3 dBc/Hz at 1 MHz at the worst corner).
 
 The varactor devices use the kit's RF mode, which models the channel's and the well's resistance.
-In the default mode the devices show no channel loss at all. Their Q is 4 to 9 at 5.5 GHz, so the
-varactor takes about 8% of the tank's loss at code 15.
+In the default mode the devices show no channel loss at all. Their Q is 4 to 9 at 5.5 GHz, and
+the ``margin`` and ``band`` benches carry their loss.
 
 Coil
 ----
@@ -158,5 +160,5 @@ lower at three crossings. At slow transistors, wcs passives, 85 C and 1.425 V co
 start, although the codes that the band needs there do. At fast transistors, -40 C and 1.575 V the
 buffer's followers see 1.53 V from collector to emitter and the varactor's gates 1.35 V. The
 core's current, and so its swing, nearly doubles from slow_cold to fast_hot, and the bias
-reference spreads from 34 to 62 uA a unit over the corners. The crossings are recorded in
+reference spreads from 34 to 63 uA a unit over the corners. The crossings are recorded in
 ``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

@@ -36,7 +36,7 @@ def startup_plot():
     axis.set_xlim(0, 60)
     axis.set_xlabel("time (ns), en rises at 5 ns")
     axis.set_ylabel("tank swing (mVpp differential)")
-    finish(figure, axis, "Start-up from a kT/C kick, whole circuit (schematic)", "startup.png")
+    finish(figure, axis, "Start-up from a kT/C kick, whole circuit, extracted core", "startup.png")
 
 
 def band_plot():
@@ -54,7 +54,7 @@ def band_plot():
         axis.axhline(limit, color="k", lw=0.8, ls="--")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("frequency (GHz), vtune 0.2 to 1.3 V")
-    finish(figure, axis, "Band edges, whole analog circuit (schematic)", "band.png")
+    finish(figure, axis, "Band edges, analog top level, extracted core", "band.png")
 
 
 def main():

@@ -11,7 +11,7 @@ reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 t
 Every analog block exists as a schematic, and the core is drawn. The whole circuit oscillates,
 calibrates and divides in ngspice at all three corners, and the sign-off runs the core's rows on
 its extracted netlist. The behavioural model and the logic's flow are not written yet, so the rows
-that need them stay open (see Sign-off).
+that need them stay open (see Results and `signoff/pending`).
 
 ```
             avdd                                    dvdd
@@ -27,13 +27,50 @@ that need them stay open (see Sign-off).
 ## Results
 
 Figures marked extracted come from the sign-off run that CI makes, `signoff run
-signoff/vco.toml`, on this revision, with the core's extracted netlist and every other block as a
+signoff/vco.toml`, made on a clean clone of commit a4efc36, whose circuits and benches this
+revision keeps, with the core's extracted netlist and every other block as a
 schematic. Figures marked schematic come from `signoff sim signoff/vco.toml band startup noise
---schematic` at the same corners on the same revision. Where a row shows one figure, it is the
-extracted run's. Rows marked open are listed in `signoff/pending`. Rows below the line are the
-project's own, taken from the design review.
+margin --schematic` at the same corners on the same circuits. Where a row shows one figure, it is the
+extracted run's. Rows marked open are listed in `signoff/pending`. Rows below the line marked own
+rows are the project's own, taken from the design review. The sign-off's own row lines say "on
+the schematic" for this configuration, although each run folder's netlist holds the core as
+extracted by Magic.
 
-@TABLE@
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| band_low, code 15 at the low tuning end (schematic / extracted) | at most 5.20 GHz | 4.840 / 4.779 | 4.592 / 4.540 | 5.135 / 5.062 | met |
+| band_high, code 0 at the high tuning end (schematic / extracted) | at least 5.80 GHz | 6.251 / 6.126 | 6.002 / 5.891 | 6.540 / 6.398 | met |
+| swing into the prescaler, least band edge (schematic / extracted) | at least 400 mVpp | 631 / 644 | 439 / 450 | 817 / 844 | met |
+| startup, t90 after en (schematic / extracted) | at most 50 ns | 5.5 / 5.6 | 7.0 / 7.1 | 5.4 / 5.3 | met |
+| supply_current, avdd and dvdd, code held | at most 15 mA | 12.2 |  |  | met |
+| vce_max of any npn13G2, start-up | at most 1.5 V | 1.35 | 1.35 | 1.30 | met |
+| function, count against tank cycles | at most 1 count | 0.03 | 0.49 | 0.30 | met |
+| compare_count, two search steps | at most 1 count | 0.24 |  |  | met |
+| compare_decision | 1 | 1 |  |  | met |
+| noise_suppression at 10 kHz (schematic / extracted) | at least 6 dB | 9.4 / 9.4 | 9.8 / 9.8 | 9.1 / 9.1 | met |
+| loop_margin of the CCNF loop | at least 45 deg | 106 | 104 | 106 | met |
+| prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 |  |  | met |
+| logic_bench failures | 0 | 0 |  |  | met |
+| logic_reset unknown outputs | 0 | 0 |  |  | met |
+| band_overlap, calibration_error, model_agreement, phase_noise | model rows | | | | open, no model yet |
+| logic_setup, logic_hold, logic_route | flow rows | | | | open, no flow yet |
+| *own rows below* | | | | | |
+| startup_margin, small-signal, least band edge (schematic / extracted) | at least 1.3 | 1.33 / 1.34 | 1.50 / 1.51 | 1.23 / 1.25 | open |
+| inphase_margin, greatest in-phase resonance | at most 1 | -0.24 | -0.25 | -0.23 | met |
+| held_reference, held core's I_E1 error | at most 1 % | 0.0004 | 0.0001 | 0.0005 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 5.2 | 6.3 | 3.6 | met |
+| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.30 | 1.30 | 1.30 | met |
+| lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.23 | 1.18 | 1.28 | met |
+| lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.30 | 1.30 | 1.30 | met |
+| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.40 | 1.36 | 1.35 | met |
+| vce_toggle, en dropped and raised | at most 1.5 V | 1.40 | 1.36 | 1.35 | met |
+| band_low_margin below 5.20 GHz | at least 1 % | 8.1 | 12.7 | 2.7 | met |
+| band_high_margin above 5.80 GHz | at least 1 % | 5.6 | 1.6 | 10.3 | met |
+| noise_mismatch, 10 samples at typical | at least 6 dB | 9.18 to 9.73 |  |  | met |
+| varactor_fm at 1 MHz | at most -115 dBc/Hz | -120.2 | -118.3 | -119.8 | met |
+| prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.010 | 0.008 | met |
+| bank_switch_q at code 15 | at least 40 | 51.0 | 44.5 | 53.3 | met |
+| bank_step, mean step at typical | at least 23.5 fF | 31.9 |  |  | met |
 
 The startup_margin and inphase_margin rows come from the `margin` bench, which loads the core and
 coil with the real bank at code 0 and 15 and the real varactor at the two tuning ends. The
@@ -64,7 +101,8 @@ Code 0 is the highest band and code 15 the lowest.
 ## Getting started
 
 You need the machine's tools on PATH (ngspice 45 with its Icarus co-simulation library, Icarus
-Verilog 13, Python 3 with NumPy and pytest) and the kit in `$PDK_ROOT/ihp-sg13g2`. The project also
+Verilog 13, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and the klayout module, and
+matplotlib for the plots) and the kit in `$PDK_ROOT/ihp-sg13g2`. The project also
 needs the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in the pending list.
@@ -89,25 +127,26 @@ The figures that are not met yet, and every part of the specification not built 
 
 ## Benches
 
-| Bench | Contents | CPU time a run |
+| Bench | Contents | Wall time a run in CI |
 |---|---|---|
-| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, first search step at a 4-cycle window, 370 ns | 5.2 min at typical |
-| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 4.0 min at typical, 5.2 min at fast_hot |
-| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 8.7 min at typical |
-| noise | .noise of the core at its operating point, CCNF against the held core | about 1 s |
-| loop | low-frequency CCNF loop gain at the centre tap | about 1 s |
-| margin | small-signal start-up margin at both band edges, in-phase loop gain | about 1 s |
-| prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | 17 s a sample |
-| bias | the bias block into copies of its loads, enabled and disabled | 1.1 s |
-| bank | sixteen copies of the bank at 5.5 GHz, one a code | 2.0 s |
-| varactor | twelve copies of the varactor at 5.5 GHz, vtune 0.2 to 1.3 V | 1.2 s |
-| logic | self-checking Icarus bench and reset test of `band_cal` | 1.2 s |
+| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | 11 min |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 7 to 8 min |
+| toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 4 min |
+| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 18 min at typical |
+| noise | .noise of the CCNF core against a held copy, each fed by its own bias block, and 10 mismatch samples at typical | under 5 s |
+| loop | low-frequency CCNF loop gain at the centre tap | under 5 s |
+| margin | small-signal start-up margin at both band edges with the real bank and varactor, in-phase loop gain | under 10 s |
+| prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | about 18 s a sample |
+| bias | the bias block into copies of its loads, enabled and disabled | under 5 s |
+| bank | sixteen copies of the bank at 5.5 GHz, one a code | under 5 s |
+| varactor | copies of the varactor at 5.5 GHz, vtune 0.2 to 1.3 V in 0.05 V steps | under 5 s |
+| varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz | under 10 s |
+| varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
+| logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
 
-Each time is the user CPU time of one ngspice thread, measured with `signoff sim signoff/vco.toml
-BENCH --corner CORNER` on this machine while at most one other run was going. A whole-circuit step
-costs about 2.7 ms on the analog top level and about 4 ms with the logic's co-simulation, at steps
-of about 3 ps. The whole `signoff run` took 9.0 min of wall time and 43 min of CPU time on 8 cores
-in the CI run, fault included.
+Each time is the wall time of one run in the CI run named under Results, with eight runs sharing
+eight cores, so a run alone takes less. The whole `signoff run signoff/vco.toml` took about 18
+minutes of wall time on 8 cores, and `.ci/run` 18.6 minutes with the core's sign-off included.
 
 ## Files
 
