@@ -98,7 +98,8 @@ accumulation only with the tank well above vtune. The well, source and drain sit
 AC-coupled gates sit below it, so capacitance rises with vtune as the channel inverts, and the
 frequency falls. Each of the three sections steps at its own vtune, which flattens the tuning
 gain. The gate biases are filtered far below 1 MHz, so that their noise adds little FM noise
-(``varactor_noise`` bench, -118.3 dBc/Hz at 1 MHz at the worst corner).
+(``varactor_noise`` bench of the sign-off run, -118.3 dBc/Hz at 1 MHz at slow_cold, its worst
+corner).
 
 The varactor devices use the kit's RF mode, which models the channel's and the well's resistance.
 In the default mode the devices show no channel loss at all. Their Q is 4 to 9 at 5.5 GHz, and
@@ -110,7 +111,7 @@ Coil
 The coil is a lumped model outside the drawn core. Its loss is a series resistor of 1.56 ohm a
 half, which gives a Q of 10 at 5.5 GHz and 27 C. The resistor follows the temperature coefficient
 of the kit's aluminium wire model, 3.53e-3 per K, and takes no resistor process corner, as a drawn
-coil's metal would not. At 85 C and 5.2 GHz its Q is about 7.9. The coupling between the halves
+coil's metal would not. By the model's own equation its Q is about 7.9 at 85 C and 5.2 GHz. The coupling between the halves
 is 0.5 by default, and the benches of the in-phase mode set it to 0.
 
 Layout
@@ -155,8 +156,8 @@ the drawn sense wires move no band row.
 Known limits of this cut
 ------------------------
 
-The small-signal start-up margin at code 15 is 1.25 at fast_hot against the project's 1.3, and
-lower at three crossings. At slow transistors, wcs passives, 85 C and 1.425 V code 15 does not
+The small-signal start-up margin at code 15 is 1.25 at fast_hot against the project's 1.3, in
+the sign-off run on the extracted core, and below 1.3 at three crossings. At slow transistors, wcs passives, 85 C and 1.425 V code 15 does not
 start, although the codes that the band needs there do. At fast transistors, -40 C and 1.575 V the
 buffer's followers see 1.53 V from collector to emitter and the varactor's gates 1.35 V. The
 core's current, and so its swing, nearly doubles from slow_cold to fast_hot, and the bias

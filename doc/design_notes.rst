@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the design was built, with its cause and the fix taken.
-The figures come from schematic runs of the named bench at the named corner, on the design as it
-stood at the time. Where a note says so, the figure came from a scratch deck that was not kept.
+The figures come from runs of the named bench at the named corner, on the design as it stood at
+the time, with every block as a schematic unless the note names the extracted core. Where a note says so, the figure came from a scratch deck that was not kept.
 
 Core and coil
 -------------
@@ -261,6 +261,18 @@ Band too narrow for the corners and the drawn core
    units from 65 to 86 fF with 48 um switches, which keeps its Q at 44 at slow_cold. The ``band``
    bench gives the top edge 1.6% above 5.80 GHz at slow_cold and the bottom edge 2.7% below 5.20
    GHz at fast_hot, on the extracted core.
+
+Operating point lost at fast_hot
+   With one trial width of the 0.25 um varactor, the ``varactor_noise`` bench at fast_hot failed
+   gmin and source stepping and then its transient operating point, so the run gave no figure. The
+   width now in the varactor converges at every corner and crossing. No option was changed for it.
+
+Peaks at fast passives, -40 C and 1.575 V
+   The crossing runs find 1.53 V from collector to emitter on the buffer's followers and 1.35 V on
+   the varactor's section-2 gate. 80 ohm collector resistors gave 1.52 V, because the follower's
+   current falls at the swing's trough, where the peak occurs. Thick-oxide gate shunts let the
+   varactor's gates recover more slowly after en rises and put 1.39 V on the varactor devices.
+   Both were dropped, and the case stands in ``signoff/pending`` (see ``doc/crossings.rst``).
 
 Sense-path shift overstated
    The layout's sense-path estimate took Q3's current from the architecture's hand figure of 500

@@ -177,6 +177,6 @@ yet is listed in ``signoff/pending``.
        varactor, so the start-up margin left out their loss.
      - serious
      - The bench loads the core with the real bank at codes 0 and 15 and the real varactor at the
-       two tuning ends. The margin at code 15 at fast_hot is then 1.25, against 1.3, and the row
+       two tuning ends. The margin at code 15 at fast_hot on the extracted core is then 1.25, against 1.3, and the row
        stands open with its attempts in the design notes.
      - row ``startup_margin`` at every corner, listed in ``signoff/pending`` at fast_hot

@@ -179,8 +179,8 @@ CB = {"w": "36.5u", "l": "36.5u"}
 CD = {"w": "20u", "l": "20u"}
 MF = {"w": "200u", "l": "0.13u", "ng": "20"}
 
-# Currents at typical. Q3's is the 0.3 V drop across the 1.5 kohm Rct shared by both halves,
-# a fifth of the architecture's hand figure, which left no room for that drop.
+# Currents at typical. Q3's follows from the 0.3 V drop across the 1.5 kohm Rct that both halves
+# share. The architecture's hand figure of 500 uA would need 1.5 V there.
 I_D = 50e-6
 I_Q3 = 100e-6
 I_E1 = 3.2e-3

@@ -1,6 +1,7 @@
 """Crossing runs"""
 import csv
 import os
+import re
 import subprocess
 import sys
 
@@ -28,19 +29,43 @@ def matrix(rows):
     return table, units
 
 
-def verdicts(lines):
-    """Each row's verdict over every crossing: met everywhere, or the crossings where it missed."""
-    missed = {}
+BOUND = re.compile(r"^row (\S+), (met|missed)\b[^:]*:.*?\((at least|at most) ([-+0-9.eE]+)\)")
+UNMEASURED = re.compile(r"^row (\S+), not measured\b")
+
+
+def bounds(lines):
+    """Each row's bound from signoff's row lines: ('at least' or 'at most', value), or None when
+    the row was not measured. A row line that does not parse is an error."""
+    found = {}
     for line in lines:
-        if not (line.startswith("row ") and ", " in line):
+        if not line.startswith("row "):
             continue
-        name, rest = line[4:].split(", ", 1)
-        where = rest.rsplit(" at ", 1)[1].strip() if " at " in rest else "an unnamed corner"
-        places = missed.setdefault(name, [])
-        if not rest.startswith("met"):
-            places.append(where)
-    return {name: "missed at " + ", ".join(places) if places else "met"
-            for name, places in missed.items()}
+        match = BOUND.match(line)
+        if match:
+            found[match.group(1)] = (match.group(3), float(match.group(4)))
+            continue
+        match = UNMEASURED.match(line)
+        if not match:
+            raise ValueError(f"cannot read the row line: {line}")
+        found[match.group(1)] = None
+    return found
+
+
+def verdicts(table, limits):
+    """Each row's verdict over every crossing: met everywhere, or the crossings where it missed."""
+    status = {}
+    for name, values in table.items():
+        if name not in limits:
+            status[name] = "no verdict"
+            continue
+        if limits[name] is None:
+            status[name] = "not measured"
+            continue
+        sense, bound = limits[name]
+        missed = [where for where, value in values.items()
+                  if (value < bound if sense == "at least" else value > bound)]
+        status[name] = "missed at " + ", ".join(missed) if missed else "met"
+    return status
 
 
 def rst_table(table, units, status, crossings=CROSSINGS):
@@ -78,11 +103,12 @@ def main():
     try:
         with open(path) as handle:
             table, units = matrix(csv.DictReader(handle))
+        limits = bounds(lines)
     except (OSError, ValueError) as error:
-        print(f"crossings: cannot read {path}: {error}")
+        print(f"crossings: cannot read {path} or the row lines: {error}")
         return 1
     with open(TABLE, "w") as handle:
-        handle.write(rst_table(table, units, verdicts(lines)))
+        handle.write(rst_table(table, units, verdicts(table, limits)))
     print(f"crossings: wrote {TABLE}; record the findings in doc/crossings.rst")
     return 0
 

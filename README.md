@@ -91,7 +91,7 @@ and the crossings outside CI are in `doc/crossings.rst`.
 | manual, manual_code[3:0] | input | 1.2 V CMOS | band override with count readback |
 | target[11:0], window_log2[3:0] | input | 1.2 V CMOS | count target (2200) and window (8, so 256 reference cycles) |
 | wait_cycles[5:0], settle_cycles[3:0] | input | 1.2 V CMOS | start wait after en (32) and settling after a code change (8) |
-| lo_p, lo_n | output | 0.40 to 0.58 V DC from slow_cold to fast_hot, 0.45 to 0.85 Vpp differential (band bench), near dvdd with en low | LO outputs, DC-coupled, for at most 50 fF a side besides the prescaler |
+| lo_p, lo_n | output | 0.40 to 0.58 V DC from slow_cold to fast_hot, 0.45 to 0.85 Vpp differential (band bench, extracted core), near dvdd with en low | LO outputs, DC-coupled, for at most 50 fF a side besides the prescaler |
 | div_out | output | 1.2 V CMOS | oscillator divided by 16, for the PLL, 20 fF load |
 | band[3:0], count[11:0] | output | 1.2 V CMOS | current band and last count |
 | cal_busy, cal_done, cal_error | output | 1.2 V CMOS | calibration status |
