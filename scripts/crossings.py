@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+from scripts.sim import rows
+
 CONFIG = "crossings/vco.toml"
 OUT = "build/crossings"
 TABLE = "doc/crossings_table.rst"
@@ -29,25 +31,22 @@ def matrix(rows):
     return table, units
 
 
-BOUND = re.compile(r"^row (\S+), (met|missed)\b[^:]*:.*?\((at least|at most) ([-+0-9.eE]+)\)")
-UNMEASURED = re.compile(r"^row (\S+), not measured\b")
+BOUND = re.compile(r"\((at least|at most) ([-+0-9.eE]+)\)")
 
 
 def bounds(lines):
     """Each row's bound from signoff's row lines: ('at least' or 'at most', value), or None when
-    the row was not measured. A row line that does not parse is an error."""
+    the row was not measured. A row line that does not parse, or a measured row with no bound, is
+    an error."""
     found = {}
-    for line in lines:
-        if not line.startswith("row "):
+    for name, verdict, rest in rows(lines):
+        if verdict == "not measured":
+            found[name] = None
             continue
-        match = BOUND.match(line)
-        if match:
-            found[match.group(1)] = (match.group(3), float(match.group(4)))
-            continue
-        match = UNMEASURED.match(line)
+        match = BOUND.search(rest)
         if not match:
-            raise ValueError(f"cannot read the row line: {line}")
-        found[match.group(1)] = None
+            raise ValueError(f"no bound in the row line of {name}: {rest}")
+        found[name] = (match.group(1), float(match.group(2)))
     return found
 
 
