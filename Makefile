@@ -6,10 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test pytest signoff saves crossings sense-run clean
 
-all: logic saves
+all: logic saves model
 
 include mk/logic.mk
+include mk/model.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # save lists of the whole-circuit benches
 saves: build/saves/vco.inc build/saves/vco_analog.inc

@@ -76,9 +76,10 @@ Xbuf_b3 b3 a_b3 dvdd gnd sg13g2_buf_1
 * Both input thresholds sit at 0.6 V, so that an edge never passes through
 * an unknown state, which Verilog would take as an extra clock edge. Every
 * delay is set here because XSPICE bridges default to 1 ns. The d_cosim delay
-* stands in for a flip-flop's clock-to-output time.
+* stands in for a flip-flop's clock-to-output time. The outputs swing to the
+* corner's dvdd, which the deck's vlogic carries.
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/band_cal.vvp"] delay=100p
-.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p
+.model logic_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic / 2} t_rise=50p t_fall=50p
 
 .ends band_cal_ng

@@ -6,8 +6,8 @@ tuned by a 4-bit switched MIM bank and an sg13_lv MOS varactor, in IHP SG13G2. I
 pins through emitter followers and a divide-by-16 CML prescaler whose output feeds the PLL and the
 band calibration logic. The core is drawn, and the sign-off runs its rows on the core's extracted
 netlist with every other block as a schematic. Every figure below comes from ngspice with the kit's
-devices, junction areas and estimated wire loads. None comes from the behavioural model, which is
-not written yet.
+devices, junction areas and estimated wire loads, except those of the model section, which come
+from the Verilog-A model with its parameters taken from transistor runs at the same corner.
 
 Operation
 ---------
@@ -38,6 +38,11 @@ Main curves
 
    Band edges at both tuning ends, from the ``band`` bench of the sign-off run, on the extracted
    core. The dashed lines are the specification's 5.20 and 5.80 GHz.
+
+.. figure:: img/model_bands.png
+
+   Tuning curves of the 16 bands at typical, from the model's parameters that the ``model``
+   bench of the sign-off run wrote, with the core extracted.
 
 The plots are made by ``python3 doc/plots.py`` from the run folders of ``signoff run
 signoff/vco.toml``.
@@ -88,6 +93,85 @@ Sizes are design values.
      - (avdd - Vsg) / R reference through a thick-oxide PMOS mirror, gated by en, with D fed
        through rppd resistors behind an 80 um thick-oxide switch
      - 47.6 uA a unit, 34 at slow_cold and 63 at fast_hot (``bias``)
+
+Model and calibration
+---------------------
+
+The ``model`` bench fits the Verilog-A model to transistor runs at each corner, with the core
+extracted, and then calibrates the real logic against it (``doc/model.rst``). The figures are from
+the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Least band overlap, % of a step
+     - 75.6
+     - 62.7
+     - 89.7
+   * - Calibrated code and distance from 5.50 GHz
+     - 5, 0.47 %
+     - 3, 0.45 %
+     - 9, 0.17 %
+   * - Model against transistors, codes 0, 8, 15
+     - 0.18 %
+     - 0.12 %
+     - 0.23 %
+   * - Tuning gain at vtune 0.75 V, calibrated band
+     - 0.19 GHz/V
+     - 0.23 GHz/V
+     - 0.16 GHz/V
+   * - Tank amplitude, differential peak
+     - 417 mV
+     - 384 mV
+     - 403 mV
+   * - Loaded Q and parallel resistance of the tank
+     - 8.5, 269 ohm
+     - 10.8, 340 ohm
+     - 7.1, 223 ohm
+   * - Noise factor at the operating point, flicker corner
+     - 6.1 dB, 3.9 kHz
+     - 7.2 dB, 2.5 kHz
+     - 5.1 dB, 3.5 kHz
+   * - Tank to ``div_out`` delay
+     - 754 ps
+     - 947 ps
+     - 623 ps
+   * - Phase noise at 1 MHz, Leeson estimate
+     - -109.6 dBc/Hz
+     - -110.0 dBc/Hz
+     - -108.8 dBc/Hz
+   * - Varactor bias FM term at 1 MHz
+     - -120.2 dBc/Hz
+     - -118.3 dBc/Hz
+     - -119.8 dBc/Hz
+   * - Phase noise at 1 MHz, Leeson estimate plus FM term
+     - -109.2 dBc/Hz
+     - -109.4 dBc/Hz
+     - -108.4 dBc/Hz
+
+The specification's phase noise row is the Leeson estimate alone. The total with the varactor's FM
+term is the project's own row and the figure to use in a budget. Both are estimates: ngspice has no
+periodic noise analysis, the noise factor comes from the linearised circuit at rest and leaves
+out the core's switching, and a large-signal noise factor of 10 dB would cost 3 to 5 dB.
+
+Logic
+-----
+
+``band_cal`` goes through the kit's stock OpenROAD flow to a routed block of 1431 cells on a die of
+259 by 259 um (``doc/flow.rst``). At the slow and fast Liberty corners with a 5 % derate the worst
+setup slack is 0.040 ns and the worst hold slack 0.063 ns against a 2.2 ns divided clock, with no
+detailed-route violation. The flow's power report gives 3.14 mW at typical while the logic counts,
+an upper bound that takes every data net as toggling on a fifth of the divided clock's cycles. That
+is 2.6 mA from dvdd, the logic's share beside the 12.2 mA supply row, which leaves the logic out.
+
+.. figure:: img/logic.png
+   :width: 50%
+
+   The routed logic, from ``doc/img/logic_plot.py``.
 
 Varactor
 --------

@@ -278,3 +278,31 @@ Sense-path shift overstated
    The layout's sense-path estimate took Q3's current from the architecture's hand figure of 500
    uA. The operating point gives about 0.23 mA through Rct for both halves, so Q3 carries about
    100 uA. With that figure the drawn sense wires shift I_E1 by -0.09%, not +0.49%.
+
+Model
+-----
+
+Model off by 1.4% with the coil's own inductance
+   With L held at 0.905 nH and Cfix fitted to codes 4 and 12, the two codes asked for fixed
+   capacitances 24 fF apart at typical, and the model missed the ``model_tank`` transients by
+   1.4% at code 0 and 0.97% at code 15. The swing falls from 504 to 269 mV peak between codes 0 and
+   15, and the core's capacitance falls as the swing grows. The fit now takes both L and Cfix
+   through the two codes, and the model meets the transients within 0.23% at codes 0, 8 and 15.
+
+Frequency still drifting at 40 ns
+   A tank transient with ``en`` rising at 0.5 ns was still 0.4% below its final frequency at 40
+   ns, while the bias block's filters charged. The ``model_tank`` runs start from the enabled
+   operating point with a large kick, and their frequency moves by less than 0.1% from 10 to 80
+   ns. This was found in a scratch deck that was not kept.
+
+Divided clock slow by the integration rule
+   A rotating pair of model states ran slow by (w h)^2 / 12 with the trapezoidal rule and
+   (w h)^2 / 3 with Gear, 8 to 30 counts at the steps that keep a whole calibration near a
+   minute and a half. The model now integrates the phase itself, which any rule does exactly at
+   a constant frequency, and its divided period matches 16 / f within 1e-6.
+
+Q deck off resonance at slow_cold
+   The ``model_q`` deck sized the core's stand-in capacitance from the fit and peaked at 5.31 GHz
+   against the model's 5.48 GHz at slow_cold, because the kit's parasitic capacitor scales with
+   the capacitor corner. The bench now corrects the stand-in from each run's peak until the peak
+   lies within 0.5% of the model's frequency.

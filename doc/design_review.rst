@@ -81,7 +81,7 @@ yet is listed in ``signoff/pending``.
      - minor
      - The estimate is made at every corner from that corner's loaded Q, amplitude and flicker
        corner.
-     - ``phase_noise`` row (model, listed in ``signoff/pending``)
+     - ``phase_noise`` row from the ``model`` bench at every corner
    * - R2-1
      - With each Cf to ground and Cct grounding the centre tap, each half is a Colpitts
        oscillator of its own, and the en step kicks the in-phase mode far above kT/C.
@@ -130,7 +130,8 @@ yet is listed in ``signoff/pending``.
        -102 dBc/Hz at 1 MHz.
      - serious
      - See the varactor section of the datasheet.
-     - ``varactor_noise`` bench, row ``varactor_fm`` at every corner
+     - ``varactor_noise`` bench, row ``varactor_fm`` at every corner, and the total estimate in
+       the ``model`` bench's ``phase_noise_total`` row
    * - 14
      - The top band edge was 1.1% above 5.80 GHz at slow_cold on the schematic, and the drawn core
        lowers the tank frequency by 1.2 to 2.1%.

@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import wave  # noqa: E402
+from measure import model_cal  # noqa: E402
 from measure.bench import differential  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 
@@ -57,10 +58,25 @@ def band_plot():
     finish(figure, axis, "Band edges, analog top level, extracted core", "band.png")
 
 
+def model_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    params = model_cal.read_params(os.path.join(RUNS, "model", "typical", "cal", "model_params.inc"))
+    vtune = [0.2 + 0.01 * step for step in range(111)]
+    for code in range(16):
+        axis.plot(vtune, [model_cal.frequency(params, code, v) / 1e9 for v in vtune],
+                  color="C0" if code % 2 == 0 else "C1", lw=1,
+                  label=("even codes" if code == 0 else "odd codes" if code == 1 else None))
+    axis.axhline(5.5, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz), code 0 on top")
+    finish(figure, axis, "Tuning curves of the 16 bands, model at typical", "model_bands.png")
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     startup_plot()
     band_plot()
+    model_plot()
     return 0
 
 

@@ -1,0 +1,51 @@
+Tank loaded Q for the model
+* The coil, the bank at the code nearest 5.5 GHz and the varactor at 0.75 V, around the tank's
+* running DC level, driven by a differential AC current. The model script takes the loaded Q from
+* the impedance's half-power width and the parallel resistance from its peak, for the Leeson
+* estimate. The core's loss and its negative resistance cannot be told apart at an operating point,
+* so the core is left out and its capacitance stands in as a lossless capacitor, sized by the script
+* from the fitted fixed capacitance, so that the tank resonates at the running frequency.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.param vtank = 1.2
+.param qcode = 8
+.param cx = 0.5p
+.func codebit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vlogic}
+
+* band code through 100 ohm
+Vb0 b0_src 0 {vlogic * codebit(qcode, 0)}
+Vb1 b1_src 0 {vlogic * codebit(qcode, 1)}
+Vb2 b2_src 0 {vlogic * codebit(qcode, 2)}
+Vb3 b3_src 0 {vlogic * codebit(qcode, 3)}
+Rb0 b0_src b0 100
+Rb1 b1_src b1 100
+Rb2 b2_src b2 100
+Rb3 b3_src b3 100
+
+* tuning voltage through the loop filter's 1 kohm
+Vtune vt_src 0 0.75
+Rtune vt_src vtune 1k
+
+* the tank, its centre tap at the running level
+Vct ct 0 {vtank}
+XCOIL tp tn ct coil
+XBANK tp tn b0 b1 b2 b3 dvdd 0 bank
+XVAR tp tn vtune avdd 0 varactor
+XWTP tp 0 cparasitic c=12f
+XWTN tn 0 cparasitic c=12f
+XCX tp tn cparasitic c={cx}
+
+* differential test current
+Idrive tn tp dc 0 ac 1
+
+.control
+echo "model_q: tank impedance from 3 to 9 GHz"
+ac lin 1201 3g 9g
+let z = v(tp) - v(tn)
+write model_q.raw z
+.endc
+.end

@@ -1,0 +1,113 @@
+Behavioural model
+=================
+
+Design
+------
+
+``model/vco.va`` is a Verilog-A model of the oscillator and the prescaler, compiled for ngspice by
+OpenVAF (``make model``). It takes the band bits, ``vtune`` and ``en`` and drives ``div_out``, so
+that the real ``band_cal`` logic can calibrate it in ngspice through d_cosim. Its frequency is
+
+    f(code, vtune) = 1 / (2 pi sqrt(L (Cfix + Cbank(code) + Cvar(vtune))))
+
+with a bank capacitance for each of the 16 codes and a varactor capacitance at vtune = 0.2, 0.3,
+..., 1.3 V, linear between points and flat outside them. The divided phase is an integrator state,
+d ph / dt = 2 pi f / 16, and an amplitude state restores itself to 1 while ``en`` is high and decays
+while it is low. ``div_out`` is a square wave of ``tanh`` edges, about 50 ps, delayed by the
+prescaler's delay ``tpd`` as a rotation of the phase, from a 200 ohm source. OpenVAF compiles
+``cross``, ``timer``, ``transition``, ``idtmod`` and ``absdelay`` wrongly, so the model uses none of
+them. A rotating pair of states would lose (w h)^2 / 12 of its frequency to the trapezoidal rule at
+a step h, up to 30 counts at the calibration deck's steps, so the phase itself is integrated, which
+any rule does exactly at a constant frequency.
+
+Two monitor pins carry the frequency in GHz and the Leeson estimate in dBc/Hz at 1 MHz offset,
+
+    L(fm) = 10 log10( 2 F k T / Ps (1 + (f0 / (2 QL fm))^2) (1 + fc / fm) ),  Ps = A^2 / (2 Rp)
+
+from the tank's differential peak amplitude A, its parallel resistance Rp and loaded Q QL, the
+noise factor F and the flicker corner fc. The phase noise figure is an estimate, as every
+document that quotes it says.
+
+Parameters at each corner
+-------------------------
+
+The ``model`` bench of ``signoff/vco.toml`` (``python3 -m scripts.model_bench``) runs once a corner
+through the sign-off's header and netlist, so the core in it is the extracted one. It writes the
+corner's parameters into ``model_params.inc`` in its run folder and takes them from these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - L and Cfix
+     - Transients of the whole analog top level at codes 4 and 12 with vtune at 0.75 V
+       (``model_tank``), fitted exactly through both. The fitted L is 0.79 to 0.85 nH against
+       the coil's 0.905 nH, because the core's capacitance falls as the swing grows with a
+       smaller bank, which the fit takes up as inductance.
+   * - Cbank(code)
+     - AC run of 16 bank copies at 5.5 GHz around the tank's running DC level (``model_bank``).
+       A large-signal run of the bank at typical gave the same capacitance within 0.3 fF.
+   * - Cvar(vtune)
+     - 12 varactor copies driven by a sine of the running amplitude at 5.5 GHz around the
+       running DC level, each capacitance from the fundamental of its current
+       (``model_varactor``). A small-signal run would miss the C-V curve's averaging over the
+       swing.
+   * - tpd
+     - The ``model_tank`` run at code 8, traced back edge by edge from ``div_out`` through the
+       converter, the four latches and the buffer to the tank.
+   * - A
+     - Peak differential tank amplitude of the transients, at the code nearest 5.5 GHz.
+   * - Rp and QL
+     - AC run of the coil, the bank at that code and the varactor at 0.75 V (``model_q``), with
+       the core's capacitance standing in as a lossless kit capacitor so that the tank peaks
+       within 0.5% of the model's frequency.
+   * - F
+     - ``.noise`` of the analog top level at its operating point (``model_noise``), the whole tank
+       noise at the model's frequency against the share of the coil, bank and varactor. It leaves
+       out the core's switching, so it reads lower than a large-signal noise factor.
+   * - fc
+     - ``.noise`` of Q1's emitter current from 100 Hz to 1 GHz, less the sense resistor's own
+       noise, at the frequency below which it is twice its level at 1 MHz.
+
+Each transient starts with ``en`` high from its operating point and a kick that puts the tank
+near its running amplitude, and is timed from 10 to 20 ns. From an ``en`` step the frequency still
+drifts by 0.4% at 40 ns while the bias block's filters charge, but from a settled operating point
+it stays within 0.1% of its value at 80 ns.
+
+Rows
+----
+
+The bench prints the specification's four model rows and one of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``model.overlap_min_pct``
+     - Least overlap of adjacent bands, f(k + 1, 0.2 V) - f(k, 1.3 V), in % of the step
+       f(k, 0.75 V) - f(k + 1, 0.75 V)
+   * - ``model.cal_error_pct``
+     - Distance from 5.50 GHz of the model's frequency at the end of a whole calibration of the
+       real ``band_cal`` RTL in d_cosim, window 256 reference cycles, target 2200, wait 32,
+       settling 8, vtune 0.75 V
+   * - ``model.agreement_pct``
+     - Largest distance of the model from the transistor transients at codes 0, 8 and 15 with
+       vtune at 0.75 V, codes that the fit does not use
+   * - ``model.pn_1mhz_dbc``
+     - Leeson estimate at 1 MHz, from the model's monitor pin at the calibrated code
+   * - ``model.pn_total_1mhz_dbc``
+     - The project's own row, the Leeson estimate plus the varactor bias network's FM term from
+       the ``varactor_noise`` deck at the same corner, as uncorrelated powers
+
+The locked ``phase_noise`` row is the Leeson estimate that the specification names. The datasheet
+quotes both figures and says which is which.
+
+The calibration at each corner replaces the Icarus-only check of the whole search with its
+nearest-code step. It runs the real logic with its real bridges and output cells against the
+model, and the bench fails if the search does not finish.
+
+A planted fault, ``tests/faults/msb_extra_unit.patch``, copies the last row of bit 3's bank units
+once too often. The step from code 7 to code 8 then spans two units, wider than the varactor
+tunes, and the sign-off's fault run must see ``band_overlap`` fail.

@@ -1,0 +1,337 @@
+"""Model bench
+
+Characterises the blocks at one corner on transistors, writes the behavioural model's parameters
+for that corner, calibrates the real logic against the model and prints the model's rows. The
+sign-off runs it once a corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is in it
+as extracted once it is drawn.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import MeasureError, model, model_cal, noise, passive
+from measure import varactor_noise
+from measure.bench import report
+from measure.printed import read_printed
+from measure.raw import read_raw, vector
+
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+TANK_CODES = (0, 4, 8, 12, 15)
+STEADY = (10e-9, 20e-9)
+VARACTOR_START = 0.5e-9
+
+# differential capacitance that the Q deck holds besides the bank and varactor: the coil's
+# substrate capacitance and the tank's wiring, 20 fF and 12 fF a side
+TANK_DECK_C = 16e-15
+Q_ATTEMPTS = 4
+
+
+def environment():
+    """Run folder, header, netlist and corner temperature that the sign-off hands over."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; run this through the sign-off")
+    return {name: os.environ[name] for name in names}
+
+
+def set_params(text, values):
+    """Replace the deck's own .param lines by the given values."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param {re.escape(name)} = .*$", re.MULTILINE)
+        text, count = pattern.subn(f".param {name} = {value:.9g}", text)
+        if count != 1:
+            raise MeasureError(f"the deck has no single .param {name}")
+    return text
+
+
+def spiceinit(folder, env):
+    """Kit models for ngspice runs in the folder."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    osdi = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    for name in KIT_OSDI:
+        lines.append(f"osdi {os.path.join(osdi, name)}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def run_deck(name, env, values=None, outputs=()):
+    """Write benches/NAME.sp into the run folder with the corner filled in, run it, check it.
+
+    A deck that the sign-off also runs alone names neither header nor netlist, so both are put
+    under its title line, and its paths in the project are made absolute.
+    """
+    try:
+        text = open(os.path.join("benches", f"{name}.sp")).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck {name}: {error}") from error
+    if "$SIGNOFF_HEADER" not in text:
+        title, rest = text.split("\n", 1)
+        text = f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n{rest}"
+        text = re.sub(r"^\.include (circuits|benches)/", r".include $ROOT/\1/", text,
+                      flags=re.MULTILINE)
+    text = (text.replace("$SIGNOFF_HEADER", env["SIGNOFF_HEADER"])
+            .replace("$SIGNOFF_NETLIST", env["SIGNOFF_NETLIST"])
+            .replace("$PDK_ROOT", env["PDK_ROOT"])
+            .replace("$ROOT", os.getcwd()))
+    text = set_params(text, values or {})
+    folder = env["SIGNOFF_DIR"]
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as out:
+        out.write(text)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    print(f"model: running {name}", flush=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice stopped on {name} with code {result.returncode}")
+    for output in outputs:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise MeasureError(f"{name} wrote no {output}; see {name}.log")
+    return folder
+
+
+def tank_transients(env):
+    """Frequency, amplitude and DC level at each transient code, and the divider's delay."""
+    folder = run_deck("model_tank", env, outputs=[f"model_tank_{code}.raw" for code in TANK_CODES])
+    runs = {}
+    for code in TANK_CODES:
+        plot = read_raw(os.path.join(folder, f"model_tank_{code}.raw"))[0]
+        runs[code] = model.tank_run(plot, *STEADY)
+        print(f"model: code {code:2d} at 0.75 V: {runs[code][0] / 1e9:.4f} GHz, "
+              f"{runs[code][1] * 1e3:.0f} mV peak, tank at {runs[code][2]:.3f} V")
+    plot = read_raw(os.path.join(folder, "model_tank_8.raw"))[0]
+    t = np.real(plot["time"])
+    vlogic = float(np.max(np.real(vector(plot, "div_out"))))
+    stages = [np.real(vector(plot, "x1.tp")) - np.real(vector(plot, "x1.tn")),
+              np.real(vector(plot, "lo_p")) - np.real(vector(plot, "lo_n"))]
+    for stage in ("s1", "s2", "s3"):
+        stages.append(np.real(vector(plot, f"x1.xpre.{stage}p"))
+                      - np.real(vector(plot, f"x1.xpre.{stage}n")))
+    stages.append(np.real(vector(plot, "x1.pp")) - np.real(vector(plot, "x1.pn")))
+    stages.append(np.real(vector(plot, "div_out")) - 0.5 * vlogic)
+    delay = model.chain_delay(t, stages, STEADY[0])
+    print(f"model: tank to divided output {delay * 1e12:.0f} ps")
+    return runs, delay
+
+
+def parameters(inductance, cfix, cbank, cvar):
+    """The model's parameter set with this corner's tank, the rest at the model's defaults."""
+    params = dict(model_cal.DEFAULTS)
+    params.update({"l": float(inductance), "cfix": float(cfix)})
+    params.update({f"cb{code}": float(value) for code, value in enumerate(cbank)})
+    params.update({f"cv{point}": float(value) for point, value in enumerate(cvar)})
+    return params
+
+
+def interpolate_code(runs, index, code):
+    """A transient figure at any code, linear between the transient codes."""
+    codes = sorted(runs)
+    return float(np.interp(code, codes, [runs[c][index] for c in codes]))
+
+
+def bank_table(env, vtank):
+    folder = run_deck("model_bank", env, {"vtank": vtank}, ["model_bank.raw"])
+    return [c for c, _q in passive.sweep(folder, "model_bank", 16)]
+
+
+def varactor_table(env, vtank, amp):
+    folder = run_deck("model_varactor", env, {"vtank": vtank, "amp": amp, "fosc": model.F_TARGET},
+                      ["model_varactor.raw"])
+    plot = read_raw(os.path.join(folder, "model_varactor.raw"))[0]
+    t = np.real(plot["time"])
+    drive = np.real(vector(plot, "p0")) - np.real(vector(plot, "n0"))
+    table = []
+    for index in range(len(model.VTUNE_TABLE)):
+        current = -np.real(plot[f"i(vp{index})"])
+        table.append(model.large_signal_capacitance(t, drive, current, model.F_TARGET,
+                                                    VARACTOR_START)[0])
+    return table
+
+
+def characterise():
+    """Block runs at this corner, and the model's parameters from them."""
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    spiceinit(folder, env)
+    temp = float(env["SIGNOFF_TEMP"])
+
+    # tank transients
+    runs, delay = tank_transients(env)
+    vtank = float(np.mean([runs[code][2] for code in TANK_CODES]))
+    measured = {code: runs[code][0] for code in TANK_CODES}
+    guess = float(np.interp(-model.F_TARGET, [-measured[c] for c in TANK_CODES],
+                            list(TANK_CODES)))
+    amp = interpolate_code(runs, 1, guess)
+
+    # bank and varactor
+    cbank = bank_table(env, vtank)
+    cvar = varactor_table(env, vtank, amp)
+    print("model: bank " + " ".join(f"{c * 1e15:.1f}" for c in cbank) + " fF")
+    print("model: varactor " + " ".join(f"{c * 1e15:.1f}" for c in cvar) + " fF")
+
+    # inductance and fixed capacitance through codes 4 and 12
+    # The core's capacitance falls as the swing grows, and the swing grows as the bank shrinks,
+    # so with the coil's own 0.905 nH the fixed capacitance would differ by about 24 fF between
+    # the two codes. Fitting the inductance as well takes that trend up.
+    cvar_mid = float(np.interp(model.VT_MID, model.VTUNE_TABLE, cvar))
+    inductance, cfix = model.fit_tank(measured, cbank, cvar_mid)
+    print(f"model: effective inductance {inductance * 1e9:.4f} nH, fixed capacitance "
+          f"{cfix * 1e15:.1f} fF")
+    params = parameters(inductance, cfix, cbank, cvar)
+    frequency = lambda code, vtune: model_cal.frequency(params, code, vtune)
+    qcode = min(range(16), key=lambda code: abs(frequency(code, model.VT_MID) - model.F_TARGET))
+    f_q = frequency(qcode, model.VT_MID)
+
+    # loaded Q of the tank at the code nearest 5.5 GHz
+    rp, ql = tank_q(env, vtank, qcode, f_q, cbank[qcode] + cvar_mid)
+
+    # flicker corner and noise factor
+    folder = run_deck("model_noise", env, {"qcode": qcode},
+                      ["model_noise_ie.raw", "model_noise_tank.raw"])
+    fc = flicker_corner(folder)
+    nf = model.noise_factor(read_raw(os.path.join(folder, "model_noise_tank.raw"))[0], f_q)
+    print(f"model: flicker corner {fc / 1e3:.1f} kHz, noise factor {10 * np.log10(nf):.2f} dB")
+
+    # varactor bias FM noise, from its own deck at this corner
+    folder = run_deck("varactor_noise", env)
+    log = os.path.join(folder, "varactor_noise.log")
+    count = int(round(read_printed(log, ["sections"])["sections"]))
+    fm = varactor_noise.figures(read_printed(log, varactor_noise.names(count)))["fm_1mhz_dbc"]
+
+    amp_q = interpolate_code(runs, 1, qcode)
+    params.update({"tpd": float(delay), "amp": float(amp_q), "rp": float(rp), "ql": float(ql),
+                   "nf": float(nf), "fc": float(fc)})
+    return {
+        "runs": runs, "params": params, "qcode": qcode, "fm": fm, "temp": temp,
+        "frequency": frequency,
+    }
+
+
+def tank_q(env, vtank, qcode, f_q, parts):
+    """Parallel resistance and loaded Q of the tank at the model's frequency for a code.
+
+    The deck holds the coil itself, so the core's share is what the coil's inductance needs
+    besides the bank, the varactor and the deck's own wiring to resonate at f_q. The kit's
+    parasitic capacitor scales with the capacitor corner, so the share is corrected from each
+    run's peak until the peak lies within 0.5% of f_q.
+    """
+    cx = 1.0 / ((2 * np.pi * f_q) ** 2 * model.L_TANK) - parts - TANK_DECK_C
+    for _attempt in range(Q_ATTEMPTS):
+        folder = run_deck("model_q", env, {"vtank": vtank, "qcode": qcode, "cx": cx},
+                          ["model_q.raw"])
+        plot = read_raw(os.path.join(folder, "model_q.raw"))[0]
+        f_peak, rp, ql = model.tank_resonance(plot["frequency"], vector(plot, "z"))
+        print(f"model: code {qcode} tank peaks at {f_peak / 1e9:.3f} GHz, {rp:.0f} ohm, "
+              f"Q {ql:.2f}")
+        if abs(f_peak / f_q - 1) <= 0.005:
+            return rp, ql
+        cx += 1.0 / ((2 * np.pi * f_q) ** 2 * model.L_TANK) \
+            - 1.0 / ((2 * np.pi * f_peak) ** 2 * model.L_TANK)
+    raise MeasureError(f"the Q run's tank peaks at {f_peak / 1e9:.3f} GHz, not within 0.5% of "
+                       f"the model's {f_q / 1e9:.3f} GHz")
+
+
+def flicker_corner(folder):
+    """Flicker corner of Q1's emitter current, less the sense resistor's own noise."""
+    plot = read_raw(os.path.join(folder, "model_noise_ie.raw"))[0]
+    try:
+        cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's cells: {error}") from error
+    sense = noise.resistors_between(cells, "e1p", "tapp")
+    totals = model.device_totals(plot)
+    own = np.zeros(len(plot["frequency"]))
+    for key, values in totals.items():
+        if any(re.match(rf"^onoise_\w+\.x1\.xcore\.{name.lower()}\.", key) for name in sense):
+            own += values
+    if not np.all(own > 0):
+        raise MeasureError("the sense resistor made no noise")
+    flowing = np.abs(np.asarray(plot["onoise_spectrum"])) ** 2 - own
+    if np.any(flowing <= 0):
+        raise MeasureError("the sense resistor's own noise exceeds the whole output noise")
+    return model.flicker_corner(plot["frequency"], np.sqrt(flowing))
+
+
+def calibrate(env, params):
+    """A whole calibration of the real logic against the model at this corner."""
+    folder = os.path.join(env["SIGNOFF_DIR"], "cal")
+    deck = model_cal.prepare_run(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params,
+                                 os.getcwd())
+    spiceinit(folder, env)
+    raw = os.path.join(folder, model_cal.RAW_NAME)
+    if os.path.exists(raw):
+        os.remove(raw)
+    print("model: calibrating the logic against the model", flush=True)
+    with open(os.path.join(folder, "model_cal.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not os.path.exists(raw):
+        raise MeasureError("the calibration run failed; see cal/model_cal.log")
+    cal = model_cal.read_calibration(raw)
+    if not cal.done:
+        raise MeasureError("the calibration did not finish")
+    print(f"model: calibration ends on code {cal.code} at {cal.freq / 1e9:.4f} GHz, count "
+          f"{cal.count}, error flag {int(cal.error)}")
+    return cal, model_cal.read_monitor(raw, "pnmon")
+
+
+def figures(found, cal, pn):
+    """The model's rows and the figures behind them."""
+    params = found["params"]
+    frequency = found["frequency"]
+    runs = found["runs"]
+    overlap, below = model.overlaps(frequency)
+    print(f"model: least overlap {overlap:.1f}% of a step, codes {below} and {below + 1}")
+    agree, worst = model.agreement({code: frequency(code, model.VT_MID)
+                                    for code in model.CHECK_CODES},
+                                   {code: runs[code][0] for code in model.CHECK_CODES})
+    print(f"model: largest distance from the transistors {agree:.3f}% at code {worst}")
+    qcode = found["qcode"]
+    gain = (frequency(qcode, 0.7) - frequency(qcode, 0.8)) / 0.1
+    leeson = model_cal.leeson_dbc(params, frequency(cal.code, model.VT_MID),
+                                  found["temp"] + 273.15)
+    if abs(leeson - pn) > 0.05:
+        raise MeasureError(f"the model's Leeson estimate {pn:.2f} dBc/Hz differs from the "
+                           f"bench's {leeson:.2f} dBc/Hz")
+    return {
+        "overlap_min_pct": overlap,
+        "cal_error_pct": cal.error_pct,
+        "agreement_pct": agree,
+        "pn_1mhz_dbc": pn,
+        "pn_total_1mhz_dbc": model.power_sum_dbc(pn, found["fm"]),
+        "fm_1mhz_dbc": found["fm"],
+        "cal_code": cal.code,
+        "cal_flag": int(cal.error),
+        "f_max_ghz": frequency(0, model.VTUNE_TABLE[0]) / 1e9,
+        "f_min_ghz": frequency(15, model.VTUNE_TABLE[-1]) / 1e9,
+        "k_mid_ghz_per_v": gain / 1e9,
+        "amp_mv": params["amp"] * 1e3,
+        "ql": params["ql"],
+        "rp_ohm": params["rp"],
+        "nf_db": 10 * np.log10(params["nf"]),
+        "fc_khz": params["fc"] / 1e3,
+        "tpd_ps": params["tpd"] * 1e12,
+        "cfix_ff": params["cfix"] * 1e15,
+        "l_eff_nh": params["l"] * 1e9,
+    }
+
+
+def run():
+    found = characterise()
+    cal, pn = calibrate(environment(), found["params"])
+    report("model", figures(found, cal, pn))
+
+
+if __name__ == "__main__":
+    try:
+        run()
+    except MeasureError as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)

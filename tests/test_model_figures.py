@@ -1,0 +1,238 @@
+"""Model bench measurement tests"""
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, model, model_cal
+
+
+def test_fundamental_gives_amplitude_and_phase():
+    t = np.linspace(0, 2e-9, 4001)
+    x = 0.3 * np.cos(2 * np.pi * 5e9 * t - 0.4) + 0.7
+    phasor = model.fundamental(t, x, 5e9, 0.2e-9)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_fundamental_needs_two_cycles():
+    t = np.linspace(0, 0.3e-9, 100)
+    with pytest.raises(MeasureError):
+        model.fundamental(t, np.sin(t), 5e9, 0.0)
+
+
+def test_large_signal_capacitance_of_a_known_part():
+    f = 5.5e9
+    w = 2 * np.pi * f
+    t = np.linspace(0, 2e-9, 8001)
+    v = 0.2 * np.sin(w * t)
+    c, g = 80e-15, 1e-4
+    i = c * 0.2 * w * np.cos(w * t) + g * v
+    cap, q = model.large_signal_capacitance(t, v, i, f, 0.3e-9)
+    assert cap == pytest.approx(c, rel=1e-3)
+    assert q == pytest.approx(w * c / g, rel=1e-3)
+
+
+def test_large_signal_capacitance_rejects_a_swapped_current():
+    f = 5.5e9
+    w = 2 * np.pi * f
+    t = np.linspace(0, 2e-9, 8001)
+    v = 0.2 * np.sin(w * t)
+    i = 80e-15 * 0.2 * w * np.cos(w * t) + 1e-4 * v
+    with pytest.raises(MeasureError):
+        model.large_signal_capacitance(t, v, -i, f, 0.3e-9)
+
+
+def parallel_tank(f, f0, r, q):
+    """Impedance of a parallel RLC tank."""
+    w0 = 2 * np.pi * f0
+    c = q / (w0 * r)
+    l = 1 / (w0 ** 2 * c)
+    w = 2 * np.pi * f
+    return 1 / (1 / r + 1j * w * c + 1 / (1j * w * l))
+
+
+def test_tank_resonance_of_a_known_tank():
+    f = np.linspace(3e9, 9e9, 2401)
+    peak, rp, q = model.tank_resonance(f, parallel_tank(f, 5.5e9, 250.0, 8.0))
+    assert peak == pytest.approx(5.5e9, rel=2e-3)
+    assert rp == pytest.approx(250.0, rel=1e-3)
+    assert q == pytest.approx(8.0, rel=0.01)
+
+
+def test_tank_resonance_needs_the_peak_inside():
+    f = np.linspace(6e9, 9e9, 301)
+    with pytest.raises(MeasureError):
+        model.tank_resonance(f, parallel_tank(f, 5.5e9, 250.0, 8.0))
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    f = np.logspace(2, 9, 71)
+    density = np.sqrt(1e-18 * (1 + 1e4 / f))
+    # Twice the level at 1 MHz, which holds 1% of flicker, falls at 10 kHz / 1.02.
+    assert model.flicker_corner(f, density) == pytest.approx(1e4 / 1.02, rel=0.03)
+
+
+def test_flicker_corner_of_white_noise_is_the_lowest_point():
+    f = np.logspace(2, 9, 71)
+    assert model.flicker_corner(f, np.full(f.size, 1e-9)) == pytest.approx(100.0)
+
+
+def test_flicker_corner_rejects_a_garbled_sweep():
+    with pytest.raises(MeasureError):
+        model.flicker_corner([1e6, 1e3, 1e9], [1e-9, 2e-9, 1e-9])
+
+
+def noise_plot(tank, core, part):
+    """A one-point noise run with shares of the tank's loss and of the core."""
+    whole = tank[0] ** 2 + tank[1] ** 2 + core ** 2
+    return {
+        "frequency": np.array([5.5e9]),
+        "onoise_spectrum": np.array([math.sqrt(whole)]),
+        "onoise_r.x1.xcoil.rp": np.array([tank[0]]),
+        "onoise_r.x1.xcoil.rp_thermal": np.array([part]),
+        "onoise_n.x1.xvar.xmvp1.nsg13_lv_pmos": np.array([tank[1]]),
+        "onoise_n.x1.xvar.xmvp1.nsg13_lv_pmos_flicker": np.array([part]),
+        "onoise_n.x1.xcore.x3.nr1": np.array([core]),
+        "onoise_n.x1.xcore.x3.nr1_body": np.array([part]),
+    }
+
+
+def test_noise_factor_sets_all_noise_against_the_tank():
+    plot = noise_plot((3e-9, 1e-9), 4e-9, 2e-9)
+    assert model.noise_factor(plot, 5.5e9) == pytest.approx((9 + 1 + 16) / (9 + 1))
+
+
+def test_noise_factor_needs_device_shares():
+    plot = {"frequency": np.array([5.5e9]), "onoise_spectrum": np.array([1e-9])}
+    with pytest.raises(MeasureError):
+        model.noise_factor(plot, 5.5e9)
+
+
+def band(inductance, cfix, cbank, cvar):
+    return 1 / (2 * math.pi * math.sqrt(inductance * (cfix + cbank + cvar)))
+
+
+def test_fit_tank_recovers_inductance_and_fixed_capacitance():
+    cbank = [171e-15 + 32e-15 * code for code in range(16)]
+    measured = {code: band(0.82e-9, 610e-15, cbank[code], 60e-15) for code in (4, 12)}
+    inductance, cfix = model.fit_tank(measured, cbank, 60e-15)
+    assert inductance == pytest.approx(0.82e-9, rel=1e-9)
+    assert cfix == pytest.approx(610e-15, rel=1e-9)
+
+
+def test_fit_tank_needs_both_codes():
+    with pytest.raises(MeasureError):
+        model.fit_tank({4: 5.5e9}, [0.0] * 16, 60e-15)
+
+
+def test_fit_tank_rejects_frequencies_in_the_wrong_order():
+    cbank = [171e-15 + 32e-15 * code for code in range(16)]
+    with pytest.raises(MeasureError):
+        model.fit_tank({4: 5.0e9, 12: 5.6e9}, cbank, 60e-15)
+
+
+def linear_bands(step, reach, narrow_code):
+    """Bands that fall by step a code and tune over reach, one code tuning over half of it."""
+    def frequency(code, vtune):
+        span = reach / 2 if code == narrow_code else reach
+        return 6.0e9 - step * code - span * (vtune - model.VT_MID) / 1.1
+    return frequency
+
+
+@pytest.mark.parametrize("narrow", [2, 12])
+def test_overlaps_finds_the_worst_pair_anywhere(narrow):
+    share, code = model.overlaps(linear_bands(80e6, 120e6, narrow))
+    # Codes narrow - 1 and narrow share 0.5 * (120 + 60) - 80 = 10 MHz of a 80 MHz step.
+    assert share == pytest.approx(12.5, abs=1e-6)
+    assert code == narrow - 1
+
+
+def test_overlaps_rejects_a_band_out_of_order():
+    with pytest.raises(MeasureError):
+        model.overlaps(lambda code, vtune: 5e9 + 1e7 * code)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_agreement_takes_the_worst_code(order):
+    measured = {0: 6.0e9, 15: 4.8e9}
+    modelled = {0: 6.0e9 * (1 + order[0] / 100), 15: 4.8e9 * (1 - order[1] / 100)}
+    distance, code = model.agreement(modelled, measured)
+    assert distance == pytest.approx(max(order), rel=1e-9)
+    assert code == (0 if order[0] > order[1] else 15)
+
+
+def test_agreement_needs_the_same_codes():
+    with pytest.raises(MeasureError):
+        model.agreement({0: 6e9}, {15: 5e9})
+
+
+def test_leeson_of_the_budget_case():
+    # 0.4 V across 215 ohm, Q 7.3, 10 dB and -40 C at 1 MHz, worked by hand: -106.10 dBc/Hz
+    params = dict(model_cal.DEFAULTS, amp=0.4, rp=215.0, ql=7.3, nf=10.0, fc=0.0, fm=1e6)
+    level = model_cal.leeson_dbc(params, 5.5e9, 233.15)
+    assert level == pytest.approx(-106.10, abs=0.02)
+    # A flicker corner at the offset adds 3 dB.
+    assert model_cal.leeson_dbc(dict(params, fc=1e6), 5.5e9, 233.15) == pytest.approx(
+        level + 10 * math.log10(2), abs=1e-6)
+
+
+def test_power_sum_of_two_equal_terms():
+    assert model.power_sum_dbc(-100.0, -100.0) == pytest.approx(-96.99, abs=0.01)
+    assert model.power_sum_dbc(-105.0, -120.0) == pytest.approx(-104.87, abs=0.01)
+
+
+def test_chain_delay_adds_each_stage():
+    f = 5e9
+    t = np.linspace(0, 20e-9, 400001)
+    first = np.sin(2 * np.pi * f * t)
+    second = np.sin(np.pi * f * (t - 30e-12))
+    third = np.sin(np.pi * f / 2 * (t - 100e-12))
+    assert model.chain_delay(t, [first, second, third], 5e-9) == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_chain_delay_needs_an_edge():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        model.chain_delay(t, [np.sin(1e10 * t), np.ones(t.size)], 0.0)
+
+
+def test_tank_run_of_a_known_wave():
+    t = np.linspace(0, 20e-9, 200001)
+    wave = 0.35 * np.sin(2 * np.pi * 5.3e9 * t)
+    plot = {"time": t, "v(x1.tp)": 1.1 + wave / 2, "v(x1.tn)": 1.1 - wave / 2}
+    frequency, amplitude, level = model.tank_run(plot, 10e-9, 20e-9)
+    assert frequency == pytest.approx(5.3e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.35, rel=1e-3)
+    assert level == pytest.approx(1.1, abs=1e-6)
+
+
+def test_set_params_replaces_the_decks_own_value():
+    from scripts.model_bench import set_params
+    text = "title\n.param vtank = 1.2\n.param amp = 0.4\n"
+    filled = set_params(text, {"vtank": 1.1125})
+    assert ".param vtank = 1.1125\n" in filled
+    assert ".param amp = 0.4\n" in filled
+
+
+def test_set_params_rejects_a_name_the_deck_lacks():
+    from scripts.model_bench import set_params
+    with pytest.raises(MeasureError):
+        set_params("title\n.param amp = 0.4\n", {"vtank": 1.1})
+
+
+def test_read_params_reads_what_param_lines_wrote(tmp_path):
+    params = dict(model_cal.DEFAULTS, cfix=612.5e-15, amp=0.41)
+    path = tmp_path / "model_params.inc"
+    path.write_text(model_cal.param_lines(params))
+    read = model_cal.read_params(str(path))
+    assert read["cfix"] == pytest.approx(612.5e-15)
+    assert read["amp"] == pytest.approx(0.41)
+    assert model_cal.frequency(read, 7, 0.75) == pytest.approx(model_cal.frequency(params, 7, 0.75))
+
+
+def test_read_params_rejects_a_garbled_line(tmp_path):
+    path = tmp_path / "model_params.inc"
+    path.write_text(model_cal.param_lines(model_cal.DEFAULTS).replace(".param cb3 =", ".param cb3"))
+    with pytest.raises(MeasureError):
+        model_cal.read_params(str(path))

@@ -10,8 +10,11 @@ reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 t
 
 Every analog block exists as a schematic, and the core is drawn. The whole circuit oscillates,
 calibrates and divides in ngspice at all three corners, and the sign-off runs the core's rows on
-its extracted netlist. The behavioural model and the logic's flow are not written yet, so the rows
-that need them stay open (see Results and `signoff/pending`).
+its extracted netlist. A Verilog-A model of the oscillator and prescaler (`model/vco.va`) takes its
+parameters at each corner from transistor runs of the blocks, and the real calibration logic
+calibrates it in ngspice at every corner. The logic goes through the kit's stock OpenROAD flow to
+a routed layout with no violation and no negative slack. What is still open stands in
+`signoff/pending` (see Results).
 
 ```
             avdd                                    dvdd
@@ -52,8 +55,14 @@ extracted by Magic.
 | prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 |  |  | met |
 | logic_bench failures | 0 | 0 |  |  | met |
 | logic_reset unknown outputs | 0 | 0 |  |  | met |
-| band_overlap, calibration_error, model_agreement, phase_noise | model rows | | | | open, no model yet |
-| logic_setup, logic_hold, logic_route | flow rows | | | | open, no flow yet |
+| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 75.6 | 62.7 | 89.7 | met |
+| calibration_error after a whole calibration (model) | at most 1 % | 0.47 | 0.45 | 0.17 | met |
+| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.18 | 0.12 | 0.23 | met |
+| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -109.6 | -110.0 | -108.8 | met |
+| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -109.6 | -110.0 | -108.8 | met |
+| logic_setup, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.040 |  |  | met |
+| logic_hold, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.063 |  |  | met |
+| logic_route, detailed-route violations | 0 | 0 |  |  | met |
 | *own rows below* | | | | | |
 | startup_margin, small-signal, least band edge (schematic / extracted) | at least 1.3 | 1.33 / 1.34 | 1.50 / 1.51 | 1.23 / 1.25 | open |
 | inphase_margin, greatest in-phase resonance | at most 1 | -0.24 | -0.25 | -0.23 | met |
@@ -71,13 +80,29 @@ extracted by Magic.
 | prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.010 | 0.008 | met |
 | bank_switch_q at code 15 | at least 40 | 51.0 | 44.5 | 53.3 | met |
 | bank_step, mean step at typical | at least 23.5 fF | 31.9 |  |  | met |
+| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.2 | -109.4 | -108.4 | met |
 
 The startup_margin and inphase_margin rows come from the `margin` bench, which loads the core and
 coil with the real bank at code 0 and 15 and the real varactor at the two tuning ends. The
 supply current is taken with the band code held in manual mode. The co-simulated logic draws no
-current from dvdd in ngspice, so the figure leaves out the logic's own current, which no bench
-here measures. The plots, the block summary and the layout are in `doc/datasheet.rst`,
-and the crossings outside CI are in `doc/crossings.rst`.
+current from dvdd in ngspice, so the figure leaves out the logic's own share. The flow's power
+report gives the routed logic 3.14 mW at typical, 2.6 mA from 1.2 V, while it counts with
+`div_clk` at 455 MHz and every data net toggling on a fifth of its cycles, an upper bound that
+brings the whole to at most 14.8 mA. Once the search ends the count clock is gated off.
+
+The model rows come from the `model` bench, which characterises the blocks on transistors at each
+corner, with the core extracted, writes the model's parameters and calibrates the real logic
+against the model (`doc/model.rst`). The phase noise figures are Leeson estimates from the tank's
+loaded Q, the simulated amplitude, a noise factor from `.noise` at the operating point and the
+core's flicker corner from `.noise`. The locked phase_noise row quotes the Leeson estimate alone,
+as the specification names it. The phase_noise_total row adds the varactor bias network's FM term
+from the same corner, and it is the figure to use for a link budget. The calibration at every
+corner stands in for a whole-circuit run of a whole search, which is too long for CI, and the
+`compare` bench runs two search steps on transistors at typical.
+
+The plots, the block summary and the layout are in `doc/datasheet.rst`, the model in
+`doc/model.rst`, the logic's flow in `doc/flow.rst`, and the crossings outside CI in
+`doc/crossings.rst`.
 
 ## Ports
 
@@ -101,8 +126,9 @@ Code 0 is the highest band and code 15 the lowest.
 ## Getting started
 
 You need the machine's tools on PATH (ngspice 45 with its Icarus co-simulation library, Icarus
-Verilog 13, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and the klayout module, and
-matplotlib for the plots) and the kit in `$PDK_ROOT/ihp-sg13g2`. The project also
+Verilog 13, OpenVAF, Magic, Netgen, KLayout, Yosys and OpenROAD, GNU time, Python 3 with NumPy,
+pytest and the klayout module, and matplotlib for the plots), the kit in `$PDK_ROOT/ihp-sg13g2`
+and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. The project also
 needs the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in the pending list.
@@ -114,13 +140,15 @@ Two commands do everything:
 | `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical (start-up, first search step, supply current with the code held) in about 6 minutes, reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
 | `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
-Three more targets run work that CI leaves out:
+More targets run parts of the job alone, or work that CI leaves out:
 
 | Command | What it does |
 |---|---|
 | `make crossings` | runs each block's benches at the five crossing corners, about 25 minutes on 6 cores, and writes `doc/crossings_table.rst` |
 | `make sense-run` | adds the drawn sense-wire resistance to a copy of the core's schematic and runs the `band` bench at slow_cold on the copy and on the project |
 | `make layout-png`, `make layout-sense` | draw the core's picture, and print the sense wires' resistance from the drawn geometry |
+| `make model` | compiles `model/vco.va` into `build/model/vco.osdi` |
+| `make flow`, `make flow-bench`, `make logic-plot` | take the logic through the OpenROAD flow into `build/flow`, print its figures, and draw `doc/img/logic.png` |
 
 The figures that are not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints at each run.
@@ -143,6 +171,8 @@ The figures that are not met yet, and every part of the specification not built 
 | varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz | under 10 s |
 | varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
 | logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
+| model | five transients of the analog top level, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | about 6.5 min a corner |
+| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical | about 4.5 min, once |
 
 Each time is the wall time of one run in the CI run named under Results, with eight runs sharing
 eight cores, so a run alone takes less. The whole `signoff run signoff/vco.toml` took about 18
@@ -156,10 +186,12 @@ minutes of wall time on 8 cores, and `.ci/run` 18.6 minutes with the core's sign
 | `rtl/` | `band_cal.sv`, the calibration logic |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the waveform measurements that the benches' post scripts run |
-| `tb/`, `mk/` | the logic's Icarus benches and their make fragment |
+| `tb/`, `mk/` | the logic's Icarus benches, and the make fragments of the logic, model, layout and flow |
+| `model/` | `vco.va`, the Verilog-A model of the oscillator and the prescaler |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and run script |
 | `signoff/` | the sign-off configurations of the VCO and the drawn core, the locked limits and the pending list |
 | `layout/` | the core's layout script, its picture and its sense-path estimate |
 | `crossings/` | the configuration of the crossing runs outside CI |
-| `scripts/` | the main job, the crossing runs and the patched sense run |
+| `scripts/` | the main job, the model bench, the crossing runs and the patched sense run |
 | `tests/` | unit tests of the measurements and scripts, planted faults, and the sense-run patch in `tests/cases/` |
 | `doc/` | datasheet, design review table, design notes, plots and their generator |
