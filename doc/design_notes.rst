@@ -306,3 +306,14 @@ Q deck off resonance at slow_cold
    against the model's 5.48 GHz at slow_cold, because the kit's parasitic capacitor scales with
    the capacitor corner. The bench now corrects the stand-in from each run's peak until the peak
    lies within 0.5% of the model's frequency.
+
+Logic
+-----
+
+Planted logic fault read as a failed run
+   The logic bench printed each miss as a line beginning ``error:``, which the sign-off takes as
+   a run that failed, not as a figure. With the nearer-code pick inverted, the fault run voided
+   the ``logic_bench`` row instead of failing it, and so did not count as caught. The bench now
+   prints its misses as ``miss:`` lines and its count of failures as the figure, and the make
+   target fails only when a bench ends without its summary line. The fault run then gives 19
+   failures.

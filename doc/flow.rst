@@ -123,8 +123,9 @@ loaded.
 Results
 -------
 
-The figures come from ``make -s flow-bench`` run on 2026-12-23 on a clean ``build/flow``, on the
-revision that adds this page, with two cores of a machine shared with other jobs.
+The figures come from the ``flow`` bench of the sign-off run named in the README, which runs
+``make -s flow-bench`` on a clean ``build/flow`` with two cores of a machine shared with the other
+benches. The cell count and die area come from the flow's own reports of that run.
 
 .. list-table::
    :header-rows: 1

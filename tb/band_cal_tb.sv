@@ -77,7 +77,7 @@ module band_cal_tb;
             counts_seen++;
             if (magnitude(real'(count) - expected_count(band)) > 1.0) begin
                 failures++;
-                $display("  error: count %0d at code %0d, model gives %0.1f",
+                $display("  miss: count %0d at code %0d, model gives %0.1f",
                          count, band, expected_count(band));
             end
         end
@@ -108,7 +108,7 @@ module band_cal_tb;
     task automatic check(input bit condition, input string what);
         if (!condition) begin
             failures++;
-            $display("  error: %s", what);
+            $display("  miss: %s", what);
         end
     endtask
 

@@ -104,6 +104,18 @@ The plots, the block summary and the layout are in `doc/datasheet.rst`, the mode
 `doc/model.rst`, the logic's flow in `doc/flow.rst`, and the crossings outside CI in
 `doc/crossings.rst`.
 
+## Release
+
+`signoff run --release` was tried on both configurations at commit 9750ddc. On
+`signoff/vco_core.toml` it ends with SIGNOFF PASS (DRC, LVS, extraction, the noise row and the
+layout fault). On `signoff/vco.toml` it ends with SIGNOFF FAIL, since a release allows no open
+item. Its spec check passed 37 of 38 items, and the one that failed is the project's own
+startup_margin row, 1.246 at fast_hot against 1.3, which stands in `signoff/pending` with its
+attempts. Its fault check caught the bank and bias faults but not the logic fault, because the
+logic bench printed its misses as lines that the sign-off reads as a failed run. The bench now
+prints them otherwise, and the CI run named under Results catches all three faults. No release
+is cut while startup_margin and the crossing items stay open.
+
 ## Ports
 
 | Port | Direction | Level | Use |
