@@ -159,7 +159,7 @@ benches. The cell count and die area come from the flow's own reports of that ru
      -
      -
    * - Flow run time, synthesis to GDS
-     - 251 s, 712 MB peak
+     - 296 s, 717 MB peak
      -
      -
 
