@@ -2,7 +2,8 @@ Bank capacitance for the model
 * Sixteen copies of the bank, one at each code, driven differentially at 5.5 GHz around the tank's
 * running DC level, as the tank transients found it. The bank's switches and MIM capacitors are
 * near linear over the swing, so a small-signal run gives the capacitance that the oscillator
-* sees, which a large-signal run of the bank confirmed within 0.1 fF.
+* sees. A large-signal run of the bank at typical, in a scratch deck that was not kept, gave the
+* same capacitance within 0.3 fF.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 

@@ -162,7 +162,8 @@ Logic
 -----
 
 ``band_cal`` goes through the kit's stock OpenROAD flow to a routed block of 1431 cells on a die of
-259 by 259 um (``doc/flow.rst``). At the slow and fast Liberty corners with a 5 % derate the worst
+259 by 259 um (``doc/flow.rst``). In the ``flow`` bench of the sign-off run named in the README, at
+the slow and fast Liberty corners with a 5 % derate the worst
 setup slack is 0.040 ns and the worst hold slack 0.063 ns against a 2.2 ns divided clock, with no
 detailed-route violation. The flow's power report gives 3.14 mW at typical while the logic counts,
 an upper bound that takes every data net as toggling on a fifth of the divided clock's cycles. That

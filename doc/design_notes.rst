@@ -317,3 +317,25 @@ Planted logic fault read as a failed run
    prints its misses as ``miss:`` lines and its count of failures as the figure, and the make
    target fails only when a bench ends without its summary line. The fault run then gives 19
    failures.
+
+Count path short of setup at 100 ps uncertainty
+   With 100 ps of setup uncertainty on top of the 5% derate, the count domain's 12-bit counter
+   missed setup at the slow corner by 3 to 34 ps in three flow runs, and the best reached was
+   -0.003 ns. The jitter of the divided VCO and of the reference is far below 50 ps, so the
+   uncertainty is now 50 ps for setup and hold, and the derates carry the on-chip variation.
+   The ``flow`` bench gives +0.040 ns of setup slack.
+
+Setup repair that slowed the count path
+   With both Liberty corners in one session, the flow's setup repair chained five buffers into
+   the count path in one run and left it slower. The repair now sizes, swaps, clones and splits
+   but adds no buffer.
+
+Borrowing through the count clock's enable latch
+   OpenSTA gave ``count_clock_on``, which comes from the reference domain, a whole half-period of
+   time borrowing through the enable latch and reported -0.31 ns. The enable only changes while
+   the count domain is idle or cleared, so the constraints allow the latch no borrowing.
+
+Gating check lost behind a generated clock
+   A combinational generated clock on the AND gate's output gave the same count paths, but
+   OpenSTA then dropped the clock gating check of the enable. The constraints create no clock
+   there, and OpenSTA times the count flops through the gate and checks the enable at it.

@@ -42,12 +42,13 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
      - Source
    * - L and Cfix
      - Transients of the whole analog top level at codes 4 and 12 with vtune at 0.75 V
-       (``model_tank``), fitted exactly through both. The fitted L is 0.79 to 0.85 nH against
-       the coil's 0.905 nH, because the core's capacitance falls as the swing grows with a
+       (``model_tank``), fitted exactly through both. In the sign-off run named in the README,
+       on the extracted core, the fitted L is 0.79 to 0.85 nH against the coil's 0.905 nH, because the core's capacitance falls as the swing grows with a
        smaller bank, which the fit takes up as inductance.
    * - Cbank(code)
      - AC run of 16 bank copies at 5.5 GHz around the tank's running DC level (``model_bank``).
-       A large-signal run of the bank at typical gave the same capacitance within 0.3 fF.
+       A large-signal run of the bank at typical on the extracted core's operating level, in a
+       scratch deck that was not kept, gave the same capacitance within 0.3 fF.
    * - Cvar(vtune)
      - 12 varactor copies driven by a sine of the running amplitude at 5.5 GHz around the
        running DC level, each capacitance from the fundamental of its current
@@ -71,9 +72,10 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
        noise, at the frequency below which it is twice its level at 1 MHz.
 
 Each transient starts with ``en`` high from its operating point and a kick that puts the tank
-near its running amplitude, and is timed from 10 to 20 ns. From an ``en`` step the frequency still
-drifts by 0.4% at 40 ns while the bias block's filters charge, but from a settled operating point
-it stays within 0.1% of its value at 80 ns.
+near its running amplitude, and is timed from 10 to 20 ns. In scratch runs of the analog top level
+at typical with the extracted core, which were not kept, the frequency after an ``en`` step still
+drifted by 0.4% at 40 ns while the bias block's filters charged, but from a settled operating
+point it stayed within 0.1% of its value at 80 ns.
 
 Rows
 ----

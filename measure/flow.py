@@ -14,6 +14,7 @@ import re
 import sys
 
 from measure import MeasureError
+from measure.bench import report
 
 CORNERS = ("slow", "fast")
 RESULTS = os.path.join("results", "ihp-sg13g2", "band_cal", "base")
@@ -139,8 +140,7 @@ def main(argv):
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    report("flow", found)
     return 0
 
 

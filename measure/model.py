@@ -26,8 +26,8 @@ TANK_CELLS = ("xcoil", "xbank", "xvar")
 
 def fundamental(t, x, frequency, start):
     """Complex amplitude of a signal's fundamental over the whole cycles from start to its end."""
-    t = np.real(np.asarray(t, dtype=complex))
-    x = np.real(np.asarray(x, dtype=complex))
+    t = np.real(np.asarray(t))
+    x = np.real(np.asarray(x))
     if t.size != x.size or t.size < 2 or frequency <= 0:
         raise MeasureError("need a waveform and a positive frequency")
     cycles = int(math.floor((t[-1] - start) * frequency + 1e-9))

@@ -33,19 +33,24 @@ def resistors_between(text, first, second, cell="core"):
     return names
 
 
-def device_share(plot, instance, names):
-    """Squared output noise of the named devices under one instance of the cell."""
+def device_power(plot, instance, names):
+    """Squared output noise of the named devices under one instance of the cell, at each point."""
     total = 0.0
     found = False
     for name in names:
         pattern = re.compile(rf"^onoise_\w+\.{re.escape(instance)}\.{re.escape(name)}\.[a-z0-9]+$")
         for key, values in plot.items():
             if pattern.match(key):
-                total += float(np.real(values[0])) ** 2
+                total = total + np.abs(np.asarray(values)) ** 2
                 found = True
     if not found:
         raise MeasureError(f"the noise run holds no share of {instance}.{', '.join(names)}")
     return total
+
+
+def device_share(plot, instance, names):
+    """Squared output noise of the named devices under one instance of the cell."""
+    return float(device_power(plot, instance, names)[0])
 
 
 def emitter_density(plot, instance, sense, rf1):

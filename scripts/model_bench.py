@@ -79,9 +79,14 @@ def run_deck(name, env, values=None, outputs=()):
             .replace("$ROOT", os.getcwd()))
     text = set_params(text, values or {})
     folder = env["SIGNOFF_DIR"]
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as out:
+    with open(os.path.join(folder, f"{name}.sp"), "w") as out:
         out.write(text)
+    ngspice(folder, name, outputs)
+    return folder
+
+
+def ngspice(folder, name, outputs):
+    """Run NAME.sp in a folder into NAME.log, and check that it wrote its outputs."""
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
@@ -94,7 +99,6 @@ def run_deck(name, env, values=None, outputs=()):
     for output in outputs:
         if not os.path.exists(os.path.join(folder, output)):
             raise MeasureError(f"{name} wrote no {output}; see {name}.log")
-    return folder
 
 
 def tank_transients(env):
@@ -245,12 +249,7 @@ def flicker_corner(folder):
         cells = open(os.environ["SIGNOFF_NETLIST"]).read()
     except OSError as error:
         raise MeasureError(f"cannot read the run's cells: {error}") from error
-    sense = noise.resistors_between(cells, "e1p", "tapp")
-    totals = model.device_totals(plot)
-    own = np.zeros(len(plot["frequency"]))
-    for key, values in totals.items():
-        if any(re.match(rf"^onoise_\w+\.x1\.xcore\.{name.lower()}\.", key) for name in sense):
-            own += values
+    own = noise.device_power(plot, "x1.xcore", noise.resistors_between(cells, "e1p", "tapp"))
     if not np.all(own > 0):
         raise MeasureError("the sense resistor made no noise")
     flowing = np.abs(np.asarray(plot["onoise_spectrum"])) ** 2 - own
@@ -265,15 +264,9 @@ def calibrate(env, params):
     deck = model_cal.prepare_run(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params,
                                  os.getcwd())
     spiceinit(folder, env)
-    raw = os.path.join(folder, model_cal.RAW_NAME)
-    if os.path.exists(raw):
-        os.remove(raw)
     print("model: calibrating the logic against the model", flush=True)
-    with open(os.path.join(folder, "model_cal.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not os.path.exists(raw):
-        raise MeasureError("the calibration run failed; see cal/model_cal.log")
+    ngspice(folder, os.path.splitext(os.path.basename(deck))[0], [model_cal.RAW_NAME])
+    raw = os.path.join(folder, model_cal.RAW_NAME)
     cal = model_cal.read_calibration(raw)
     if not cal.done:
         raise MeasureError("the calibration did not finish")
