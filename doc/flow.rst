@@ -159,7 +159,7 @@ benches. The cell count and die area come from the flow's own reports of that ru
      -
      -
    * - Flow run time, synthesis to GDS
-     - 296 s, 717 MB peak
+     - 221 s, 716 MB peak
      -
      -
 

@@ -30,7 +30,7 @@ a routed layout with no violation and no negative slack. What is still open stan
 ## Results
 
 Figures marked extracted come from the sign-off run that CI makes, `signoff run
-signoff/vco.toml`, made by `.ci/run` on a clean clone of commit 9aa9472 with an empty HOME, whose
+signoff/vco.toml`, made by `.ci/run` on a clean clone of commit 8699420 with an empty HOME, whose
 circuits, benches, model and logic this revision keeps, with the core's extracted netlist and every
 other block as a schematic. The analog rows of that run repeat, to the printed digit, those of the
 run of commit a4efc36 that the earlier figures came from. Figures marked model come from the
@@ -172,9 +172,9 @@ The figures that are not met yet, and every part of the specification not built 
 | Bench | Contents | Wall time a run in CI |
 |---|---|---|
 | startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | 11 min |
-| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 10 min |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 9 to 10 min |
 | toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 4 min |
-| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 27 min at typical |
+| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 21 min at typical |
 | noise | .noise of the CCNF core against a held copy, each fed by its own bias block, and 10 mismatch samples at typical | under 5 s |
 | loop | low-frequency CCNF loop gain at the centre tap | under 5 s |
 | margin | small-signal start-up margin at both band edges with the real bank and varactor, in-phase loop gain | under 10 s |
@@ -185,15 +185,16 @@ The figures that are not met yet, and every part of the specification not built 
 | varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz | under 10 s |
 | varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
 | logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
-| model | five transients of the analog top level, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 6.6 to 8 min a corner |
-| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 5 min, once |
+| model | five transients of the analog top level, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 6 to 8 min a corner |
+| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 4 to 5 min, once |
 
 Each time is the wall time of one run in the CI run named under Results, with eight runs sharing
-eight cores, so a run alone takes less. In that run the spec check of `signoff/vco.toml` took 27
-minutes of wall time and its fault check 13 minutes, most of it the bank fault, which reruns the
-model bench at every corner. `.ci/run` took 40 minutes with the core's sign-off included, past the
-specification's aim of 30 minutes. The compare bench is the critical path, and it ran 18 minutes
-in the run of commit a4efc36, before the model and flow benches shared the cores with it.
+eight cores, so a run alone takes less. In that run the spec check of `signoff/vco.toml` took 21
+minutes of wall time and its fault check 10 minutes, most of it the bank fault, which reruns the
+model bench at every corner. `.ci/run` took 31 minutes with the core's sign-off included, against
+the specification's aim of 30 minutes. The compare bench is the critical path. An earlier run of
+commit 9aa9472, with the same figures, took 40 minutes, with compare at 27 minutes, so the time
+varies with how the benches share the cores.
 
 ## Files
 
