@@ -36,7 +36,7 @@ X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 Ikick x1.tn x1.tp pwl(0 0 {ten + 0.5n} 0 {ten + 0.505n} {ikick} {ten + 0.515n} {ikick} {ten + 0.52n} 0)
 
 .save v(x1.tp) v(x1.tn) v(lo_p) v(lo_n) v(en) v(div_out)
-.save v(x1.xcore.e1p) v(x1.xcore.e1n) v(x1.xcore.tapp) v(x1.xcore.tapn)
+.save v(x1.e1p) v(x1.e1n) v(x1.xcore.tapp) v(x1.xcore.tapn)
 
 .control
 * disabled state

@@ -1,7 +1,9 @@
-Bank capacitance and Q
+Bank and divider capacitance and Q
 * Sixteen copies of the bank, one at each code, driven differentially at 5.5 GHz around the tank's
-* DC level. The post script takes each copy's capacitance and Q from its admittance.
+* DC level, and two copies of the switched divider, off and on, driven across the emitters around
+* their DC level. The post script takes each copy's capacitance and Q from its admittance.
 .include circuits/bank.sp
+.include circuits/divider.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdvdd dvdd 0 {vlogic}
@@ -59,6 +61,14 @@ Vp15 p15 0 dc 1.2 ac 0.5
 Vn15 n15 0 dc 1.2 ac -0.5
 X15 p15 n15 hi hi hi hi dvdd 0 bank
 
+* divider copies, bit 3 off and on, at the emitters' level of about 0.45 V
+Vep0 ep0 0 dc 0.45 ac 0.5
+Ven0 en0 0 dc 0.45 ac -0.5
+XD0 ep0 en0 lo dvdd 0 divider
+Vep1 ep1 0 dc 0.45 ac 0.5
+Ven1 en1 0 dc 0.45 ac -0.5
+XD1 ep1 en1 hi dvdd 0 divider
+
 .control
 ac lin 1 5.5g 5.5g
 let y0 = -i(vp0)
@@ -77,6 +87,8 @@ let y12 = -i(vp12)
 let y13 = -i(vp13)
 let y14 = -i(vp14)
 let y15 = -i(vp15)
-write bank.raw y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15
+let d0 = -i(vep0)
+let d1 = -i(vep1)
+write bank.raw y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 d0 d1
 .endc
 .end

@@ -3,6 +3,7 @@ CCNF loop gain
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/divider.sp
 
 * The loop gain is taken at the centre tap by Blackman's relation,
 * T = Zheld/Zclosed - 1, where Zclosed is the impedance from ct to ground and
@@ -19,7 +20,8 @@ Ven enin 0 {vlogic}
 * its lowest coupling.
 XRena enin ena 0 rppd w=1u l=3u b=0
 XBa avdd dvdd 0 ena idpa idna ibufa iprea icva bias
-Xa avdd 0 ena tpa tna cta cpa cna idpa idna core
+Xa avdd 0 ena tpa tna cta cpa cna idpa idna e1pa e1na core
+XDa e1pa e1na 0 dvdd 0 divider
 Xcoila tpa tna cta coil k=0
 XCta tpa tna cap_cmim w=13.1u l=13.1u
 XCpa cpa 0 cap_cmim w=4u l=4u
@@ -29,7 +31,8 @@ Ia 0 cta dc 0 ac 1
 * held open
 XRenb enin enb 0 rppd w=1u l=3u b=0
 XBb avdd dvdd 0 enb idpb idnb ibufb ipreb icvb bias
-Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb core
+Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb e1pb e1nb core
+XDb e1pb e1nb 0 dvdd 0 divider
 Xcoilb tpb tnb ctb coil k=0
 XCtb tpb tnb cap_cmim w=13.1u l=13.1u
 XCpb cpb 0 cap_cmim w=4u l=4u

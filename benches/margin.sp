@@ -3,6 +3,7 @@ CCNF core start-up margin and operating point
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/divider.sp
 
 * The start-up margin is the ratio of the core's negative conductance to the
 * tank's loss at the resonance, from small-signal admittances. The core's
@@ -50,7 +51,8 @@ XB0 avddb0 dvdd0 0 en0 idp0 idn0 ibuf0 ipre0 icv0 bias
 Vbuf0 ibuf0 0 0.8
 Vpre0 ipre0 0 0.8
 Vcv0 icv0 0 0.6
-X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 core
+X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 e1p0 e1n0 core
+XD0 e1p0 e1n0 0 dvdd0 0 divider
 Xcoil0 tp0 tn0 ct0 coil k={kmin}
 Xtank0 tp0 tn0 dvdd0 avddt tank0
 XCp0 cp0 0 cap_cmim w=4u l=4u
@@ -68,7 +70,9 @@ XB15 avdd15 dvdd15 0 en15 idp15 idn15 ibuf15 ipre15 icv15 bias
 Vbuf15 ibuf15 0 0.8
 Vpre15 ipre15 0 0.8
 Vcv15 icv15 0 0.6
-X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 core
+X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 e1p15 e1n15 core
+XR3 dvdd15 b3x 0 rppd w=1u l=3u b=0
+XD15 e1p15 e1n15 b3x dvdd15 0 divider
 Xcoil15 tp15 tn15 ct15 coil k={kmin}
 Xtank15 tp15 tn15 dvdd15 avddt tank15
 XCp15 cp15 0 cap_cmim w=4u l=4u
@@ -101,15 +105,26 @@ Idmb tnb tpb dc 0 ac 1
 Icpb 0 tpb dc 0 ac 0
 Icnb 0 tnb dc 0 ac 0
 
+* divider replica at code 15
+* One half of the Colpitts divider with bit 3 on, C1 above the emitter and Cf beside the divider's
+* unit capacitor below it, so that its series capacitance Cs comes out at this corner's capacitor
+* values. The bench's own 1 Gohm resistors give the floating plates their DC level.
+Ics 0 cs1 dc 0 ac 1
+XCsa cs1 cs2 cap_cmim w=35u l=35u
+XCsb cs2 0 cap_cmim w=35u l=35u
+XCsc cs2 0 cap_cmim w=34u l=34u
+Rcs1 cs1 0 1g
+Rcs2 cs2 0 1g
+
 .control
 echo "margin: operating point, enabled"
 op
-let ie1 = (v(x0.e1p) - v(x0.tapp))/v(rf1)
+let ie1 = (v(e1p0) - v(x0.tapp))/v(rf1)
 let core = -1000*i(vavdd0)
 
 * largest Vce of Q1, Q3 and D, both halves
-let va = v(cp0) - v(x0.e1p)
-let vb = v(cn0) - v(x0.e1n)
+let va = v(cp0) - v(e1p0)
+let vb = v(cn0) - v(e1n0)
 let vce = (va + vb + abs(va - vb))/2
 let va = v(tp0) - v(x0.fp)
 let vce = (va + vce + abs(va - vce))/2
@@ -139,7 +154,8 @@ let ydiff0 = 1/(v(tp0) - v(tn0))
 let ytank0 = 1/(v(tpa) - v(tna))
 let ydiff15 = 1/(v(tp15) - v(tn15))
 let ytank15 = 1/(v(tpb) - v(tnb))
-write margin_diff.raw ydiff0 ytank0 ydiff15 ytank15
+let ycs = 1/v(cs1)
+write margin_diff.raw ydiff0 ytank0 ydiff15 ytank15 ycs
 
 echo "margin: in-phase admittance, 0.1 to 40 GHz"
 alter @idm0[acmag] = 0
@@ -150,6 +166,7 @@ alter @icp0[acmag] = 1
 alter @icn0[acmag] = 1
 alter @icp15[acmag] = 1
 alter @icn15[acmag] = 1
+alter @ics[acmag] = 0
 alter @icpa[acmag] = 1
 alter @icna[acmag] = 1
 alter @icpb[acmag] = 1
@@ -166,7 +183,7 @@ alter ven0 dc = 0
 op
 let vce = $vce
 let lv = $lv
-let va = v(cp0) - v(x0.e1p)
+let va = v(cp0) - v(e1p0)
 let vce = (va + vce + abs(va - vce))/2
 let va = v(tp0) - v(x0.fp)
 let vce = (va + vce + abs(va - vce))/2

@@ -114,7 +114,19 @@ set xtrtol=7
 * and at most five windows of 8 settling, 256 counting and 6 returning and deciding cycles.
 * Steps of up to 250 ps between edges cost nothing in the count, because the model integrates
 * its phase exactly; the edges themselves are resolved to a few ps by the truncation error.
+* A search that takes four windows ends near 27.7 us, so the run halts when cal_done rises and
+* goes on for 8 reference cycles, in which the final band and count hold still. resume with no
+* run in progress would start the transient again, which the logic cannot follow, so a run that
+* reached its end without cal_done is written as it stands, and the script finds it undone.
+stop when v(cal_done) > 0.6
 tran 20p 36u 0 250p
+let t_halt = time[length(time) - 1]
+if t_halt < 35.9u
+  delete all
+  let t_end = t_halt + 200n
+  stop when time > $&t_end
+  resume
+end
 write model_cal.raw
 .endc
 .end

@@ -47,9 +47,9 @@ Vnin nin 0 dc 0 ac 1
 .control
 echo "model_noise: operating point"
 op
-let rf1 = v(x1.xcore.e1p) - v(x1.xcore.tapp)
+let rf1 = v(x1.e1p) - v(x1.xcore.tapp)
 echo "model_noise: emitter current noise from 100 Hz to 1 GHz"
-noise v(x1.xcore.e1p, x1.xcore.tapp) vnin dec 10 100 1g 1
+noise v(x1.e1p, x1.xcore.tapp) vnin dec 10 100 1g 1
 setplot noise1
 write model_noise_ie.raw
 echo "model_noise: tank noise from 4.5 to 7.5 GHz"

@@ -1,9 +1,10 @@
-Tank transients for the model
-* The analog top level at codes 0, 4, 8, 12 and 15 with vtune at 0.75 V. en is high from the
-* operating point on, so the bias is settled at time zero, and a large kick puts the tank near its
-* running amplitude at once. The frequency then settles within 0.1% by 10 ns, where a start from
-* en low still drifts by 0.4% at 40 ns while the bias block's filters charge. The model script
-* times each run from 10 to 20 ns and traces the divider's delay in the code 8 run.
+Tank transient for the model
+* The analog top level at one band code with vtune at 0.75 V. The model script runs it at codes 0,
+* 4, 7, 8, 12 and 15, each in its own folder, side by side. en is high from the operating point on,
+* so the bias is settled at time zero, and a large kick puts the tank near its running amplitude
+* at once. The frequency then settles within 0.1% by 10 ns, where a start from en low still drifts
+* by 0.4% at 40 ns while the bias block's filters charge. The model script times each run from 10
+* to 20 ns and traces the divider's delay in the code 8 run.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/vco.sp
@@ -37,13 +38,7 @@ Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 .save v(x1.xpre.s3p) v(x1.xpre.s3n) v(x1.pp) v(x1.pn)
 
 .control
-foreach c 0 4 8 12 15
-  alterparam code = $c
-  reset
-  echo "model_tank: code $c at vtune 0.75 V"
-  tran 2p 20n 0 4p
-  write model_tank_{$c}.raw
-  destroy all
-end
+tran 2p 20n 0 4p
+write model_tank.raw
 .endc
 .end

@@ -3,6 +3,7 @@ CCNF core low-frequency noise
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/divider.sp
 
 * Two copies of the core at the same operating point, each fed by its own copy
 * of the bias block as in the product. In the held copy the base of each Q3 is
@@ -20,7 +21,8 @@ Ven enin 0 {vlogic}
 * CCNF core, code 0 stand-in across the tank
 XRena enin ena 0 rppd w=1u l=3u b=0
 XBa avdd dvdd 0 ena idpa idna ibufa iprea icva bias
-Xa avdd 0 ena tpa tna cta cpa cna idpa idna core
+Xa avdd 0 ena tpa tna cta cpa cna idpa idna e1pa e1na core
+XDa e1pa e1na 0 dvdd 0 divider
 Xcoila tpa tna cta coil
 XCta tpa tna cap_cmim w=13.1u l=13.1u
 XCpa cpa 0 cap_cmim w=4u l=4u
@@ -29,7 +31,8 @@ XCna cna 0 cap_cmim w=4u l=4u
 * held core
 XRenb enin enb 0 rppd w=1u l=3u b=0
 XBb avdd dvdd 0 enb idpb idnb ibufb ipreb icvb bias
-Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb core
+Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb e1pb e1nb core
+XDb e1pb e1nb 0 dvdd 0 divider
 Xcoilb tpb tnb ctb coil
 XCtb tpb tnb cap_cmim w=13.1u l=13.1u
 XCpb cpb 0 cap_cmim w=4u l=4u
@@ -56,8 +59,8 @@ Vnin nin 0 dc 0 ac 1
 
 * Sum the two Rf1 voltages for the common-mode emitter current. The
 * dependent sources only observe and make no noise.
-Ecm1 cm1 0 xb.e1p xb.tapp 0.5
-Ecm2 cm2 cm1 xb.e1n xb.tapn 0.5
+Ecm1 cm1 0 e1pb xb.tapp 0.5
+Ecm2 cm2 cm1 e1nb xb.tapn 0.5
 
 .control
 echo "noise: operating point of the CCNF core"
@@ -75,13 +78,13 @@ echo "rf1_ohm = $&rf1"
 * halves' split stays each copy's own. A rise of Vbe3 lowers I_E1 by about
 * 20 %/V, which sets the first step.
 echo "noise: held copy from Vbe3 = $vbe3p V"
-let t = v(xa.e1p) - v(xa.tapp) + v(xa.e1n) - v(xa.tapn)
+let t = v(e1pa) - v(xa.tapp) + v(e1na) - v(xa.tapn)
 set ecnf = "$&t"
 set shift0 = 0
 alter vholdp dc = $vbe3p
 alter vholdn dc = $vbe3n
 op
-let t = (v(xb.e1p) - v(xb.tapp) + v(xb.e1n) - v(xb.tapn))/$ecnf - 1
+let t = (v(e1pb) - v(xb.tapp) + v(e1nb) - v(xb.tapn))/$ecnf - 1
 set r0 = "$&t"
 set r1 = "$r0"
 let t = 0.05*($r0)
@@ -92,7 +95,7 @@ repeat 4
   let t = $vbe3n + ($shift1)
   alter vholdn dc = $&t
   op
-  let t = (v(xb.e1p) - v(xb.tapp) + v(xb.e1n) - v(xb.tapn))/$ecnf - 1
+  let t = (v(e1pb) - v(xb.tapp) + v(e1nb) - v(xb.tapn))/$ecnf - 1
   set r1 = "$&t"
   let t = ($r1) - ($r0)
   if abs(t) > 1e-9
@@ -110,12 +113,12 @@ echo "held_ie1_error_pct = $&t"
 * C1 carry nothing. Each run keeps every device's share, so that the post
 * script can take out Rf1's own noise, which appears there without flowing.
 echo "noise: CCNF core at 10 kHz"
-noise v(xa.e1p, xa.tapp) vnin lin 1 10k 10k 1
+noise v(e1pa, xa.tapp) vnin lin 1 10k 10k 1
 write noise_ccnf.raw
 echo "noise: held core at 10 kHz"
-noise v(xb.e1p, xb.tapp) vnin lin 1 10k 10k 1
+noise v(e1pb, xb.tapp) vnin lin 1 10k 10k 1
 write noise_held.raw
-noise v(xb.e1n, xb.tapn) vnin lin 1 10k 10k 1
+noise v(e1nb, xb.tapn) vnin lin 1 10k 10k 1
 write noise_held_n.raw
 echo "noise: held core, common mode of both halves"
 noise v(cm2) vnin lin 1 10k 10k 1

@@ -65,12 +65,21 @@ Ea3 cma3 0 x1.xvar.gp3 vtune 0.5
 Ec3 cm3 cma3 x1.xvar.gn3 vtune 0.5
 Eg3 ncm3 0 cm3 0 -1
 
+* copy of the gate resistors for their noise
+* Extraction renumbers the varactor's devices, so the check that its gate resistors make noise
+* reads an equal resistor outside the cell. Alone on its node, it shows its own thermal noise
+* there, and 1 uA through it gives its value.
+Irg 0 rg dc 1u
+XRg rg 0 0 rhigh w=0.5u l=10.6u b=0
+
 * noise reference input, unloaded
 Vnin nin 0 dc 0 ac 1
 
 .control
 echo "varactor_noise: operating point"
 op
+let rgohm = v(rg)/1e-6
+set rgohm = "$&rgohm"
 let tank = 0.5*v(x1.tp) + 0.5*v(x1.tn)
 set tank = "$&tank"
 alter vp dc = $tank
@@ -113,23 +122,17 @@ end
 echo "varactor_noise: noise of section 1"
 noise v(cm1) vnin lin 1 1meg 1meg 1
 let dens = onoise_spectrum
-let rg = onoise_n.x1.xvar.xrgp1.nr1
 set noise1 = "$&dens"
-set rg1 = "$&rg"
 destroy
 echo "varactor_noise: noise of section 2"
 noise v(cm2) vnin lin 1 1meg 1meg 1
 let dens = onoise_spectrum
-let rg = onoise_n.x1.xvar.xrgp2.nr1
 set noise2 = "$&dens"
-set rg2 = "$&rg"
 destroy
 echo "varactor_noise: noise of section 3"
 noise v(cm3) vnin lin 1 1meg 1meg 1
 let dens = onoise_spectrum
-let rg = onoise_n.x1.xvar.xrgp3.nr1
 set noise3 = "$&dens"
-set rg3 = "$&rg"
 destroy
 noise v(cm1, ncm2) vnin lin 1 1meg 1meg 1
 let dens = onoise_spectrum
@@ -144,11 +147,15 @@ let dens = onoise_spectrum
 set noise23 = "$&dens"
 destroy
 
-* Leave the figures unprinted unless the gate resistors made noise. The post script checks the
-* rest.
-let poly = $rg1*$rg2*$rg3
-set poly = "$&poly"
-if $poly > 0
+echo "varactor_noise: noise of the gate resistor's copy"
+noise v(rg) vnin lin 1 1meg 1meg 1
+let dens = onoise_spectrum
+set rg = "$&dens"
+destroy
+
+* Leave the figures unprinted unless the gate resistor's copy made noise. The post script checks
+* the rest.
+if $rg > 0
   echo "sections = 3"
   echo "slope1 = $slope1"
   echo "slope2 = $slope2"
@@ -159,11 +166,10 @@ if $poly > 0
   echo "noise12 = $noise12"
   echo "noise13 = $noise13"
   echo "noise23 = $noise23"
-  echo "rg1 = $rg1"
-  echo "rg2 = $rg2"
-  echo "rg3 = $rg3"
+  echo "rg = $rg"
+  echo "rg_ohm = $rgohm"
 else
-  echo "varactor_noise: the gate resistors made no noise, so no figure is given"
+  echo "varactor_noise: the gate resistor's copy made no noise, so no figure is given"
 end
 .endc
 .end

@@ -5,9 +5,18 @@
 XQR ibuf ibuf er gnd npn13G2 Nx=1              ; diode for the 100 uA reference
 XRR er gnd gnd rppd w=2u l=3.5u b=0           ; 500 ohm, 50 mV of degeneration for matching
 
+* shared follower collector
+* The followers' collectors sit one DC drop below avdd, so that at the trough of the start-up
+* overshoot no follower sees more than its collector-to-emitter limit at the fast-cold-high
+* crossing. The capacitor holds the node whatever the instantaneous current, which falls at each
+* trough, and the two followers' currents in antiphase leave it little ripple. The base rises at
+* most 0.13 V above this node, far short of saturating the followers.
+XRC avdd vcf gnd rppd w=20u l=3.3u b=0         ; 46 ohm, 0.07 to 0.11 V below avdd at the followers' 1.6 to 2.4 mA
+XCC vcf gnd cap_cmim w=52u l=52u                ; 4 pF, 4 ohm at the second harmonic
+
 * followers
-XQFP avdd ip lo_p gnd npn13G2 Nx=2            ; 1.2 mA, near the peak of fT for two emitters
-XQFN avdd in lo_n gnd npn13G2 Nx=2
+XQFP vcf ip lo_p gnd npn13G2 Nx=2             ; 1.2 mA, near the peak of fT for two emitters
+XQFN vcf in lo_n gnd npn13G2 Nx=2
 
 * sinks, 12 reference emitters a side
 * The followers sit on mirrors, never on bare resistors, so with en low the emitters float up

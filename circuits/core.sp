@@ -1,6 +1,6 @@
 * CCNF Colpitts core
 
-.subckt core avdd gnd en tp tn ct cp cn idp idn
+.subckt core avdd gnd en tp tn ct cp cn idp idn e1p e1n
 
 * p half
 XQ1p cp tp e1p gnd npn13G2 Nx=8              $ two Nx=8 share 3.4 mA for low rbb and flicker

@@ -6,6 +6,14 @@
 * 4 to 9 at 5.5 GHz. The quasi-static mode shows no channel loss and overstates the tank's Q. The
 * channel is 0.25 um long, because at 0.5 um the Q is only 2 to 3, and shorter channels lose
 * range to the fixed overlap capacitance.
+* Start-up clamps on the gates of sections 1 and 2 stop the gates falling far below their bias.
+* About 9 ns after en rises, the tank's common mode falls by about 0.4 V while the start-up swing
+* is still near twice its final size. The coupling capacitors carry that fall onto the gates at
+* once, and the gate resistors return them to their bias only in about 50 ns, so at 1.3 V of
+* vtune and -40 C the gate troughs reached 1.35 V below vtune and the shunts' gates. Each clamp is
+* a diode-connected lv NMOS from the bias node to its gate. It stays off at the running swing,
+* whose troughs sit 0.3 to 0.45 V below the bias, so it adds no loss. It adds about 5.6 fF of fixed
+* capacitance to the varactor, which lowers both band edges by about 0.3%.
 .subckt varactor tp tn vtune avdd gnd
 
 * tank common-mode sense for the bias dividers of sections 2 and 3
@@ -36,6 +44,8 @@ XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p
 * Its inversion charge also adds a few fF at the top of the range.
 XMSP1 gp1 vts vb1 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u      ; gate shunt
 XMSN1 gn1 vts vb1 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
+XMCP1 gp1 vb1 vb1 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; start-up clamp, 8 um for the mA that the dip needs, gate node on the middle diffusion
+XMCN1 gn1 vb1 vb1 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRB1 vb1 gnd gnd rhigh w=0.5u l=1015u b=0         ; 3 Mohm
 XCF1 vb1 gnd cap_cmim w=73u l=73u                 ; 8 pF, holds the bias against the en kick
 XMF1 avdd vtune vb1 gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u        ; follower
@@ -52,6 +62,8 @@ XMVP2 vtune gp2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p
 XMVN2 vtune gn2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p ps=22.0u pd=22.0u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMSP2 gp2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMSN2 gn2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
+XMCP2 gp2 vb2 vb2 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; start-up clamp, 8 um for the mA that the dip needs, gate node on the middle diffusion
+XMCN2 gn2 vb2 vb2 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRA2 vcm y2 gnd rhigh w=0.5u l=575u b=0           ; 1.7 Mohm
 XMR2 vb2 vb2 y2 y2 sg13_lv_pmos w=1u l=2u ng=1 as=0.24p ad=0.24p ps=2.5u pd=2.5u              ; replica
 XRB2 vb2 gnd gnd rhigh w=0.5u l=270.6u b=0        ; 0.8 Mohm, about 0.22 V at typical

@@ -23,7 +23,8 @@ XWB3 b3 gnd cparasitic c=8f
 XBIAS avdd dvdd gnd en idp idn ibuf ipre icv bias
 
 * tank and core
-XCORE avdd gnd en tp tn ct cp cn idp idn core
+XCORE avdd gnd en tp tn ct cp cn idp idn e1p e1n core
+XDIV e1p e1n b3 dvdd gnd divider
 XCOIL tp tn ct coil
 XBANK tp tn b0 b1 b2 b3 dvdd gnd bank
 XVAR tp tn vtune avdd gnd varactor

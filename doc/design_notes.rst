@@ -108,6 +108,89 @@ Start-up margin with the real tank at fast_hot
    that Cf gave 1.30 at the same frequency but cut the swing by about a quarter. A 0.18 um varactor
    gave 1.22. The row stays listed with its best figure.
 
+Code 15 dead at the slow-hot-low crossing
+   At slow transistors, wcs passives, 85 C and 1.425 V the ``margin`` bench gave 0.95 at code 15
+   and the ``band`` bench swung 4 mVpp there. The coil's Q is about 7 at 4.6 GHz and 85 C, and a
+   Colpitts core can give at most omega Cs / 2, so the margin is bounded by Q_L Cs / (2 C_tank),
+   where Cs is the divider's series capacitance. At code 15 the bank held half of the tank's
+   capacitance and the divider only a third. Four attempts on the core's sizes and the tail
+   resistors, listed under the start-up margin at fast_hot, could not move that share without
+   losing the band or the swing. Halving or quartering D's current raised Q1's current and the
+   margin by 5 to 9%, but cost 1.7 and 3.5 dB of noise suppression at fast_hot (``noise`` bench),
+   and a third less of it left 6.2 dB at the fast-hot-low crossing against the 6 dB row, so D's
+   feed stays as it was.
+   The fifth attempt changes the structure. Bit 3 now switches three unit steps in the bank and
+   the rest of its weight as a 1.73 pF capacitor pair across the two emitters
+   (``circuits/divider.sp``), which enlarges the emitter half of the divider at codes 8 to 15.
+   The bank then carries less of the tank at code 15 and the divider more, so the coil could
+   rise from 0.905 to 0.930 nH. The ``margin`` bench on the extracted core gives 1.67, 1.81 and
+   1.63 at typical, slow_cold and fast_hot, and 1.11 at the slow-hot-low crossing, where code 15
+   now starts in the ``band`` bench. The margin there still misses 1.3. The table gives the bound
+   Q_L Cs / (2 C_tank) at code 15 from the same ``margin`` runs, with C_tank from the whole
+   circuit's susceptance slope, Q_L from the tank's own loss and Cs from a replica of one half of
+   the divider with bit 3 on.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Q_L
+        - Cs, fF
+        - C_tank, fF
+        - Bound
+        - Margin
+      * - typical
+        - 8.62
+        - 608
+        - 1239
+        - 2.12
+        - 1.67
+      * - slow_cold
+        - 10.38
+        - 669
+        - 1364
+        - 2.55
+        - 1.81
+      * - fast_hot
+        - 7.70
+        - 548
+        - 1111
+        - 1.90
+        - 1.63
+      * - slow-hot-low
+        - 6.68
+        - 669
+        - 1349
+        - 1.66
+        - 1.11
+
+   The margin now stays well below the bound, because Q1's gm of about 0.11 S at 85 C is less
+   than omega (C1 + C2), about 0.16 S at code 15, so more core current would raise it. D's current
+   sets Q1's, and less of it costs noise suppression at the fast-hot-low crossing, so the row
+   stands as out of reach with its five attempts.
+
+Divider switch that lifted the in-phase loop gain
+   With a 600 um switch in the divider, the switch's junctions gave each emitter about 0.4 pF to
+   gnd through the unit capacitor, a common-mode Colpitts divider that the floating Cf pair had
+   avoided. The ``margin`` bench gave an in-phase loop gain of 0.83 at fast_hot and 1.83 at
+   fast_hot with -40 C, near 11 GHz. The switch is now 300 um, which gives -0.58 at fast_hot with
+   -40 C, for about 3% less start-up margin at the slow-hot-low crossing. The row
+   ``inphase_margin_fast_cold_high`` keeps the case.
+
+Divider switch overstressed when en rises
+   When en rises the emitters fall from their disabled level of about 1.0 V to 0.42 V, and the
+   unit capacitors carry that step onto the switch's nodes. With 12 um pull-downs an on switch's
+   node fell to -0.21 V and its gate saw 1.34 V at fast_hot with -40 C (a scratch deck of the
+   analog top level, not kept). The switch's gates now take their own inverter, the pull-downs
+   are 36 um and the off-state bias is 20 kohm, which gives 1.30 V in the same deck, and the
+   bit line from the logic dips 0.14 V below gnd instead of 0.36 V.
+
+Divider loop inductance
+   The loop from one emitter plate through the divider's unit to the other is about 200 um long,
+   0.1 nH or so, and raises the unit's capacitance by about a tenth at 5 GHz. Left out, it would
+   have made bit 3 half a band step too large once drawn, which closes the overlap of bands 7 and
+   8. The divider carries the estimate as a wire load, and its capacitors were sized with it.
+
 Prescaler and converter
 -----------------------
 
@@ -267,12 +350,25 @@ Operating point lost at fast_hot
    gmin and source stepping and then its transient operating point, so the run gave no figure. The
    width now in the varactor converges at every corner and crossing. No option was changed for it.
 
-Peaks at fast passives, -40 C and 1.575 V
-   The crossing runs find 1.53 V from collector to emitter on the buffer's followers and 1.35 V on
-   the varactor's section-2 gate. 80 ohm collector resistors gave 1.52 V, because the follower's
-   current falls at the swing's trough, where the peak occurs. Thick-oxide gate shunts let the
-   varactor's gates recover more slowly after en rises and put 1.39 V on the varactor devices.
-   Both were dropped, and the case stands in ``signoff/pending`` (see ``doc/crossings.rst``).
+Follower collector-emitter peak at the fast-cold-high crossing
+   At fast_hot with -40 C the buffer's followers reached 1.514 V from collector to emitter
+   (``band`` bench, code 0 at 0.2 V). The peak came at the trough of the start-up overshoot,
+   8.8 ns after en rises, with the collectors on avdd. An 80 ohm resistor in each collector gave
+   1.52 V, because each follower's current falls at the trough. The followers now share one
+   collector node, fed through a 46 ohm rppd and held by a 4 pF MIM capacitor, which sits 0.11 V
+   below avdd. The ``band`` and ``toggle`` benches then put the followers at 1.444 and 1.449 V.
+   At slow_cold the base rises at most 0.09 V above the node, so the followers never saturate.
+
+Varactor gates pulled low during start-up
+   At 1.3 V of vtune the ``varactor_stress`` bench at fast_rc_high_cold gave 1.355 V from
+   section 2's gates to the shunts' gate node, and 1.350 V in section 1. The peak came about
+   9.5 ns after en rises, when the tank's common mode falls by about 0.4 V while the start-up
+   swing is still near twice its final size. The coupling capacitors carry that fall onto the
+   gates at once, and the gate resistors return them only over about 50 ns. Thick-oxide shunts
+   recovered more slowly still and gave 1.39 V. An 8 um lv NMOS, wired as a diode from each bias
+   node to each gate of sections 1 and 2, now restores the gates during the dip and stays off at
+   the running swing. The bench gives 1.306 V, the range stays within 0.8% and the FM noise is
+   unchanged. The clamps add about 5.6 fF, which lowers the band by about 0.3%.
 
 Sense-path shift overstated
    The layout's sense-path estimate took Q3's current from the architecture's hand figure of 500

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had the requirements and the plan only.
 They worked cases by hand with the kit's model cards and simulated nothing. A second reading of the
 plan added three cases (R2-1 to R2-3). The first cut on transistors was then read and run as a
-whole, which added cases 11 to 17, and the drawn core's sign-off added R3-1 and R3-2. The table keeps each finding with its failing case, its
+whole, which added cases 11 to 17, and the drawn core's sign-off added R3-1 and R3-2. The plan for
+the whole legal range and the drawn tank added cases 18 to 23, and the switched divider, which
+changed the core's architecture, was reviewed on its own and added R4-1 to R4-6. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
 yet is listed in ``signoff/pending``.
 
@@ -181,3 +183,97 @@ yet is listed in ``signoff/pending``.
        two tuning ends. The margin at code 15 at fast_hot on the extracted core is then 1.25, against 1.3, and the row
        stands open with its attempts in the design notes.
      - row ``startup_margin`` at every corner, listed in ``signoff/pending`` at fast_hot
+   * - 18
+     - The planted bank fault adds a unit to the bank's schematic. Once the bank is drawn, every
+       bench that holds it simulates the extracted netlist, so the patched schematic would reach
+       no run and the fault would not be caught.
+     - serious
+     - The bank is written flat with regular unit names, so that its layout script can count each
+       bit's units from the schematic, and the fault's patch reaches the drawn bank through the
+       layout's build target.
+     - the fault check of ``msb_extra_unit.patch``, and ``tests/test_flat_blocks.py``, which counts
+       the units with and without the patch
+   * - 19
+     - Save lists and stress checks named nodes inside the bank's nested units
+       (``x1.xbank.xu00.xp``), which a flat extracted bank does not have.
+     - serious
+     - The bank is flat, and so are the varactor and the new divider. The save lists name the
+       flat nets (``x1.xbank.xp3_0``).
+     - ``band`` bench at every corner with every stress row printed, and
+       ``tests/test_flat_blocks.py``
+   * - 20
+     - The ``varactor_noise`` deck read each gate resistor's noise by its instance name inside the
+       varactor, which extraction renumbers, and the model bench runs the same deck.
+     - serious
+     - The deck takes the gate-resistor noise from an equal resistor outside the cell, and a test
+       checks that the copy equals every gate resistor and that no bench reads a device inside the
+       bank or the varactor.
+     - ``varactor_noise`` and ``model`` benches, ``tests/test_flat_blocks.py``
+   * - 21
+     - A crossing row on the margin bench with a bound of 1 would pass at 1.03, while code 15
+       needs about 1.08 to grow from a kT/C kick within the band bench's window.
+     - serious
+     - The slow-hot-low crossing is judged by the band bench's edges and swing, and the margin
+       bench there is held to 1.3 as at the corners. Code 15 now starts there (556 mVpp); its
+       margin of 1.11 stands as out of reach with five attempts.
+     - rows ``band_low_slow_hot_low``, ``band_high_slow_hot_low``,
+       ``band_high_margin_slow_hot_low``, ``swing_slow_hot_low`` and
+       ``startup_margin_slow_hot_low``
+   * - 22
+     - ``at`` cannot change a process corner, and a supply change in ``at`` leaves vlogic at the
+       corner's value.
+     - minor
+     - Every crossing row that moves vdd sets vlogic with it. The two mixed crossings stay in
+       ``make crossings``, where no row fails after the divider change, so no corner of the
+       project's own is added to CI.
+     - row ``startup_margin_fast_hot_low``, and ``doc/crossings.rst``
+   * - 23
+     - The CI budget was spent before the crossing rows were added: 22 + 11 + 0.5 minutes.
+     - minor
+     - The ``compare`` bench runs its two search steps as two runs side by side, the model bench
+       runs its tank transients three at a time and ends its calibration when the search ends.
+     - the wall time of ``.ci/run`` on a clean clone, in the README
+   * - R4-1
+     - With the divider, the margin at the slow-hot-low crossing is 1.11, which only just starts
+       code 15 from a kT/C kick, and the crossing's margin row misses 1.3.
+     - serious
+     - The band bench is the judge of start-up there, and it swings 556 mVpp or more at every
+       band edge. The margin row stands as out of reach with five attempts and its bound.
+     - rows ``swing_slow_hot_low`` and ``startup_margin_slow_hot_low``
+   * - R4-2
+     - With 12 um pull-downs, the divider's switch saw 1.34 V from gate to node when en rose at
+       fast_hot with -40 C, because the emitters fall by about 0.6 V and the unit capacitors
+       carry the step onto the switch.
+     - serious
+     - The switch has its own gate inverter, 36 um pull-downs and a 20 kohm off-state bias,
+       which give 1.30 V.
+     - rows ``lv_stress_band_fast_cold_high`` and ``lv_stress_toggle_fast_cold_high``
+   * - R4-3
+     - An off divider's nodes fell to 0 V when en rose and took about 0.3 us to return to their
+       bias, and the step pulled the bit line 0.36 V below gnd.
+     - minor
+     - The 20 kohm bias returns them within about 40 ns, and the switch's own inverter takes the
+       coupled step off the bit line, which dips 0.14 V.
+     - ``band`` and ``toggle`` benches, which start from en low
+   * - R4-4
+     - The divider's switch gives the unit a Q of 10 to 15, and the model's Q deck leaves the
+       divider out, so the Leeson estimate at codes 8 and up leaves out that loss.
+     - minor
+     - A wider switch raises the in-phase loop gain (design notes), so the switch stays at 300
+       um. The model's documentation states that the estimate leaves out the divider's loss,
+       which by hand makes it 0.5 to 2 dB optimistic at codes 8 and up.
+     - ``doc/model.rst``
+   * - R4-5
+     - The loop from one emitter plate through the divider to the other is about 200 um long,
+       0.1 nH or so, which a capacitance-only extraction cannot show. It raises the unit's
+       capacitance by about a tenth and would close the overlap of bands 7 and 8.
+     - serious
+     - The divider carries the loop estimate as a wire load, and its capacitors were sized with
+       it. The divider's layout must keep its loop at or below the estimate.
+     - ``model`` bench's ``band_overlap`` and the ``model_bands`` bench's ``band_overlap_fit``
+   * - R4-6
+     - The bit-3 line carried more gate than the logic's output cell is rated for.
+     - minor
+     - The divider's switch takes its own inverter, so the line carries three bank units and two
+       small inputs, less than before the change.
+     - ``band`` bench's stress rows

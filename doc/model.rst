@@ -10,7 +10,7 @@ that the real ``band_cal`` logic can calibrate it in ngspice through d_cosim. It
 
     f(code, vtune) = 1 / (2 pi sqrt(L (Cfix + Cbank(code) + Cvar(vtune))))
 
-with a bank capacitance for each of the 16 codes and a varactor capacitance at vtune = 0.2, 0.3,
+with a tank capacitance for each of the 16 band codes and a varactor capacitance at vtune = 0.2, 0.3,
 ..., 1.3 V, linear between points and flat outside them. The divided phase is an integrator state,
 d ph / dt = 2 pi f / 16, and an amplitude state restores itself to 1 while ``en`` is high and decays
 while it is low. ``div_out`` is a square wave of ``tanh`` edges, about 50 ps, delayed by the
@@ -41,14 +41,17 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
    * - Parameter
      - Source
    * - L and Cfix
-     - Transients of the whole analog top level at codes 4 and 12 with vtune at 0.75 V
-       (``model_tank``), fitted exactly through both. In the sign-off run named in the README,
-       on the extracted core, the fitted L is 0.79 to 0.85 nH against the coil's 0.905 nH, because the core's capacitance falls as the swing grows with a
-       smaller bank, which the fit takes up as inductance.
+     - Transients of the whole analog top level at codes 4 and 7 with vtune at 0.75 V
+       (``model_tank``), fitted exactly through both. The fitted L is below the coil's own,
+       0.86 nH against 0.93 nH at typical in a ``signoff sim`` run of the model bench, because
+       the core's capacitance falls as the swing grows with a smaller bank, which the fit takes
+       up as inductance.
    * - Cbank(code)
-     - AC run of 16 bank copies at 5.5 GHz around the tank's running DC level (``model_bank``).
-       A large-signal run of the bank at typical on the extracted core's operating level, in a
-       scratch deck that was not kept, gave the same capacitance within 0.3 fF.
+     - AC run of 16 bank copies at 5.5 GHz around the tank's running DC level (``model_bank``),
+       plus, at codes 8 to 15, the capacitance that bit 3 adds through the core's divider. That
+       share comes from the transient at code 12 with L and Cfix fitted. A large-signal run of
+       the bank at typical on the extracted core's operating level, in a scratch deck that was
+       not kept, gave the same capacitance within 0.3 fF.
    * - Cvar(vtune)
      - 12 varactor copies driven by a sine of the running amplitude at 5.5 GHz around the
        running DC level, each capacitance from the fundamental of its current
@@ -62,7 +65,9 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
    * - Rp and QL
      - AC run of the coil, the bank at that code and the varactor at 0.75 V (``model_q``), with
        the core's capacitance standing in as a lossless kit capacitor so that the tank peaks
-       within 0.5% of the model's frequency.
+       within 0.5% of the model's frequency. At codes 8 to 15 the divider's share is part of that
+       stand-in, so its switch's loss (a Q of 10 to 15) is left out, which by hand makes the
+       estimate 0.5 to 2 dB optimistic at those codes.
    * - F
      - ``.noise`` of the analog top level at its operating point (``model_noise``), the whole tank
        noise at the model's frequency against the share of the coil, bank and varactor. It leaves
@@ -71,7 +76,7 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
      - ``.noise`` of Q1's emitter current from 100 Hz to 1 GHz, less the sense resistor's own
        noise, at the frequency below which it is twice its level at 1 MHz.
 
-Each transient starts with ``en`` high from its operating point and a kick that puts the tank
+The transients run at codes 0, 4, 7, 8, 12 and 15, three at a time. Each transient starts with ``en`` high from its operating point and a kick that puts the tank
 near its running amplitude, and is timed from 10 to 20 ns. In scratch runs of the analog top level
 at typical with the extracted core, which were not kept, the frequency after an ``en`` step still
 drifted by 0.4% at 40 ns while the bias block's filters charged, but from a settled operating
@@ -80,7 +85,11 @@ point it stayed within 0.1% of its value at 80 ns.
 Rows
 ----
 
-The bench prints the specification's four model rows and one of the project's own.
+The bench prints the specification's four model rows and one of the project's own. A second
+bench, ``model_bands`` (``python3 -m scripts.model_bench bands``), fits the same tank from the
+three fit codes alone and prints the least band overlap of that fit for the project's row
+``band_overlap_fit``. It takes about a third of the model bench's time, so the planted bank fault
+is judged on it.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +119,6 @@ The calibration at each corner replaces the Icarus-only check of the whole searc
 nearest-code step. It runs the real logic with its real bridges and output cells against the
 model, and the bench fails if the search does not finish.
 
-A planted fault, ``tests/faults/msb_extra_unit.patch``, copies the last row of bit 3's bank units
-once too often. The step from code 7 to code 8 then spans two units, wider than the varactor
-tunes, and the sign-off's fault run must see ``band_overlap`` fail.
+A planted fault, ``tests/faults/msb_extra_unit.patch``, copies the last of bit 3's bank units once
+too often. The step from code 7 to code 8 then spans about two units, wider than the varactor
+tunes, and the sign-off's fault run must see ``band_overlap_fit`` fail.

@@ -31,7 +31,7 @@ def emitter_sense(plot, start):
     """
     values = []
     for side in ("p", "n"):
-        across = (np.real(vector(plot, f"x1.xcore.e1{side}"))
+        across = (np.real(vector(plot, f"x1.e1{side}"))
                   - np.real(vector(plot, f"x1.xcore.tap{side}")))
         if across.size == 1:
             values.append(float(across[0]))

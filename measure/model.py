@@ -16,7 +16,7 @@ VT_MID = 0.75
 VTUNE_TABLE = [round(0.2 + 0.1 * index, 1) for index in range(12)]
 
 # codes of the tank transients
-FIT_CODES = (4, 12)
+FIT_CODES = (4, 7, 12)
 CHECK_CODES = (0, 8, 15)
 
 # noise runs
@@ -131,17 +131,18 @@ def noise_factor(plot, frequency, top="x1", cells=TANK_CELLS):
 
 
 def fit_tank(measured, cbank, cvar_mid):
-    """Effective inductance and fixed capacitance through the fitted codes' frequencies.
+    """Effective inductance, fixed capacitance and the divider's share, from the fitted codes.
 
-    1 / (2 pi f)^2 = L (Cfix + Cbank + Cvar) is linear in the bank's capacitance, so the two codes
-    give L from the slope and Cfix from the intercept.
+    1 / (2 pi f)^2 = L (Cfix + Cbank + Cdiv + Cvar) is linear in the bank's capacitance. The two
+    codes with bit 3 off give L from the slope and Cfix from the intercept, and the code with bit
+    3 on gives Cdiv, the tank capacitance that bit 3 adds through the core's divider.
     """
     points = []
     for code in FIT_CODES:
         if code not in measured or not measured[code] > 0:
             raise MeasureError(f"no frequency for fit code {code}")
         points.append((cbank[code], 1.0 / (2 * math.pi * measured[code]) ** 2))
-    (c_low, y_low), (c_high, y_high) = points
+    (c_low, y_low), (c_high, y_high), (c_div, y_div) = points
     if not c_high > c_low:
         raise MeasureError("the fitted codes' bank capacitances must differ")
     inductance = (y_high - y_low) / (c_high - c_low)
@@ -150,7 +151,17 @@ def fit_tank(measured, cbank, cvar_mid):
     cfix = y_low / inductance - c_low - cvar_mid
     if not cfix > 0:
         raise MeasureError("the fit leaves no positive fixed capacitance")
-    return float(inductance), float(cfix)
+    cdiv = y_div / inductance - cfix - c_div - cvar_mid
+    if not cdiv > 0:
+        raise MeasureError("the fit gives bit 3 no capacitance through the divider")
+    return float(inductance), float(cfix), float(cdiv)
+
+
+def with_divider(cbank, cdiv):
+    """The tank capacitance of every code: the bank's own, and the divider's share with bit 3."""
+    if len(cbank) != 16:
+        raise MeasureError("the bank table needs 16 codes")
+    return [value + (cdiv if code >= 8 else 0.0) for code, value in enumerate(cbank)]
 
 
 def overlaps(frequency):

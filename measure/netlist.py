@@ -70,6 +70,64 @@ def devices(subcircuits, top, path, nodes, models):
     return found
 
 
+UNIT_NAME = re.compile(r"^x([a-z]+)(\d+)_(\d+)$")
+
+
+def nested(subcircuits, top):
+    """Instances of a subcircuit that call another subcircuit of the same netlists."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    found = []
+    for line in subcircuits[top][1]:
+        words = [word for word in line.split() if "=" not in word]
+        if words[-1] in subcircuits:
+            found.append((words[0], words[-1]))
+    return found
+
+
+def units(subcircuits, top):
+    """Repeated units of a flat subcircuit, named X<role><group>_<index>.
+
+    Returns {(group, index): {role: (model, sizes)}}, where sizes are the instance's parameters.
+    """
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    found = {}
+    for line in subcircuits[top][1]:
+        words = line.split()
+        match = UNIT_NAME.match(words[0])
+        if not match:
+            continue
+        role, group, index = match.group(1), int(match.group(2)), int(match.group(3))
+        model = [word for word in words if "=" not in word][-1]
+        sizes = tuple(sorted(word for word in words if "=" in word))
+        roles = found.setdefault((group, index), {})
+        if role in roles:
+            raise MeasureError(f"{top}: two devices x{role}{group}_{index}")
+        roles[role] = (model, sizes)
+    return found
+
+
+def unit_counts(subcircuits, top):
+    """Units in each group of a flat subcircuit, each unit checked against the first.
+
+    Every unit must hold the devices of unit 0_0 with the same models and sizes, and each group's
+    units must be numbered from 0 without a gap.
+    """
+    found = units(subcircuits, top)
+    if (0, 0) not in found:
+        raise MeasureError(f"{top} has no unit 0_0")
+    first = found[(0, 0)]
+    counts = {}
+    for (group, index), roles in sorted(found.items()):
+        if roles != first:
+            raise MeasureError(f"{top}: unit {group}_{index} differs from unit 0_0")
+        if index != counts.get(group, 0):
+            raise MeasureError(f"{top}: group {group} skips to unit {index}")
+        counts[group] = index + 1
+    return counts
+
+
 def node_voltage(plot, node):
     """A node's voltage from a plot, ground as zero."""
     if node in ("0", "gnd!"):

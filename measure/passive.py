@@ -32,21 +32,35 @@ def sweep(folder, name, count):
 
 
 def bank_figures(values):
-    """Off capacitance, mean step, step spread and Q of a 16-code bank, code 0 first."""
+    """Off capacitance, mean step, step spread and Q of the bank at its 16 codes, code 0 first.
+
+    Bits 0 to 2 are binary, so the step and its spread come from codes 0 to 7. Bit 3 switches
+    only part of its weight in the bank and the rest in the core's divider, so its bank share is
+    a figure of its own.
+    """
     if len(values) != 16:
         raise MeasureError("a 4-bit bank needs 16 codes")
     capacitance = np.array([c for c, _q in values])
-    steps = np.diff(capacitance)
-    if np.any(steps <= 0):
+    steps = np.diff(capacitance[:8])
+    if np.any(steps <= 0) or np.any(capacitance[8:] <= capacitance[:8]):
         raise MeasureError("the bank's capacitance does not rise with the code")
     return {
         "off_ff": capacitance[0] * 1e15,
-        "lsb_ff": (capacitance[-1] - capacitance[0]) / 15 * 1e15,
+        "lsb_ff": (capacitance[7] - capacitance[0]) / 7 * 1e15,
         "step_min_ff": steps.min() * 1e15,
         "step_max_ff": steps.max() * 1e15,
+        "bit3_ff": (capacitance[8] - capacitance[0]) * 1e15,
         "q_code15": values[-1][1],
         "q_min": min(q for _c, q in values),
     }
+
+
+def divider_figures(off, on):
+    """The switched divider's capacitance across the emitters, off and on, and its Q when on."""
+    (c_off, _q_off), (c_on, q_on) = off, on
+    if c_on <= c_off:
+        raise MeasureError("the divider's capacitance does not rise when it is switched on")
+    return {"divider_off_ff": c_off * 1e15, "divider_on_ff": c_on * 1e15, "divider_q": q_on}
 
 
 def varactor_figures(values):
@@ -104,7 +118,14 @@ def varactor_tuning(vtune, values):
 
 
 def measure_bank(folder):
-    report("bank", bank_figures(sweep(folder, "bank", 16)))
+    values = sweep(folder, "bank", 16)
+    print(f"bank: {len(values)} codes")
+    figures = bank_figures(values)
+    plot = read_raw(os.path.join(folder, "bank.raw"))[0]
+    frequency = vector(plot, "frequency")[0]
+    divider = [capacitance_q(frequency, vector(plot, name)[0]) for name in ("d0", "d1")]
+    figures.update(divider_figures(*divider))
+    report("bank", figures)
 
 
 def measure_varactor(folder):

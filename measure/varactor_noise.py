@@ -11,6 +11,10 @@ from measure.passive import tuning_gain
 from measure.printed import read_printed
 
 OFFSET = 1e6
+BOLTZMANN = 1.380649e-23
+
+# noise temperatures that a resistor's thermal noise may show, from -40 to 125 C with margin
+NOISE_KELVIN = (200.0, 450.0)
 
 
 def correlation(density_i, density_j, density_sum):
@@ -56,6 +60,26 @@ def fm_noise(slopes, densities, pairs, offset=OFFSET):
     return 10 * math.log10(total / (2 * offset ** 2)), terms
 
 
+def noise_kelvin(density, resistance):
+    """Temperature at which a resistor's thermal noise gives the density, 4kTR = density^2."""
+    if not (np.isfinite(density) and np.isfinite(resistance)) or resistance <= 0:
+        raise MeasureError(f"the gate resistor's copy reads {resistance:.3g} ohm")
+    if density <= 0:
+        raise MeasureError("the gate resistor's copy made no noise")
+    return density ** 2 / (4 * BOLTZMANN * resistance)
+
+
+def check_resistor(density, resistance):
+    """The gate resistor's copy must show thermal noise at a temperature the corners can have."""
+    kelvin = noise_kelvin(density, resistance)
+    if not NOISE_KELVIN[0] <= kelvin <= NOISE_KELVIN[1]:
+        raise MeasureError(f"the gate resistor's copy shows {density * 1e9:.2f} nV/rtHz on "
+                           f"{resistance / 1e3:.1f} kohm, a noise temperature of {kelvin:.0f} K")
+    print(f"varactor_noise: gate resistor copy {resistance / 1e3:.1f} kohm, "
+          f"{density * 1e9:.2f} nV/rtHz, noise temperature {kelvin:.0f} K")
+    return kelvin
+
+
 def value(printed, name):
     if name not in printed:
         raise MeasureError(f"the deck printed no {name}")
@@ -69,9 +93,7 @@ def figures(printed):
         raise MeasureError(f"{count} sections is not a varactor this bench knows")
     slopes = [value(printed, f"slope{i}") for i in range(1, count + 1)]
     densities = [value(printed, f"noise{i}") for i in range(1, count + 1)]
-    resistors = [value(printed, f"rg{i}") for i in range(1, count + 1)]
-    if min(resistors) <= 0:
-        raise MeasureError("a gate resistor made no noise")
+    check_resistor(value(printed, "rg"), value(printed, "rg_ohm"))
     pairs = {(i, j): value(printed, f"noise{i + 1}{j + 1}")
              for i in range(count) for j in range(i + 1, count)}
     level, terms = fm_noise(slopes, densities, pairs)
@@ -85,8 +107,8 @@ def figures(printed):
 
 
 def names(count):
-    listed = ["sections"]
-    listed += [f"{kind}{i}" for kind in ("slope", "noise", "rg") for i in range(1, count + 1)]
+    listed = ["sections", "rg", "rg_ohm"]
+    listed += [f"{kind}{i}" for kind in ("slope", "noise") for i in range(1, count + 1)]
     listed += [f"noise{i}{j}" for i in range(1, count + 1) for j in range(i + 1, count + 1)]
     return listed
 

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -19,8 +20,12 @@ from measure.printed import read_printed
 from measure.raw import read_raw, vector
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TANK_CODES = (0, 4, 8, 12, 15)
+TANK_CODES = (0, 4, 7, 8, 12, 15)
 STEADY = (10e-9, 20e-9)
+TANK_RAW = "model_tank.raw"
+# Three tank runs at a time end the six in two rounds, and two corners' runs side by side still
+# fit eight cores in the fault check.
+TANK_WORKERS = 3
 VARACTOR_START = 0.5e-9
 
 # differential capacitance that the Q deck holds besides the bank and varactor: the coil's
@@ -48,18 +53,20 @@ def set_params(text, values):
     return text
 
 
-def spiceinit(folder, env):
-    """Kit models for ngspice runs in the folder."""
+def spiceinit(folder, env, root=None):
+    """Kit models for ngspice runs in the folder, and the project's root for relative includes."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     osdi = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     for name in KIT_OSDI:
         lines.append(f"osdi {os.path.join(osdi, name)}")
+    if root:
+        lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write("\n".join(lines) + "\n")
 
 
-def run_deck(name, env, values=None, outputs=()):
-    """Write benches/NAME.sp into the run folder with the corner filled in, run it, check it.
+def deck_text(name, env, values=None):
+    """benches/NAME.sp with the corner filled in and the given .param values.
 
     A deck that the sign-off also runs alone names neither header nor netlist, so both are put
     under its title line, and its paths in the project are made absolute.
@@ -77,40 +84,103 @@ def run_deck(name, env, values=None, outputs=()):
             .replace("$SIGNOFF_NETLIST", env["SIGNOFF_NETLIST"])
             .replace("$PDK_ROOT", env["PDK_ROOT"])
             .replace("$ROOT", os.getcwd()))
-    text = set_params(text, values or {})
+    return set_params(text, values or {})
+
+
+def run_deck(name, env, values=None, outputs=()):
+    """Write benches/NAME.sp into the run folder with the corner filled in, run it, check it."""
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, f"{name}.sp"), "w") as out:
-        out.write(text)
+        out.write(deck_text(name, env, values))
     ngspice(folder, name, outputs)
     return folder
 
 
-def ngspice(folder, name, outputs):
-    """Run NAME.sp in a folder into NAME.log, and check that it wrote its outputs."""
+def start_ngspice(folder, name, outputs, bench="model", label=""):
+    """Start NAME.sp in a folder into NAME.log, with its old outputs removed."""
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
-    print(f"model: running {name}", flush=True)
+    print(f"{bench}: running {name}{', ' + label if label else ''}", flush=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice stopped on {name} with code {result.returncode}")
+
+
+def finish_ngspice(process, folder, name, outputs):
+    """Wait for a run, and check that it ended cleanly and wrote its outputs."""
+    code = process.wait()
+    if code != 0:
+        raise MeasureError(f"ngspice stopped on {name} with code {code}; see {name}.log")
     for output in outputs:
         if not os.path.exists(os.path.join(folder, output)):
             raise MeasureError(f"{name} wrote no {output}; see {name}.log")
 
 
-def tank_transients(env):
-    """Frequency, amplitude and DC level at each transient code, and the divider's delay."""
-    folder = run_deck("model_tank", env, outputs=[f"model_tank_{code}.raw" for code in TANK_CODES])
-    runs = {}
-    for code in TANK_CODES:
-        plot = read_raw(os.path.join(folder, f"model_tank_{code}.raw"))[0]
-        runs[code] = model.tank_run(plot, *STEADY)
-        print(f"model: code {code:2d} at 0.75 V: {runs[code][0] / 1e9:.4f} GHz, "
-              f"{runs[code][1] * 1e3:.0f} mV peak, tank at {runs[code][2]:.3f} V")
-    plot = read_raw(os.path.join(folder, "model_tank_8.raw"))[0]
+def ngspice(folder, name, outputs):
+    """Run NAME.sp in a folder into NAME.log, and check that it wrote its outputs."""
+    finish_ngspice(start_ngspice(folder, name, outputs), folder, name, outputs)
+
+
+def side_by_side(runs, workers, bench="model", report_every=60):
+    """Run decks that are written already, at most workers at once, in the order given.
+
+    runs holds (label, folder, deck name, outputs). The first failure stops the others.
+    """
+    if workers < 1:
+        raise MeasureError("side by side needs one worker at least")
+    waiting = list(runs)
+    running = []
+    started = time.monotonic()
+    next_report = report_every
+    try:
+        while waiting or running:
+            while waiting and len(running) < workers:
+                label, folder, name, outputs = waiting.pop(0)
+                process = start_ngspice(folder, name, outputs, bench=bench, label=label)
+                running.append((label, folder, name, outputs, process))
+            time.sleep(0.5)
+            for entry in [entry for entry in running if entry[4].poll() is not None]:
+                label, folder, name, outputs, process = entry
+                running.remove(entry)
+                finish_ngspice(process, folder, name, outputs)
+                print(f"{bench}: {label} done at {time.monotonic() - started:.0f} s", flush=True)
+            elapsed = time.monotonic() - started
+            if running and elapsed >= next_report:
+                print(f"{bench}: {', '.join(entry[0] for entry in running)} running at "
+                      f"{elapsed:.0f} s", flush=True)
+                next_report += report_every
+    finally:
+        for entry in running:
+            if entry[4].poll() is None:
+                entry[4].kill()
+                entry[4].wait()
+
+
+def tank_transients(env, codes=TANK_CODES):
+    """Frequency, amplitude and DC level at each transient code, and the divider's delay.
+
+    Each code runs in its own folder, at most TANK_WORKERS at once, the highest frequency first,
+    since it takes longest. The delay is traced in the code 8 run, and is None without one.
+    """
+    runs = []
+    for code in codes:
+        folder = os.path.join(env["SIGNOFF_DIR"], f"tank_{code}")
+        os.makedirs(folder, exist_ok=True)
+        spiceinit(folder, env)
+        with open(os.path.join(folder, "model_tank.sp"), "w") as out:
+            out.write(deck_text("model_tank", env, {"code": code}))
+        runs.append((f"code {code}", folder, "model_tank", [TANK_RAW]))
+    side_by_side(runs, tank_workers())
+    found = {}
+    for code in codes:
+        plot = read_raw(tank_raw(env, code))[0]
+        found[code] = model.tank_run(plot, *STEADY)
+        print(f"model: code {code:2d} at 0.75 V: {found[code][0] / 1e9:.4f} GHz, "
+              f"{found[code][1] * 1e3:.0f} mV peak, tank at {found[code][2]:.3f} V")
+    if 8 not in codes:
+        return found, None
+    plot = read_raw(tank_raw(env, 8))[0]
     t = np.real(plot["time"])
     vlogic = float(np.max(np.real(vector(plot, "div_out"))))
     stages = [np.real(vector(plot, "x1.tp")) - np.real(vector(plot, "x1.tn")),
@@ -122,7 +192,23 @@ def tank_transients(env):
     stages.append(np.real(vector(plot, "div_out")) - 0.5 * vlogic)
     delay = model.chain_delay(t, stages, STEADY[0])
     print(f"model: tank to divided output {delay * 1e12:.0f} ps")
-    return runs, delay
+    return found, delay
+
+
+def tank_workers():
+    """Tank runs at once; MODEL_TANK_WORKERS lowers it for a run by hand on a shared machine."""
+    text = os.environ.get("MODEL_TANK_WORKERS", str(TANK_WORKERS))
+    try:
+        workers = int(text)
+    except ValueError:
+        raise MeasureError(f"MODEL_TANK_WORKERS is {text!r}, not a whole number") from None
+    if not 1 <= workers <= len(TANK_CODES):
+        raise MeasureError(f"MODEL_TANK_WORKERS must lie from 1 to {len(TANK_CODES)}")
+    return workers
+
+
+def tank_raw(env, code):
+    return os.path.join(env["SIGNOFF_DIR"], f"tank_{code}", TANK_RAW)
 
 
 def parameters(inductance, cfix, cbank, cvar):
@@ -159,19 +245,12 @@ def varactor_table(env, vtank, amp):
     return table
 
 
-def characterise():
-    """Block runs at this corner, and the model's parameters from them."""
-    env = environment()
-    folder = env["SIGNOFF_DIR"]
-    spiceinit(folder, env)
-    temp = float(env["SIGNOFF_TEMP"])
-
-    # tank transients
-    runs, delay = tank_transients(env)
-    vtank = float(np.mean([runs[code][2] for code in TANK_CODES]))
-    measured = {code: runs[code][0] for code in TANK_CODES}
-    guess = float(np.interp(-model.F_TARGET, [-measured[c] for c in TANK_CODES],
-                            list(TANK_CODES)))
+def tank_model(env, codes=TANK_CODES):
+    """Tank transients, bank and varactor tables, and the model's tank parameters from them."""
+    runs, delay = tank_transients(env, codes)
+    vtank = float(np.mean([runs[code][2] for code in codes]))
+    measured = {code: runs[code][0] for code in codes}
+    guess = float(np.interp(-model.F_TARGET, [-measured[c] for c in codes], list(codes)))
     amp = interpolate_code(runs, 1, guess)
 
     # bank and varactor
@@ -180,15 +259,31 @@ def characterise():
     print("model: bank " + " ".join(f"{c * 1e15:.1f}" for c in cbank) + " fF")
     print("model: varactor " + " ".join(f"{c * 1e15:.1f}" for c in cvar) + " fF")
 
-    # inductance and fixed capacitance through codes 4 and 12
+    # inductance and fixed capacitance through codes 4 and 7, the divider's share through 12
     # The core's capacitance falls as the swing grows, and the swing grows as the bank shrinks,
-    # so with the coil's own 0.905 nH the fixed capacitance would differ by about 24 fF between
-    # the two codes. Fitting the inductance as well takes that trend up.
+    # so with the coil's own inductance the fixed capacitance would differ between codes. Fitting
+    # the inductance as well takes that trend up. Codes 0, 8 and 15 stay out of the fit, since
+    # the model is judged against them.
     cvar_mid = float(np.interp(model.VT_MID, model.VTUNE_TABLE, cvar))
-    inductance, cfix = model.fit_tank(measured, cbank, cvar_mid)
+    inductance, cfix, cdiv = model.fit_tank(measured, cbank, cvar_mid)
     print(f"model: effective inductance {inductance * 1e9:.4f} nH, fixed capacitance "
-          f"{cfix * 1e15:.1f} fF")
-    params = parameters(inductance, cfix, cbank, cvar)
+          f"{cfix * 1e15:.1f} fF, bit 3 through the divider {cdiv * 1e15:.1f} fF")
+    params = parameters(inductance, cfix, model.with_divider(cbank, cdiv), cvar)
+    return {"runs": runs, "delay": delay, "vtank": vtank, "cbank": cbank, "cvar_mid": cvar_mid,
+            "cdiv": cdiv, "params": params}
+
+
+def characterise():
+    """Block runs at this corner, and the model's parameters from them."""
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    spiceinit(folder, env)
+    temp = float(env["SIGNOFF_TEMP"])
+
+    # tank transients, bank and varactor
+    tank = tank_model(env)
+    runs, delay, vtank = tank["runs"], tank["delay"], tank["vtank"]
+    cbank, cvar_mid, params = tank["cbank"], tank["cvar_mid"], tank["params"]
     frequency = lambda code, vtune: model_cal.frequency(params, code, vtune)
     qcode = min(range(16), key=lambda code: abs(frequency(code, model.VT_MID) - model.F_TARGET))
     f_q = frequency(qcode, model.VT_MID)
@@ -322,9 +417,30 @@ def run():
     report("model", figures(found, cal, pn))
 
 
+def run_bands():
+    """The model's band overlap from the fitted codes alone, the short bench of the bank fault."""
+    env = environment()
+    spiceinit(env["SIGNOFF_DIR"], env)
+    tank = tank_model(env, model.FIT_CODES)
+    frequency = lambda code, vtune: model_cal.frequency(tank["params"], code, vtune)
+    overlap, below = model.overlaps(frequency)
+    print(f"model: least overlap {overlap:.1f}% of a step, codes {below} and {below + 1}")
+    report("model_bands", {
+        "overlap_min_pct": overlap,
+        "l_eff_nh": tank["params"]["l"] * 1e9,
+        "cfix_ff": tank["params"]["cfix"] * 1e15,
+        "cdiv_ff": tank["cdiv"] * 1e15,
+    })
+
+
 if __name__ == "__main__":
     try:
-        run()
+        if sys.argv[1:] == ["bands"]:
+            run_bands()
+        elif sys.argv[1:]:
+            raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; give none or 'bands'")
+        else:
+            run()
     except MeasureError as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)

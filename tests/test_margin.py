@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.margin import differential_margin, inphase_margin, resonances
+from measure.margin import (conductance_at, differential_margin, inphase_margin, resonances,
+                            resonating_capacitance, series_capacitance)
 
 
 def tank(frequency, inductance=1e-9, capacitance=0.84e-12, loss=1 / 215.0):
@@ -47,3 +48,29 @@ def test_no_resonance_or_bad_input_fails():
     bad[5] = np.nan
     with pytest.raises(MeasureError):
         resonances(F, bad)
+
+
+def test_resonating_capacitance_and_loss_of_a_known_tank():
+    alone = tank(F)
+    assert resonating_capacitance(F, alone, F0) == pytest.approx(0.84e-12, rel=2e-3)
+    assert conductance_at(F, alone, F0) == pytest.approx(1 / 215.0, rel=1e-9)
+    doubled = tank(F, inductance=0.5e-9, capacitance=1.68e-12)
+    assert resonating_capacitance(F, doubled, F0) == pytest.approx(1.68e-12, rel=2e-3)
+
+
+def test_series_capacitance_of_two_capacitors():
+    omega = 2 * np.pi * F
+    series = 1j * omega * (1.8e-12 * 3.6e-12 / 5.4e-12)
+    assert series_capacitance(F, series, 5e9) == pytest.approx(1.2e-12, rel=1e-9)
+
+
+def test_bound_inputs_that_make_no_sense_fail():
+    alone = tank(F)
+    with pytest.raises(MeasureError):
+        resonating_capacitance(F, alone, 2e9)
+    with pytest.raises(MeasureError):
+        resonating_capacitance(F, np.conj(alone), F0)
+    with pytest.raises(MeasureError):
+        conductance_at(F, alone - 2 / 215.0, F0)
+    with pytest.raises(MeasureError):
+        series_capacitance(F, -1j * 2 * np.pi * F * 1e-12, 5e9)

@@ -113,23 +113,47 @@ def band(inductance, cfix, cbank, cvar):
     return 1 / (2 * math.pi * math.sqrt(inductance * (cfix + cbank + cvar)))
 
 
-def test_fit_tank_recovers_inductance_and_fixed_capacitance():
-    cbank = [171e-15 + 32e-15 * code for code in range(16)]
-    measured = {code: band(0.82e-9, 610e-15, cbank[code], 60e-15) for code in (4, 12)}
-    inductance, cfix = model.fit_tank(measured, cbank, 60e-15)
+def split_bank():
+    """A bank whose bit 3 switches three of its eight steps, 32 fF a step."""
+    return [110e-15 + 32e-15 * (code % 8) + 96e-15 * (code // 8) for code in range(16)]
+
+
+def test_fit_tank_recovers_inductance_fixed_capacitance_and_divider_share():
+    cbank = split_bank()
+    total = model.with_divider(cbank, 160e-15)
+    measured = {code: band(0.82e-9, 610e-15, total[code], 60e-15) for code in (4, 7, 12)}
+    inductance, cfix, cdiv = model.fit_tank(measured, cbank, 60e-15)
     assert inductance == pytest.approx(0.82e-9, rel=1e-9)
     assert cfix == pytest.approx(610e-15, rel=1e-9)
+    assert cdiv == pytest.approx(160e-15, rel=1e-9)
 
 
-def test_fit_tank_needs_both_codes():
+def test_divider_share_only_above_code_7():
+    total = model.with_divider(split_bank(), 160e-15)
+    assert total[7] == pytest.approx(split_bank()[7])
+    assert total[8] - split_bank()[8] == pytest.approx(160e-15)
     with pytest.raises(MeasureError):
-        model.fit_tank({4: 5.5e9}, [0.0] * 16, 60e-15)
+        model.with_divider(split_bank()[:8], 160e-15)
+
+
+def test_fit_tank_needs_every_code():
+    cbank = split_bank()
+    with pytest.raises(MeasureError):
+        model.fit_tank({4: 5.5e9, 7: 5.3e9}, cbank, 60e-15)
 
 
 def test_fit_tank_rejects_frequencies_in_the_wrong_order():
-    cbank = [171e-15 + 32e-15 * code for code in range(16)]
+    cbank = split_bank()
     with pytest.raises(MeasureError):
-        model.fit_tank({4: 5.0e9, 12: 5.6e9}, cbank, 60e-15)
+        model.fit_tank({4: 5.0e9, 7: 5.6e9, 12: 4.8e9}, cbank, 60e-15)
+
+
+def test_fit_tank_rejects_a_divider_that_takes_capacitance_away():
+    cbank = split_bank()
+    measured = {code: band(0.82e-9, 610e-15, cbank[code], 60e-15) for code in (4, 7)}
+    measured[12] = band(0.82e-9, 610e-15, cbank[12] - 50e-15, 60e-15)
+    with pytest.raises(MeasureError):
+        model.fit_tank(measured, cbank, 60e-15)
 
 
 def linear_bands(step, reach, narrow_code):

@@ -51,3 +51,52 @@ def test_bad_netlists_fail():
         netlist.node_voltage({}, "x1.missing")
     with pytest.raises(MeasureError):
         netlist.peak_pair_voltage({}, [])
+
+
+FLAT = """* flat cell with units
+.subckt cell a b g0 g1 gnd
+XB0 g0 m0 gnd rppd w=0.5u l=75u b=0
+XC0_0 a x0_0 cap_cmim w=7u l=7u
+XS0_0 x0_0 g0 b gnd sg13_lv_nmos w=4u l=0.13u
+XC1_0 a x1_0 cap_cmim w=7u l=7u
+XS1_0 x1_0 g1 b gnd sg13_lv_nmos w=4u l=0.13u
+XC1_1 a x1_1 cap_cmim w=7u l=7u
+XS1_1 x1_1 g1 b gnd sg13_lv_nmos w=4u l=0.13u
+.ends cell
+"""
+
+
+def test_nested_instances_are_listed():
+    subcircuits = netlist.read_subcircuits(TEXT + FLAT)
+    assert netlist.nested(subcircuits, "top") == [("x1", "cell"), ("x2", "cell")]
+    assert netlist.nested(subcircuits, "cell") == []
+    with pytest.raises(MeasureError):
+        netlist.nested(subcircuits, "missing")
+
+
+def test_units_are_counted_by_group():
+    subcircuits = netlist.read_subcircuits(FLAT)
+    assert netlist.unit_counts(subcircuits, "cell") == {0: 1, 1: 2}
+    found = netlist.units(subcircuits, "cell")
+    assert sorted(found) == [(0, 0), (1, 0), (1, 1)]
+    assert found[(1, 1)]["s"] == ("sg13_lv_nmos", ("l=0.13u", "w=4u"))
+
+
+def test_an_added_unit_is_counted_in_either_order():
+    extra = "XS1_2 x1_2 g1 b gnd sg13_lv_nmos w=4u l=0.13u\nXC1_2 a x1_2 cap_cmim w=7u l=7u\n"
+    for lines in (extra, "\n".join(reversed(extra.strip().split("\n"))) + "\n"):
+        text = FLAT.replace(".ends cell", lines + ".ends cell")
+        assert netlist.unit_counts(netlist.read_subcircuits(text), "cell") == {0: 1, 1: 3}
+
+
+def test_unequal_or_broken_units_fail():
+    cases = [
+        FLAT.replace("XS1_1 x1_1 g1 b gnd sg13_lv_nmos w=4u", "XS1_1 x1_1 g1 b gnd sg13_lv_nmos w=8u"),
+        FLAT.replace("XC1_1 a x1_1 cap_cmim w=7u l=7u\n", ""),
+        FLAT.replace("XC1_1", "XC1_2").replace("XS1_1", "XS1_2"),
+        FLAT.replace("XC0_0", "XC0_1").replace("XS0_0", "XS0_1"),
+        FLAT.replace("XC1_1 a x1_1", "XC1_0 a x1_1"),
+    ]
+    for text in cases:
+        with pytest.raises(MeasureError):
+            netlist.unit_counts(netlist.read_subcircuits(text), "cell")

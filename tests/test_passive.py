@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.passive import VTUNE, bank_figures, capacitance_q, varactor_figures, varactor_tuning
+from measure.passive import (VTUNE, bank_figures, capacitance_q, divider_figures,
+                             varactor_figures, varactor_tuning)
 
 F = 5.5e9
 
@@ -26,23 +27,36 @@ def test_inductive_lossless_or_garbled_admittance_fails(admittance):
 
 
 def test_bank_figures_of_a_known_ladder():
-    values = [(110e-15 + code * 25e-15, 100.0 - 3 * code) for code in range(16)]
-    values[8] = (values[8][0] + 2e-15, values[8][1])
+    values = [(110e-15 + (code % 8) * 25e-15 + (code // 8) * 60e-15, 100.0 - 3 * code)
+              for code in range(16)]
+    values[4] = (values[4][0] + 2e-15, values[4][1])
     figures = bank_figures(values)
     assert figures["off_ff"] == pytest.approx(110.0)
     assert figures["lsb_ff"] == pytest.approx(25.0)
     assert figures["step_max_ff"] == pytest.approx(27.0)
     assert figures["step_min_ff"] == pytest.approx(23.0)
+    assert figures["bit3_ff"] == pytest.approx(60.0)
     assert figures["q_code15"] == pytest.approx(55.0)
     assert figures["q_min"] == pytest.approx(55.0)
 
 
 def test_bank_that_falls_or_is_short_fails():
-    values = [(110e-15 + code * 25e-15, 50.0) for code in range(16)]
+    values = [(110e-15 + (code % 8) * 25e-15 + (code // 8) * 60e-15, 50.0) for code in range(16)]
     with pytest.raises(MeasureError):
         bank_figures(list(reversed(values)))
     with pytest.raises(MeasureError):
         bank_figures(values[:8])
+    with pytest.raises(MeasureError):
+        bank_figures(values[:8] + values[:8])
+
+
+def test_divider_figures_and_swapped_states():
+    figures = divider_figures((40e-15, 90.0), (1300e-15, 25.0))
+    assert figures["divider_off_ff"] == pytest.approx(40.0)
+    assert figures["divider_on_ff"] == pytest.approx(1300.0)
+    assert figures["divider_q"] == pytest.approx(25.0)
+    with pytest.raises(MeasureError):
+        divider_figures((1300e-15, 25.0), (40e-15, 90.0))
 
 
 def test_varactor_figures_in_either_order():

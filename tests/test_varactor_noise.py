@@ -4,21 +4,23 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.varactor_noise import correlation, figures, fm_noise
+from measure.varactor_noise import (BOLTZMANN, check_resistor, correlation, figures, fm_noise,
+                                    names, noise_kelvin)
 
 GAIN = 5.5e9 / (2 * 837e-15)            # Hz/V for 1 F/V
+RG_OHM = 31e3
+RG_300K = math.sqrt(4 * BOLTZMANN * 300.0 * RG_OHM)     # about 22.6 nV/rtHz
 
 
 def expected(term):
     return 10 * math.log10(term ** 2 / (2 * 1e12))
 
 
-def printed(slopes, densities, pairs, resistors=None):
-    values = {"sections": len(slopes)}
+def printed(slopes, densities, pairs, rg=RG_300K, rg_ohm=RG_OHM):
+    values = {"sections": len(slopes), "rg": rg, "rg_ohm": rg_ohm}
     for index, (slope, density) in enumerate(zip(slopes, densities), 1):
         values[f"slope{index}"] = slope
         values[f"noise{index}"] = density
-        values[f"rg{index}"] = 1e-9 if resistors is None else resistors[index - 1]
     for (i, j), density in pairs.items():
         values[f"noise{i + 1}{j + 1}"] = density
     return values
@@ -73,20 +75,45 @@ def test_figures_from_printed_values():
     assert result["k_gate_ghz_per_v"] == pytest.approx(90e-15 * GAIN / 1e9)
 
 
-def test_silent_gate_resistors_fail():
-    values = printed([25e-15], [8e-9], {}, resistors=[0.0])
-    with pytest.raises(MeasureError):
-        figures(values)
+def test_resistor_copy_gives_its_noise_temperature():
+    assert RG_300K == pytest.approx(22.65e-9, rel=1e-3)
+    assert noise_kelvin(RG_300K, RG_OHM) == pytest.approx(300.0)
+    assert check_resistor(RG_300K, RG_OHM) == pytest.approx(300.0)
+    # Cold and hot corners stay inside the window.
+    assert check_resistor(RG_300K * math.sqrt(233 / 300), RG_OHM) == pytest.approx(233.0)
+    assert check_resistor(RG_300K * math.sqrt(358 / 300), RG_OHM) == pytest.approx(358.0)
+
+
+def test_resistor_copy_off_by_a_factor_of_two_fails():
+    for density, resistance in ((2 * RG_300K, RG_OHM), (RG_300K / 2, RG_OHM),
+                                (RG_300K, 4 * RG_OHM), (RG_300K, RG_OHM / 4)):
+        with pytest.raises(MeasureError):
+            check_resistor(density, resistance)
+
+
+def test_silent_or_garbled_gate_resistor_copy_fails():
+    for rg, rg_ohm in ((0.0, RG_OHM), (-RG_300K, RG_OHM), (RG_300K, 0.0), (RG_300K, -RG_OHM),
+                       (float("nan"), RG_OHM), (RG_300K, float("inf"))):
+        with pytest.raises(MeasureError):
+            figures(printed([25e-15], [8e-9], {}, rg=rg, rg_ohm=rg_ohm))
+
+
+def test_names_ask_for_the_copy_once():
+    listed = names(3)
+    assert listed.count("rg") == 1 and listed.count("rg_ohm") == 1
+    assert "rg1" not in listed
+    assert {"slope3", "noise3", "noise23"} <= set(listed)
 
 
 def test_a_missing_pair_or_value_fails():
     values = printed([25e-15, 35e-15], [8e-9, 9e-9], {})
     with pytest.raises(MeasureError):
         figures(values)
-    values = printed([25e-15], [8e-9], {})
-    del values["slope1"]
-    with pytest.raises(MeasureError):
-        figures(values)
+    for name in ("slope1", "rg", "rg_ohm"):
+        values = printed([25e-15], [8e-9], {})
+        del values[name]
+        with pytest.raises(MeasureError):
+            figures(values)
 
 
 def test_a_garbled_density_fails():
