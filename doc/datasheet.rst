@@ -2,7 +2,9 @@ Datasheet
 =========
 
 The VCO is a differential Colpitts oscillator with current-current negative feedback in its core,
-tuned by a 4-bit switched MIM bank and an sg13_lv MOS varactor, in IHP SG13G2. It drives two LO
+tuned by a 4-bit band code and an sg13_lv MOS varactor, in IHP SG13G2. Bits 0 to 2 switch MIM units
+across the tank, and bit 3 switches three more units there and a capacitor pair across the core's
+emitters, which enlarges the Colpitts divider at the low codes where the tank needs it most. It drives two LO
 pins through emitter followers and a divide-by-16 CML prescaler whose output feeds the PLL and the
 band calibration logic. The core is drawn, and the sign-off runs its rows on the core's extracted
 netlist with every other block as a schematic. Every figure below comes from ngspice with the kit's
@@ -66,21 +68,28 @@ Sizes are design values.
        capacitors with the Cf pair joined at a floating node, 25 + 32 ohm rppd sense resistor
        tapped and bypassed by 2 pF, 35 ohm tail resistors, Q3 Nx=2 fed back through a 30 to 1
        diode level shift bypassed by 0.6 pF, centre tap biased through 1.5 kohm with 1.84 pF
-     - Q1 at 3.39 mA a half, core 7.01 mA, start-up margin 1.34 at code 15 (``margin``)
+     - Q1 at 3.39 mA a half, core 7.01 mA, start-up margin 1.67 at code 15 (``margin``)
+   * - divider
+     - Two 1.73 pF cap_cmim across the Q1 emitters with a 300 um sg13_lv switch between them,
+       36 um pull-downs and its own gate inverter, switched by bit 3, with an estimated 0.1 nH
+       wire loop
+     - 87 fF off, 967 fF on, Q of 14 at 5.5 GHz (``bank``)
    * - coil
-     - 0.905 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
+     - 0.930 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
        lowest
      - in-phase loop gain -0.24 at coupling 0 (``margin``)
    * - bank
-     - 15 units of two 86 fF cap_cmim with a 48 um sg13_lv switch and two small pull-downs,
-       binary weighted
-     - 171 fF off, 31.9 fF step, Q of 51 at code 15 (``bank``)
+     - 10 units of two 86 fF cap_cmim with a 54 um sg13_lv switch and two small pull-downs, one,
+       two and four for bits 0 to 2 and three for bit 3
+     - 123 fF off, 31.0 fF step, Q of 57 at code 15 (``bank``)
    * - varactor
      - Three sections of two sg13_lv PMOS (0.25 um, 13 to 16 um wide) with the well on vtune,
-       AC-coupled through 2.1 pF, gates biased from filtered nodes staggered by about 0.3 V
-     - 37 to 96 fF differential, least Q 4.6, 0.14 GHz/V at vtune 0.75 V (``varactor``)
+       AC-coupled through 2.1 pF, gates biased from filtered nodes staggered by about 0.3 V, with
+       start-up clamps on the gates of sections 1 and 2
+     - 43 to 101 fF differential, least Q 5.3, 0.14 GHz/V at vtune 0.75 V (``varactor``)
    * - buffer
-     - npn13G2 followers (Nx=2) on npn mirrors of 12 to 1 from a 100 uA reference
+     - npn13G2 followers (Nx=2) on npn mirrors of 12 to 1 from a 100 uA reference, their
+       collectors on one node 46 ohm below avdd, held by 4 pF
      - 450 mVpp or more into the prescaler at every corner (``band``)
    * - prescaler
      - Four NMOS CML divide-by-2 stages from dvdd, AC-coupled clocks, the first biased from its
@@ -193,7 +202,7 @@ the ``margin`` and ``band`` benches carry their loss.
 Coil
 ----
 
-The coil is a lumped model outside the drawn core. Its loss is a series resistor of 1.56 ohm a
+The coil is a lumped model outside the drawn core. Its loss is a series resistor of 1.61 ohm a
 half, which gives a Q of 10 at 5.5 GHz and 27 C. The resistor follows the temperature coefficient
 of the kit's aluminium wire model, 3.53e-3 per K, and takes no resistor process corner, as a drawn
 coil's metal would not. By the model's own equation its Q is about 7.9 at 85 C and 5.2 GHz. The coupling between the halves
@@ -234,17 +243,19 @@ the drawn widths, lengths and via counts with the kit's typical sheet and via re
 
 Together they shift I_E1 by -0.09% at typical, where a single shared ohm would shift it by 3.1%. ``make sense-run`` adds these resistances to the core's
 schematic and runs the ``band`` bench at slow_cold on that copy and on the project, side by side.
-In the run of this revision on the schematic, both copies gave 6.002 and 4.592 GHz at the band
+In its last run, on the schematic before the divider was added and not repeated since, both copies gave 6.002 and 4.592 GHz at the band
 edges, 439.07 and 439.11 mVpp of least swing, and a carrier shift of I_E1 of 5.49 and 5.45%, so
 the drawn sense wires move no band row.
 
 Known limits of this cut
 ------------------------
 
-The small-signal start-up margin at code 15 is 1.25 at fast_hot against the project's 1.3, in
-the sign-off run on the extracted core, and below 1.3 at three crossings. At slow transistors, wcs passives, 85 C and 1.425 V code 15 does not
-start, although the codes that the band needs there do. At fast transistors, -40 C and 1.575 V the
-buffer's followers see 1.53 V from collector to emitter and the varactor's gates 1.35 V. The
-core's current, and so its swing, nearly doubles from slow_cold to fast_hot, and the bias
-reference spreads from 34 to 63 uA a unit over the corners. The crossings are recorded in
+The small-signal start-up margin at code 15 is 1.11 at the slow-hot-low crossing (slow
+transistors, wcs passives, 85 C and 1.425 V) against the project's 1.3, although code 15 starts
+there and swings 555 mVpp in the ``band`` bench. The bound that the Colpitts divider sets there
+is 1.66, and Q1's gm keeps the margin below it. The core's current, and so its swing, nearly
+doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit over
+the corners. The Leeson estimate leaves out the loss of the divider's switch at codes 8 to 15.
+The bank and the varactor are still schematics with estimated wire loads, and the divider's
+estimated 0.1 nH loop must hold when it is drawn. The crossings are recorded in
 ``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

@@ -126,7 +126,8 @@ Code 15 dead at the slow-hot-low crossing
    rise from 0.905 to 0.930 nH. The ``margin`` bench on the extracted core gives 1.67, 1.81 and
    1.63 at typical, slow_cold and fast_hot, and 1.11 at the slow-hot-low crossing, where code 15
    now starts in the ``band`` bench. The margin there still misses 1.3. The table gives the bound
-   Q_L Cs / (2 C_tank) at code 15 from the same ``margin`` runs, with C_tank from the whole
+   Q_L Cs / (2 C_tank) at code 15 from the same ``margin`` runs (``signoff sim`` of commit
+   70ec481 at each corner, on the extracted core), with C_tank from the whole
    circuit's susceptance slope, Q_L from the tank's own loss and Cs from a replica of one half of
    the divider with bit 3 on.
 
