@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import tomllib
 
 from scripts.sim import rows
 
@@ -14,17 +16,22 @@ CROSSINGS = ["slow_mos_fast_rc", "fast_mos_slow_rc", "fast_hot_low", "slow_hot_l
              "fast_rc_high_cold"]
 BENCHES = ["bias", "bank", "varactor", "varactor_noise", "varactor_stress", "noise", "loop",
            "margin", "prescaler", "band", "toggle"]
-CORES = 6
+CORES = 5
 
 
 def matrix(rows):
-    """Values by row and crossing, in the order first met, from signoff's values file."""
+    """Values by row and crossing, in the order first met, from signoff's values file.
+
+    A crossing runs at its own supply and temperature, which signoff names after the corner
+    ("slow_hot_low temp=85 vdd=1.425"), so the corner's name alone keys the value.
+    """
     table = {}
     units = {}
     for row in rows:
         try:
             name, where, value, unit = row["row"], row["where"], float(row["value"]), row["unit"]
-        except (KeyError, ValueError) as error:
+            where = where.split()[0]
+        except (KeyError, ValueError, IndexError, AttributeError) as error:
             raise ValueError(f"cannot read the values line {row}") from error
         table.setdefault(name, {})[where] = value
         units[name] = unit
@@ -83,28 +90,94 @@ def rst_table(table, units, status, crossings=CROSSINGS):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CROSSINGS),
-               "--samples", "0", "-j", str(CORES), "--out", OUT]
-    print(f"crossings: {len(BENCHES)} benches at {len(CROSSINGS)} crossings on {CORES} cores, "
-          "about 25 minutes")
-    print("crossings: " + " ".join(command), flush=True)
-    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    lines = []
-    for line in process.stdout:
-        lines.append(line.rstrip("\n"))
-        print(f"  {line.rstrip()}", flush=True)
-    returncode = process.wait()
-    if returncode not in (0, 1):
-        print(f"crossings: signoff could not run the benches (exit {returncode})")
-        return 1
-    path = os.path.join(OUT, "spec", "values.csv")
+def own_settings(config=CONFIG):
+    """Each crossing's temperature, vdd and vlogic from the crossing configuration.
+
+    The sign-off's own crossing rows move the signed-off corners with ``at``, and ``signoff sim``
+    would run each of those moves at every crossing too. Naming a crossing's own settings in
+    ``--at`` keeps one run a bench.
+    """
     try:
-        with open(path) as handle:
-            table, units = matrix(csv.DictReader(handle))
+        with open(config, "rb") as handle:
+            corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+        return {name: (corners[name]["temp"], corners[name]["vdd"],
+                       corners[name]["params"]["vlogic"]) for name in CROSSINGS}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the crossings' settings from {config}: {error}") from error
+
+
+# Benches whose decks leave out a supply take only the settings that they use, since the sign-off
+# refuses an `at` value that a deck never reads.
+SETTINGS_USED = {"bank": ("temp",), "varactor": ("temp", "vdd")}
+
+
+def commands(crossing, settings):
+    """The sign-off runs of one crossing, benches grouped by the settings their decks use."""
+    values = dict(zip(("temp", "vdd", "vlogic"), settings))
+    groups = {}
+    for bench in BENCHES:
+        groups.setdefault(SETTINGS_USED.get(bench, ("temp", "vdd", "vlogic")), []).append(bench)
+    runs = []
+    for used, benches in groups.items():
+        out = os.path.join(OUT, crossing, "_".join(benches) if len(benches) == 1 else "main")
+        words = ["signoff", "sim", CONFIG, *benches, "--corner", crossing]
+        for name in used:
+            words += ["--at", f"{name}={values[name]}"]
+        runs.append((out, words + ["--samples", "0", "-j", "1", "--out", out]))
+    return runs
+
+
+def run_crossing(crossing, settings, results):
+    """Run one crossing's groups one after another; keep their row lines and values files."""
+    lines, paths, codes = [], [], []
+    with open(os.path.join("build", f"crossings_{crossing}.log"), "w") as log:
+        for out, words in commands(crossing, settings):
+            log.write(" ".join(words) + "\n")
+            log.flush()
+            done = subprocess.run(words, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True)
+            log.write(done.stdout)
+            lines.extend(done.stdout.splitlines())
+            paths.append(os.path.join(out, "spec", "values.csv"))
+            codes.append(done.returncode)
+    results[crossing] = (lines, paths, codes)
+
+
+def main():
+    try:
+        settings = own_settings()
+    except ValueError as error:
+        print(f"crossings: {error}")
+        return 1
+    print(f"crossings: {len(BENCHES)} benches at {len(CROSSINGS)} crossings, one crossing a core, "
+          "about 35 minutes", flush=True)
+    results = {}
+    threads = [threading.Thread(target=run_crossing, args=(name, settings[name], results))
+               for name in CROSSINGS]
+    for thread in threads:
+        thread.start()
+    for name, thread in zip(CROSSINGS, threads):
+        thread.join()
+        print(f"crossings: {name} ended with exits {results[name][2]}", flush=True)
+    lines, rows_read = [], []
+    for name in CROSSINGS:
+        found, paths, codes = results[name]
+        if any(code not in (0, 1) for code in codes):
+            print(f"crossings: signoff could not run {name}; see build/crossings_{name}.log")
+            return 1
+        lines.extend(found)
+        for path in paths:
+            try:
+                with open(path) as handle:
+                    rows_read.extend(csv.DictReader(handle))
+            except OSError as error:
+                print(f"crossings: cannot read {path}: {error}")
+                return 1
+    try:
+        table, units = matrix(rows_read)
         limits = bounds(lines)
-    except (OSError, ValueError) as error:
-        print(f"crossings: cannot read {path} or the row lines: {error}")
+    except ValueError as error:
+        print(f"crossings: cannot read the values or the row lines: {error}")
         return 1
     with open(TABLE, "w") as handle:
         handle.write(rst_table(table, units, verdicts(table, limits)))

@@ -23,9 +23,10 @@ KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TANK_CODES = (0, 4, 7, 8, 12, 15)
 STEADY = (10e-9, 20e-9)
 TANK_RAW = "model_tank.raw"
-# Three tank runs at a time end the six in two rounds, and two corners' runs side by side still
-# fit eight cores in the fault check.
-TANK_WORKERS = 3
+# One tank run at a time by default. The sign-off counts a command bench as one job, and three
+# runs at a time in each of the six model runs overloaded the cores until other benches timed out.
+# MODEL_TANK_WORKERS raises it for a run by hand.
+TANK_WORKERS = 1
 VARACTOR_START = 0.5e-9
 
 # differential capacitance that the Q deck holds besides the bank and varactor: the coil's
@@ -196,7 +197,7 @@ def tank_transients(env, codes=TANK_CODES):
 
 
 def tank_workers():
-    """Tank runs at once; MODEL_TANK_WORKERS lowers it for a run by hand on a shared machine."""
+    """Tank runs at once; MODEL_TANK_WORKERS sets it for a run by hand."""
     text = os.environ.get("MODEL_TANK_WORKERS", str(TANK_WORKERS))
     try:
         workers = int(text)

@@ -1,7 +1,7 @@
 """Crossing table tests"""
 import pytest
 
-from scripts.crossings import bounds, matrix, rst_table, verdicts
+from scripts.crossings import bounds, commands, matrix, own_settings, rst_table, verdicts
 
 ROWS = [
     {"row": "noise_suppression", "where": "fast_hot_low", "value": "5.5", "unit": "dB"},
@@ -67,3 +67,30 @@ def test_every_miss_is_named_whatever_the_order():
 def test_a_row_without_a_bound_says_so():
     assert verdicts({"idd": {"a": 1.0}}, {}) == {"idd": "no verdict"}
     assert verdicts({"idd": {"a": 1.0}}, {"idd": None}) == {"idd": "not measured"}
+
+
+def test_a_crossing_at_its_own_settings_is_keyed_by_its_name():
+    table, _units = matrix([{"row": "swing", "where": "slow_hot_low temp=85 vdd=1.425 vlogic=1.14",
+                             "value": "555", "unit": "mVpp"}])
+    assert table["swing"] == {"slow_hot_low": 555.0}
+    with pytest.raises(ValueError):
+        matrix([{"row": "swing", "where": "", "value": "555", "unit": "mVpp"}])
+
+
+def test_each_crossing_runs_at_its_own_temperature_and_supplies():
+    settings = own_settings()
+    assert settings["slow_hot_low"] == (85, 1.425, 1.14)
+    assert settings["fast_rc_high_cold"] == (-40, 1.575, 1.26)
+    runs = dict((words[3], words) for _out, words in commands("slow_hot_low",
+                                                              settings["slow_hot_low"]))
+    ats = {bench: [words[i + 1] for i, word in enumerate(words) if word == "--at"]
+           for bench, words in runs.items()}
+    assert ats["bias"] == ["temp=85", "vdd=1.425", "vlogic=1.14"]
+    assert ats["bank"] == ["temp=85"]
+    assert ats["varactor"] == ["temp=85", "vdd=1.425"]
+    assert all(words[words.index("--corner") + 1] == "slow_hot_low" for words in runs.values())
+
+
+def test_a_missing_crossing_configuration_fails(tmp_path):
+    with pytest.raises(ValueError):
+        own_settings(str(tmp_path / "nokit.toml"))

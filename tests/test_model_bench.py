@@ -84,7 +84,7 @@ def test_no_worker_fails(tmp_path):
 def test_tank_workers_default_and_override(monkeypatch):
     print("model bench: tank workers from the environment")
     monkeypatch.delenv("MODEL_TANK_WORKERS", raising=False)
-    assert tank_workers() == model_bench.TANK_WORKERS == 3
+    assert tank_workers() == model_bench.TANK_WORKERS == 1
     monkeypatch.setenv("MODEL_TANK_WORKERS", "2")
     assert tank_workers() == 2
     for garbled in ("two", "0", "7", ""):

@@ -3,8 +3,10 @@
 This IP is the local oscillator of a 5 GHz transceiver. It is a differential Colpitts VCO whose core
 uses current-current negative feedback (CCNF): in each half an npn13G2 follower's emitter current is
 sampled by an rppd resistor and fed back to its base by a second npn13G2, so low-frequency noise is
-suppressed before the core can upconvert it. A 4-bit switched MIM bank and an sg13_lv MOS varactor
-tune the tank, emitter followers drive the LO pins and a CML divide-by-16 prescaler, and
+suppressed before the core can upconvert it. A 4-bit band code and an sg13_lv MOS varactor tune the
+tank. Bits 0 to 2 switch MIM units across the tank, and bit 3 switches three more units and a
+capacitor pair across the core's emitters, which keeps the Colpitts divider's share of the tank
+large at the low codes. Emitter followers drive the LO pins and a CML divide-by-16 prescaler, and
 SystemVerilog logic calibrates the band code at power-up by counting the divided clock against a
 reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 to 85 C.
 
@@ -23,66 +25,90 @@ a routed layout with no violation and no negative slack. What is still open stan
                   v          v           v           v
  vtune ─> [varactor]   [core + CCNF] ─> [buffer] ─> [prescaler /16] ─> [cml2cmos] ─> div_out
           [bank] <─┐   coil (model)       |  lo_p/lo_n                      |
+          [divider] <┤ (bit 3, at the core's emitters)
                    │                      v                                  v
                    └──── band[3:0] <── [band_cal logic] <── en, ref_clk, rst_n, cal_start
 ```
 
 ## Results
 
-Figures marked extracted come from the sign-off run that CI makes, `signoff run
-signoff/vco.toml`, made by `.ci/run` on a clean clone of commit 8699420 with an empty HOME, whose
-circuits, benches, model and logic this revision keeps, with the core's extracted netlist and every
-other block as a schematic. The analog rows of that run repeat, to the printed digit, those of the
-run of commit a4efc36 that the earlier figures came from. Figures marked model come from the
-Verilog-A model in the same run, with its parameters taken from that run's transistor benches. Figures marked schematic come from `signoff sim signoff/vco.toml band startup noise
-margin --schematic` at the same corners on the same circuits. Where a row shows one figure, it is the
-extracted run's. Rows marked open are listed in `signoff/pending`. Rows below the line marked own
-rows are the project's own, taken from the design review. The sign-off's own row lines say "on
-the schematic" for this configuration, although each run folder's netlist holds the core as
-extracted by Magic.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 0b81611 with
+an empty HOME, `signoff run signoff/vco.toml`, with the core's extracted netlist and every other
+block as a schematic. Figures marked model come from the Verilog-A model in the same run, with its
+parameters taken from that run's transistor benches. The schematic figures of earlier revisions
+were not rerun for this one. The sign-off's own row lines say "on the schematic" for this
+configuration, although each run folder's netlist holds the core as extracted by Magic.
+
+That run did not end green. The `startup` bench at typical and the `compare` bench stopped at the
+sign-off's 30-minute time-out, because the model benches then ran three tank transients each
+beside the eight jobs that the sign-off counts, and a crossing run shared the machine for its last
+20 minutes. Their rows were not measured in that run, and the run's spec check took 59 minutes.
+The model benches now run one transient at a time, the four long benches allow 60 minutes, and
+the out-of-reach records that the run refused as text are now files in `signoff/attempts/`. These
+changes were not run through the whole CI again. The startup and compare figures of the last run
+that measured them are in the README of commit 4edfc2e, on the circuits before the divider.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| band_low, code 15 at the low tuning end (schematic / extracted) | at most 5.20 GHz | 4.840 / 4.779 | 4.592 / 4.540 | 5.135 / 5.062 | met |
-| band_high, code 0 at the high tuning end (schematic / extracted) | at least 5.80 GHz | 6.251 / 6.126 | 6.002 / 5.891 | 6.540 / 6.398 | met |
-| swing into the prescaler, least band edge (schematic / extracted) | at least 400 mVpp | 631 / 644 | 439 / 450 | 817 / 844 | met |
-| startup, t90 after en (schematic / extracted) | at most 50 ns | 5.5 / 5.6 | 7.0 / 7.1 | 5.4 / 5.3 | met |
-| supply_current, avdd and dvdd, code held | at most 15 mA | 12.2 |  |  | met |
-| vce_max of any npn13G2, start-up | at most 1.5 V | 1.35 | 1.35 | 1.30 | met |
-| function, count against tank cycles | at most 1 count | 0.03 | 0.49 | 0.30 | met |
-| compare_count, two search steps | at most 1 count | 0.24 |  |  | met |
-| compare_decision | 1 | 1 |  |  | met |
-| noise_suppression at 10 kHz (schematic / extracted) | at least 6 dB | 9.4 / 9.4 | 9.8 / 9.8 | 9.1 / 9.1 | met |
+| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.748 | 4.531 | 5.004 | met |
+| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.132 | 5.891 | 6.414 | met |
+| swing into the prescaler, least band edge | at least 400 mVpp | 633 | 442 | 847 | met |
+| startup, t90 after en | at most 50 ns |  |  |  | not measured in that run (time-out) |
+| supply_current, avdd and dvdd, code held | at most 15 mA |  |  |  | not measured in that run (time-out) |
+| vce_max of any npn13G2, start-up | at most 1.5 V |  |  |  | not measured in that run (time-out) |
+| function, count against tank cycles | at most 1 count |  |  |  | not measured in that run (time-out) |
+| compare_count, two single search steps | at most 1 count |  |  |  | not measured in that run (time-out) |
+| compare_decision | 1 |  |  |  | not measured in that run (time-out) |
+| noise_suppression at 10 kHz | at least 6 dB | 9.4 | 9.8 | 9.1 | met |
 | loop_margin of the CCNF loop | at least 45 deg | 106 | 104 | 106 | met |
 | prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 |  |  | met |
 | logic_bench failures | 0 | 0 |  |  | met |
 | logic_reset unknown outputs | 0 | 0 |  |  | met |
-| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 75.6 | 62.7 | 89.7 | met |
-| calibration_error after a whole calibration (model) | at most 1 % | 0.47 | 0.45 | 0.17 | met |
-| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.18 | 0.12 | 0.23 | met |
-| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -109.6 | -110.0 | -108.8 | met |
-| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -109.6 | -110.0 | -108.8 | met |
+| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 54.3 | 65.5 | 32.0 | met |
+| calibration_error after a whole calibration (model) | at most 1 % | 0.43 | 0.46 | 0.36 | met |
+| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.09 | 0.08 | 0.15 | met |
+| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -110.0 | -110.3 | -109.7 | met |
+| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -110.0 | -110.3 | -109.7 | met |
 | logic_setup, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.040 |  |  | met |
 | logic_hold, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.063 |  |  | met |
 | logic_route, detailed-route violations | 0 | 0 |  |  | met |
 | *own rows below* | | | | | |
-| startup_margin, small-signal, least band edge (schematic / extracted) | at least 1.3 | 1.33 / 1.34 | 1.50 / 1.51 | 1.23 / 1.25 | open |
-| inphase_margin, greatest in-phase resonance | at most 1 | -0.24 | -0.25 | -0.23 | met |
-| held_reference, held core's I_E1 error | at most 1 % | 0.0004 | 0.0001 | 0.0005 | met |
-| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 5.2 | 6.3 | 3.6 | met |
-| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.30 | 1.30 | 1.30 | met |
-| lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.23 | 1.18 | 1.28 | met |
-| lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.30 | 1.30 | 1.30 | met |
-| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.40 | 1.36 | 1.35 | met |
-| vce_toggle, en dropped and raised | at most 1.5 V | 1.40 | 1.36 | 1.35 | met |
-| band_low_margin below 5.20 GHz | at least 1 % | 8.1 | 12.7 | 2.7 | met |
-| band_high_margin above 5.80 GHz | at least 1 % | 5.6 | 1.6 | 10.3 | met |
-| noise_mismatch, 10 samples at typical | at least 6 dB | 9.18 to 9.73 |  |  | met |
+| startup_margin, small-signal, least band edge | at least 1.3 | 1.67 | 1.81 | 1.63 | met |
+| inphase_margin, greatest in-phase resonance | at most 1 | -0.80 | -0.88 | -0.71 | met |
+| held_reference, held core's I_E1 error | at most 1 % | 0.0015 | 0.0011 | 0.0007 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 4.9 | 6.5 | 3.3 | met |
+| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.30 | 1.30 | 1.31 | met |
+| lv_stress_startup, own sg13_lv devices | at most 1.32 V |  |  |  | not measured in that run (time-out) |
+| lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.30 | 1.30 | 1.31 | met |
+| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.35 | 1.36 | 1.35 | met |
+| vce_toggle, en dropped and raised | at most 1.5 V | 1.35 | 1.36 | 1.35 | met |
+| band_low_margin below 5.20 GHz | at least 1 % | 8.7 | 12.9 | 3.8 | met |
+| band_high_margin above 5.80 GHz | at least 1 % | 5.7 | 1.6 | 10.6 | met |
+| noise_mismatch, 10 samples at typical | at least 6 dB | 9.26 to 9.71 |  |  | met |
 | varactor_fm at 1 MHz | at most -115 dBc/Hz | -120.2 | -118.3 | -119.8 | met |
 | prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.010 | 0.008 | met |
-| bank_switch_q at code 15 | at least 40 | 51.0 | 44.5 | 53.3 | met |
-| bank_step, mean step at typical | at least 23.5 fF | 31.9 |  |  | met |
-| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.2 | -109.4 | -108.4 | met |
+| bank_switch_q at code 15 | at least 40 | 57.1 | 49.8 | 59.7 | met |
+| bank_step, mean step at typical | at least 23.5 fF | 31.0 |  |  | met |
+| band_overlap_fit, the short fit of the bank fault (model) | at least 20 % of a step | 54.3 | 65.9 | 31.0 | met |
+| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.6 | -109.7 | -109.3 | met |
+
+Rows at the crossings, each on the bench that shows the case, in the same run:
+
+| Row | Judges | Crossing | Limit | Figure | Status |
+|---|---|---|---|---|---|
+| band_low_slow_hot_low | band_low | slow_cold temp=85 | at most 5.20 GHz | 4.538 | met |
+| band_high_slow_hot_low | band_high | slow_cold temp=85 | at least 5.80 GHz | 5.870 | met |
+| band_high_margin_slow_hot_low | band_high_margin | slow_cold temp=85 | at least 1 % | 1.20 | met |
+| swing_slow_hot_low | swing | slow_cold temp=85 | at least 400 mVpp | 555 | met |
+| startup_margin_slow_hot_low | startup_margin | slow_cold temp=85 | at least 1.3 | 1.11 | open, out of reach |
+| bank_switch_q_slow_hot_low | bank_switch_q | slow_cold temp=85 | at least 40 | 41.1 | met |
+| startup_margin_fast_hot_low | startup_margin | fast_hot vdd=1.425 vlogic=1.14 | at least 1.3 | 1.57 | met |
+| vce_band_fast_cold_high | vce_band | fast_hot temp=-40 | at most 1.5 V | 1.474 | met |
+| lv_stress_band_fast_cold_high | lv_stress_band | fast_hot temp=-40 | at most 1.32 V | 1.308 | met |
+| vce_toggle_fast_cold_high | vce_toggle | fast_hot temp=-40 | at most 1.5 V | 1.474 | met |
+| lv_stress_toggle_fast_cold_high | lv_stress_toggle | fast_hot temp=-40 | at most 1.32 V | 1.307 | met |
+| inphase_margin_fast_cold_high | inphase_margin | fast_hot temp=-40 | at most 1 | -0.58 | met |
+
 
 The startup_margin and inphase_margin rows come from the `margin` bench, which loads the core and
 coil with the real bank at code 0 and 15 and the real varactor at the two tuning ends. The
@@ -100,7 +126,8 @@ core's flicker corner from `.noise`. The locked phase_noise row quotes the Leeso
 as the specification names it. The phase_noise_total row adds the varactor bias network's FM term
 from the same corner, and it is the figure to use for a link budget. The calibration at every
 corner stands in for a whole-circuit run of a whole search, which is too long for CI, and the
-`compare` bench runs two search steps on transistors at typical.
+`compare` bench runs one search step twice on transistors at typical, once keeping and once
+dropping bit 3.
 
 The plots, the block summary and the layout are in `doc/datasheet.rst`, the model in
 `doc/model.rst`, the logic's flow in `doc/flow.rst`, and the crossings outside CI in
@@ -108,15 +135,9 @@ The plots, the block summary and the layout are in `doc/datasheet.rst`, the mode
 
 ## Release
 
-`signoff run --release` was tried on both configurations at commit 9750ddc. On
-`signoff/vco_core.toml` it ends with SIGNOFF PASS (DRC, LVS, extraction, the noise row and the
-layout fault). On `signoff/vco.toml` it ends with SIGNOFF FAIL, since a release allows no open
-item. Its spec check passed 37 of 38 items, and the one that failed is the project's own
-startup_margin row, 1.246 at fast_hot against 1.3, which stands in `signoff/pending` with its
-attempts. Its fault check caught the bank and bias faults but not the logic fault, because the
-logic bench printed its misses as lines that the sign-off reads as a failed run. The bench now
-prints them otherwise, and the CI run named under Results catches all three faults. No release
-is cut while startup_margin and the crossing items stay open.
+`signoff run --release` was last tried at commit 9750ddc, where `signoff/vco_core.toml` ended with
+SIGNOFF PASS and `signoff/vco.toml` with SIGNOFF FAIL. No release is cut while the items in
+`signoff/pending` stay open.
 
 ## Ports
 
@@ -158,7 +179,7 @@ More targets run parts of the job alone, or work that CI leaves out:
 
 | Command | What it does |
 |---|---|
-| `make crossings` | runs each block's benches at the five crossing corners, about 25 minutes on 6 cores, and writes `doc/crossings_table.rst` |
+| `make crossings` | runs each block's benches at the five crossing corners, one crossing a core at its own supply and temperature, about 35 minutes on 5 cores, and writes `doc/crossings_table.rst` |
 | `make sense-run` | adds the drawn sense-wire resistance to a copy of the core's schematic and runs the `band` bench at slow_cold on the copy and on the project |
 | `make layout-png`, `make layout-sense` | draw the core's picture, and print the sense wires' resistance from the drawn geometry |
 | `make model` | compiles `model/vco.va` into `build/model/vco.osdi` |
@@ -171,30 +192,32 @@ The figures that are not met yet, and every part of the specification not built 
 
 | Bench | Contents | Wall time a run in CI |
 |---|---|---|
-| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | 11 min |
-| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 9 to 10 min |
-| toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 4 min |
-| compare | whole circuit, two search steps (one keeps its bit, one drops it), 640 ns | 21 min at typical |
+| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | over 30 min (time-out) |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 14 to 29 min |
+| toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 10 to 12 min |
+| compare | whole circuit, one search step from en low, run twice side by side with targets that keep and drop bit 3, 390 ns each | over 30 min at typical (time-out) |
 | noise | .noise of the CCNF core against a held copy, each fed by its own bias block, and 10 mismatch samples at typical | under 5 s |
 | loop | low-frequency CCNF loop gain at the centre tap | under 5 s |
 | margin | small-signal start-up margin at both band edges with the real bank and varactor, in-phase loop gain | under 10 s |
 | prescaler | prescaler and converter at 7 and 4.5 GHz, 400 mVpp through 50 ohm, 10 mismatch samples | about 18 s a sample |
 | bias | the bias block into copies of its loads, enabled and disabled | under 5 s |
-| bank | sixteen copies of the bank at 5.5 GHz, one a code | under 5 s |
+| bank | sixteen copies of the bank at 5.5 GHz, one a code, and the divider off and on | under 5 s |
 | varactor | copies of the varactor at 5.5 GHz, vtune 0.2 to 1.3 V in 0.05 V steps | under 5 s |
 | varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz | under 10 s |
 | varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
 | logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
-| model | five transients of the analog top level, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 6 to 8 min a corner |
-| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 4 to 5 min, once |
+| model | six transients of the analog top level, one at a time, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 7 min a corner with three at a time |
+| model_bands | the model's tank fitted from the three fit codes alone, and its least band overlap, the short bench of the bank fault | 3 min a corner with three at a time |
+| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 8 min, once |
 
-Each time is the wall time of one run in the CI run named under Results, with eight runs sharing
-eight cores, so a run alone takes less. In that run the spec check of `signoff/vco.toml` took 21
-minutes of wall time and its fault check 10 minutes, most of it the bank fault, which reruns the
-model bench at every corner. `.ci/run` took 31 minutes with the core's sign-off included, against
-the specification's aim of 30 minutes. The compare bench is the critical path. An earlier run of
-commit 9aa9472, with the same figures, took 40 minutes, with compare at 27 minutes, so the time
-varies with how the benches share the cores.
+Each time is the wall time of one run in the CI run named under Results, taken from its run
+folders. In that run the model benches ran three tank transients each beside the sign-off's eight
+jobs, about 20 processes on eight cores, so every run took two to three times as long as in the
+run of commit 8699420 before it. The spec check took 59 minutes and the `startup` and `compare`
+benches hit the 30-minute time-out, so `.ci/run` failed. The model benches now run one transient
+at a time, which keeps the load at about nine processes, and the long benches allow 60 minutes.
+A CI run of the specification's aim of 30 minutes needs the load back at eight processes and the
+crossing rows on shorter benches, which `signoff/pending` lists.
 
 ## Files
 
