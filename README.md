@@ -214,7 +214,9 @@ Each time is the wall time of one run in the CI run named under Results, taken f
 folders. In that run the model benches ran three tank transients each beside the sign-off's eight
 jobs, about 20 processes on eight cores, so every run took two to three times as long as in the
 run of commit 8699420 before it. The spec check took 59 minutes and the `startup` and `compare`
-benches hit the 30-minute time-out, so `.ci/run` failed. The model benches now run one transient
+benches hit the 30-minute time-out, so `.ci/run` failed after 64 minutes. Its fault check caught
+all three planted faults in 5 minutes, the bank fault on the `model_bands` bench. The core's
+configuration did not run, since `make signoff` stops at the first failure. The model benches now run one transient
 at a time, which keeps the load at about nine processes, and the long benches allow 60 minutes.
 A CI run of the specification's aim of 30 minutes needs the load back at eight processes and the
 crossing rows on shorter benches, which `signoff/pending` lists.
