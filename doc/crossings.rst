@@ -68,4 +68,26 @@ crossing, since ``signoff sim`` judges every row at the corners that it runs.
 Findings
 --------
 
-FINDINGS
+Every row is met at every crossing except the start-up margin at slow_hot_low, which stands in
+``signoff/pending`` as out of reach, so the three crossing items of the earlier run are closed.
+
+Code 15 starts at slow_hot_low
+   With bit 3 partly switched through the core's divider, the ``margin`` bench gives 1.11 at code
+   15, where it gave 0.95, and the ``band`` bench swings 555 mVpp or more at every band edge, with
+   the top edge 1.2% above 5.80 GHz. The ``toggle`` bench restarts code 15 to 0.69 of its amplitude
+   within its window, where it gave 0.01. The bank's Q at code 15 is 41.1. The margin still misses
+   the project's 1.3, for the reason given in the design notes, and the sign-off judges it at this
+   crossing as ``startup_margin_slow_hot_low``.
+
+Start-up margin at the other crossings
+   The ``margin`` bench gives 1.79 at slow_mos_fast_rc, 1.55 at fast_mos_slow_rc and 1.57 at
+   fast_hot_low, where the earlier run gave 1.27 at fast_mos_slow_rc and 1.21 at fast_hot_low. The
+   noise suppression at fast_hot_low, the least of all, is 7.1 dB.
+
+Voltage peaks at fast_rc_high_cold
+   With the buffer's followers on a shared decoupled collector node and start-up clamps on the
+   varactor's gates, the ``band`` bench gives 1.474 V collector to emitter, on the followers and on
+   the core's Q3, and 1.308 V on an own sg13_lv device, where it gave 1.53 and 1.35 V.
+
+The mixed crossings slow_mos_fast_rc and fast_mos_slow_rc cannot be reached with ``at`` and have
+no row in CI, since no row fails there.
