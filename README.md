@@ -45,8 +45,11 @@ beside the eight jobs that the sign-off counts, and a crossing run shared the ma
 20 minutes. Their rows were not measured in that run, and the run's spec check took 59 minutes.
 The model benches now run one transient at a time, the four long benches allow 60 minutes, and
 the out-of-reach records that the run refused as text are now files in `signoff/attempts/`. These
-changes were not run through the whole CI again. The startup and compare figures of the last run
-that measured them are in the README of commit 4edfc2e, on the circuits before the divider.
+changes were not run through the whole CI again. Run alone afterwards with `signoff sim` at typical on this
+revision, the `startup` bench gave t90 3.8 ns, 12.4 mA, a count error of 0.91, 1.34 V on an npn
+and 1.23 V on an own sg13_lv device, and the `compare` bench a count error of 0.09 with both
+decisions right and 3.9 counts of margin. The count error of 0.91 against 1 is the closest of
+these to its limit.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
