@@ -63,19 +63,12 @@ in a fraction of the time. The sign-off's own crossing rows, which move a signed
 ``at``, are judged in CI and listed in the README. In this table they appear once more at each
 crossing, since ``signoff sim`` judges every row at the corners that it runs.
 
-The run had not ended when this revision was committed: the ``varactor_stress`` runs at
-fast_hot_low and fast_rc_high_cold and the ``bank`` and ``varactor`` runs of the last three
-crossings were still going. The generated table ``crossings_table.rst`` therefore still holds the
-earlier revision's run and is not shown here, and the findings below come from the run folders of
-the benches that had finished (``bias``, ``varactor_noise``, ``noise``, ``loop``, ``margin``,
-``prescaler``, ``band`` and ``toggle`` at every crossing, and ``varactor_stress``, ``bank`` and
-``varactor`` at slow_mos_fast_rc and fast_mos_slow_rc).
+.. include:: crossings_table.rst
 
 Findings
 --------
 
-Every row of the finished benches is met at every crossing except the start-up margin at
-slow_hot_low, which stands in ``signoff/pending`` as out of reach, so the three crossing items of
+Every row is met at every crossing except the start-up margin at slow_hot_low, which stands in ``signoff/pending`` as out of reach, so the three crossing items of
 the earlier run are closed.
 
 Code 15 starts at slow_hot_low
