@@ -376,6 +376,18 @@ Sense-path shift overstated
    uA. The operating point gives about 0.23 mA through Rct for both halves, so Q3 carries about
    100 uA. With that figure the drawn sense wires shift I_E1 by -0.09%, not +0.49%.
 
+CI benches timed out under their own load
+   In the CI run of commit 0b81611 the ``startup`` bench at typical and the ``compare`` bench
+   stopped at the sign-off's 30-minute time-out. Each of the six model benches ran three tank
+   transients at once beside the eight jobs that the sign-off counts, about 20 processes on
+   eight cores, so every run took two to three times as long. The model benches now run one
+   transient at a time and the long benches allow 60 minutes. No whole CI run has checked this.
+
+Crossing run multiplied by the crossing rows
+   ``signoff sim`` ran every ``at`` setting of the sign-off's crossing rows at each crossing too,
+   which multiplied the band runs by three. The crossing script now names each crossing's own
+   temperature and supplies in ``--at``, which keeps one run a bench.
+
 Model
 -----
 
