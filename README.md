@@ -191,6 +191,24 @@ More targets run parts of the job alone, or work that CI leaves out:
 The figures that are not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints at each run.
 
+### Raw files
+
+The measurements read ngspice's binary raw files with the project's own reader in `measure/raw.py`,
+and the project does not use spicelib's `RawRead`. spicelib 1.6.4 was tried on ngspice 45 files of
+every kind that the benches write, at typical on the schematic at commit de143d6. These were the AC
+files of the bank, varactor and margin benches and of the model's bank and Q decks, the operating
+point and transient files of shortened copies of the band, startup, model_tank and model_varactor
+decks, a 3 us run of the model_cal deck with the logic in Icarus, and the `.noise` files of the
+noise and model_noise benches. It read every AC, operating point and transient file with the same
+plot names, vector names and values to the last bit as the project's reader, and it read a file of
+five plots that ngspice wrote from a small RC deck alike. It reads no `.noise` file that the project
+writes. ngspice names the flicker share of each PSP transistor twice in a noise plot, and `RawRead`
+stops with `ValueError` ("field ... occurs more than once") whether you ask for every vector or for
+one. The project's reader keeps the later of two vectors of one name. In every sample the earlier
+one was zero at every point, so no device's share is lost. The benches write no ASCII raw files, and
+the project's reader cannot read one that ngspice writes, since it stops at the blank line after the
+last point with "header ends early".
+
 ## Benches
 
 | Bench | Contents | Wall time a run in CI |
