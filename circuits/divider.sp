@@ -16,8 +16,8 @@ XRBL3 b3m gnd gnd rppd w=0.5u l=75u b=0        ; 40 kohm, equal half gives dvdd 
 XCB3 b3m gnd cap_cmim w=18u l=18u              ; 0.5 pF, holds the bias while the switch nodes recharge
 
 * switched unit
-XCP e1pw xp cap_cmim w=34u l=34u                ; 1.73 pF, with bit 3's three bank units about eight bank steps
-XCN e1nw xn cap_cmim w=34u l=34u
+XCP e1p xp cap_cmim w=34u l=34u                 ; 1.73 pF, with bit 3's three bank units about eight bank steps
+XCN e1n xn cap_cmim w=34u l=34u
 XMS xp b3d xn gnd sg13_lv_nmos w=300u l=0.13u ng=100 as=55p ad=55p ps=405u pd=405u    ; 3 um fingers, about 2 ohm, no wider because its junctions lift the in-phase loop gain
 * When en rises the emitters fall by about 0.6 V from their disabled level, and the capacitors
 * carry that step onto the switch nodes. The bias resistors bring an off unit's nodes back within
@@ -28,11 +28,8 @@ XMDP xp b3d gnd gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=5.8p ad=4.6p ps=50u pd=4
 XMDN xn b3d gnd gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=5.8p ad=4.6p ps=50u pd=40u
 
 * wire loads
-* The loop from one emitter plate through the unit to the other is about 200 um long. Its
-* inductance raises the unit's capacitance by about a tenth at 5 GHz, and an extraction of
-* capacitance alone would not show it.
-Lwp e1p e1pw 50p                              ; half the estimated loop inductance
-Lwn e1n e1nw 50p
+* The loop's series inductance is not here. It sits at the level that joins the core and this
+* cell, so that it stays in the netlist once the cell is drawn and extracted.
 XCWP e1p gnd cparasitic c=5f                   ; about 100 um of top metal from each emitter plate
 XCWN e1n gnd cparasitic c=5f
 .ends divider

@@ -24,7 +24,12 @@ XBIAS avdd dvdd gnd en idp idn ibuf ipre icv bias
 
 * tank and core
 XCORE avdd gnd en tp tn ct cp cn idp idn e1p e1n core
-XDIV e1p e1n b3 dvdd gnd divider
+XDIV e1pd e1nd b3 dvdd gnd divider
+* The loop from one emitter plate through the divider's unit to the other is about 200 um long.
+* Its inductance raises the unit's capacitance by about a tenth at 5 GHz, and a capacitance-only
+* extraction cannot see it, so it is kept here, outside both drawn cells.
+LDP e1p e1pd 50p                              ; half the estimated loop inductance
+LDN e1n e1nd 50p
 XCOIL tp tn ct coil
 XBANK tp tn b0 b1 b2 b3 dvdd gnd bank
 XVAR tp tn vtune avdd gnd varactor

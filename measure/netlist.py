@@ -155,3 +155,82 @@ def peak_pair_voltage(plot, found, pairs=None):
             if peak > worst[0]:
                 worst = (peak, name, (terminals[first], terminals[second]))
     return worst
+
+
+def scopes(text, deck=False):
+    """Each subcircuit's body and the top level, as {name: logical lines}; None is the top.
+
+    A deck's title line and its .control blocks are left out.
+    """
+    if deck:
+        text = text.split("\n", 1)[1] if "\n" in text else ""
+    found = {None: []}
+    current = None
+    control = False
+    for line in logical_lines(text):
+        match = SUBCKT.match(line)
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif match:
+            current = match.group(1)
+            found[current] = [line]
+        elif ENDS.match(line):
+            current = None
+        elif not line.startswith("."):
+            found[current].append(line)
+    return found
+
+
+def feeds(lines, source, source_ports, load, load_ports):
+    """Series inductance between two instances' ports in one scope.
+
+    lines are one scope's logical lines. source_ports and load_ports give the port positions to be
+    joined, pairwise. Returns, for every instance of load, its name and the inductance in henry
+    between each of its ports and the matching port of a source instance, None where the two are
+    joined by anything but one inductor.
+    """
+    sources = []
+    loads = []
+    inductors = []
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if nets and nets[-1] == source:
+                sources.append(nets[:-1])
+            elif nets and nets[-1] == load:
+                loads.append((words[0], nets[:-1]))
+        elif words[0].startswith("l"):
+            if len(words) < 4:
+                raise MeasureError(f"cannot read the inductor line: {line}")
+            inductors.append((words[1], words[2], spice_number(words[3])))
+    found = []
+    for name, nets in loads:
+        values = []
+        for source_port, load_port in zip(source_ports, load_ports):
+            if load_port >= len(nets):
+                raise MeasureError(f"{name} has no port {load_port}")
+            net = nets[load_port]
+            targets = {ports[source_port] for ports in sources if source_port < len(ports)}
+            series = [value for a, b, value in inductors
+                      if (a == net and b in targets) or (b == net and a in targets)]
+            values.append(series[0] if len(series) == 1 and net not in targets else None)
+        found.append((name, values))
+    return found
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, as a float."""
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                     text.lower())
+    if not match:
+        raise MeasureError(f"cannot read the value {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
