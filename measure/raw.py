@@ -12,7 +12,7 @@ def read_raw(path):
         raise MeasureError(f"cannot read {path}: {error}") from error
     plots = []
     position = 0
-    while position < len(blob):
+    while blob[position:].strip():
         plot, position = _read_plot(blob, position, path)
         plots.append(plot)
     if not plots:
@@ -65,9 +65,14 @@ def _read_plot(blob, position, path):
     plot = {"name": header.get("plotname", "")}
     for index, name in enumerate(names):
         if complex_data:
-            plot[name] = data[:, 2 * index] + 1j * data[:, 2 * index + 1]
+            values = data[:, 2 * index] + 1j * data[:, 2 * index + 1]
         else:
-            plot[name] = data[:, index]
+            values = data[:, index]
+        # ngspice 45 names each PSP device's flicker share twice in a noise plot and leaves the
+        # first copy zero, so a repeated name keeps the later copy only when the earlier is zero.
+        if name in plot and np.any(plot[name] != 0):
+            raise MeasureError(f"{path}: vector {name} appears twice with data in both")
+        plot[name] = values
     return plot, position
 
 

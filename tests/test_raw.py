@@ -55,3 +55,38 @@ def test_vector_spellings():
     assert vector(plot, "lo_p") == 2
     assert vector(plot, "i(vavdd)") == 3
     assert vector(plot, "y0") == 4
+
+
+def test_ascii_plot_with_trailing_blank_line(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(HEADER + "Values:\n 0\t0.0\n\t4.0\n 1\t1e-9\n\t5.0\n 2\t2e-9\n\t6.0\n\n")
+    plots = read_raw(path)
+    assert len(plots) == 1
+    assert np.allclose(vector(plots[0], "v(out)"), [4.0, 5.0, 6.0])
+
+
+def repeated(path, first, second):
+    header = HEADER.replace("No. Variables: 2", "No. Variables: 3").replace(
+        "\t1\tv(out)\tvoltage\n", "\t1\tv(out)\tvoltage\n\t2\tv(out)\tvoltage\n")
+    data = struct.pack("<9d", 0.0, first, second, 1e-9, first, second, 2e-9, first, second)
+    path.write_bytes((header + "Binary:\n").encode() + data)
+
+
+def test_repeated_name_keeps_the_later_copy_after_a_zero_one(tmp_path):
+    path = tmp_path / "a.raw"
+    repeated(path, 0.0, 7.0)
+    assert np.allclose(vector(read_raw(path)[0], "v(out)"), [7.0, 7.0, 7.0])
+
+
+def test_repeated_name_with_data_in_both_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    repeated(path, 3.0, 7.0)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text("\n\n")
+    with pytest.raises(MeasureError):
+        read_raw(path)

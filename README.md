@@ -204,10 +204,9 @@ plot names, vector names and values to the last bit as the project's reader, and
 five plots that ngspice wrote from a small RC deck alike. It reads no `.noise` file that the project
 writes. ngspice names the flicker share of each PSP transistor twice in a noise plot, and `RawRead`
 stops with `ValueError` ("field ... occurs more than once") whether you ask for every vector or for
-one. The project's reader keeps the later of two vectors of one name. In every sample the earlier
-one was zero at every point, so no device's share is lost. The benches write no ASCII raw files, and
-the project's reader cannot read one that ngspice writes, since it stops at the blank line after the
-last point with "header ends early".
+one. In every sample the first of the two copies was zero at every point, so the project's reader
+keeps the later one and stops with an error where both hold data. It also reads ASCII raw files
+with ngspice's blank line after the last point, which the benches do not write.
 
 ## Benches
 
