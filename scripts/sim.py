@@ -5,13 +5,15 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 
 BENCH = "startup"
 CORNER = "typical"
 CONFIG = "signoff/vco.toml"
 PENDING = "signoff/pending"
 OUT = "build/signoff/sim"
-MINUTES = 6
+# wall time of `make sim` on an idle machine, measured on a fresh clone
+MINUTES = 10
 REPORT_EVERY = 30
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*:?\s*(.*)$")
@@ -32,6 +34,20 @@ def pending_reasons(path=PENDING, config="vco"):
         if len(parts) == 3 and parts[0] == config and parts[1] == "spec":
             reasons[parts[2]] = reason.strip()
     return reasons
+
+
+def drawn_cells(config=CONFIG):
+    """The configuration's cells that run extracted, and those that run as schematics."""
+    try:
+        with open(config, "rb") as handle:
+            cells = tomllib.load(handle).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"sim: cannot read {config}: {error}") from error
+    if not cells:
+        raise SystemExit(f"sim: {config} lists no cell")
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    schematic = [cell["name"] for cell in cells if not cell.get("layout")]
+    return drawn, schematic
 
 
 def rows(lines):
@@ -102,7 +118,9 @@ def main():
         print(f"sim: {error}")
         return 1
     printed, measured = summary(found, pending_reasons())
-    print(f"sim: rows of the {BENCH} bench at {CORNER}, schematic")
+    drawn, schematic = drawn_cells()
+    print(f"sim: rows of the {BENCH} bench at {CORNER}, with {', '.join(drawn) or 'no block'} "
+          f"extracted and {', '.join(schematic)} as schematics")
     print("\n".join(printed))
     if not measured:
         print("sim: a simulation or a check could not run; see the run folder under " + OUT)

@@ -1,7 +1,7 @@
 """Main job summary tests"""
 import pytest
 
-from scripts.sim import pending_reasons, rows, summary
+from scripts.sim import drawn_cells, pending_reasons, rows, summary
 
 LINES = [
     "startup typical: t90_ns=5.9, idd_ma=12.4",
@@ -47,3 +47,19 @@ def test_pending_reasons_of_one_configuration(tmp_path):
     assert pending_reasons(str(path)) == {"lv_stress_band": "1.59 V at fast_hot"}
     with pytest.raises(SystemExit):
         pending_reasons(str(tmp_path / "missing"))
+
+
+def test_drawn_cells_split_the_configuration(tmp_path):
+    config = tmp_path / "vco.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n'
+                      '[[cell]]\nname = "bank"\nschematic = "circuits/bank.sp"\n')
+    assert drawn_cells(str(config)) == (["core"], ["bank"])
+
+
+def test_drawn_cells_fail_without_cells(tmp_path):
+    config = tmp_path / "vco.toml"
+    config.write_text('include = "x.toml"\n')
+    with pytest.raises(SystemExit):
+        drawn_cells(str(config))
+    with pytest.raises(SystemExit):
+        drawn_cells(str(tmp_path / "missing.toml"))
