@@ -35,11 +35,8 @@ def _read_plot(blob, position, path):
                 raise MeasureError(f"{path}: no variable count")
             for _ in range(count):
                 end = blob.find(b"\n", position)
-                fields = blob[position:end].decode("ascii", "replace").split()
+                names.append(variable_name(blob[position:end].decode("ascii", "replace"), path))
                 position = end + 1
-                if len(fields) < 3:
-                    raise MeasureError(f"{path}: garbled variable line")
-                names.append(fields[1].lower())
             continue
         if line.startswith("Binary:") or line.startswith("Values:"):
             break
@@ -74,6 +71,21 @@ def _read_plot(blob, position, path):
             raise MeasureError(f"{path}: vector {name} appears twice with data in both")
         plot[name] = values
     return plot, position
+
+
+def variable_name(line, path=""):
+    """The name on a variable line, in lower case.
+
+    The fields are tab-separated, and a noise share's name holds spaces, as in
+    "onoise_n.x1.nr1_body 1/f noise", so the name is whatever lies between the index and the type.
+    """
+    fields = [field.strip() for field in line.strip().split("\t") if field.strip()]
+    if len(fields) < 3:
+        fields = line.split()
+        fields = fields[:1] + [" ".join(fields[1:-1])] + fields[-1:] if len(fields) >= 3 else []
+    if len(fields) < 3 or not fields[0].isdigit() or not fields[1]:
+        raise MeasureError(f"{path}: garbled variable line {line.strip()!r}")
+    return " ".join(fields[1:-1]).lower()
 
 
 def _read_values(blob, position, values, complex_data, count, path):

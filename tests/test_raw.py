@@ -90,3 +90,15 @@ def test_empty_file_fails(tmp_path):
     path.write_text("\n\n")
     with pytest.raises(MeasureError):
         read_raw(path)
+
+
+def test_variable_names_keep_their_spaces():
+    from measure.raw import variable_name
+    assert variable_name("\t3\tonoise_n.xa.x0.nr1_body 1/f noise\tvoltage-density") == \
+        "onoise_n.xa.x0.nr1_body 1/f noise"
+    assert variable_name("\t2\tV(OUT)\tvoltage") == "v(out)"
+    assert variable_name(" 2 v(out) voltage") == "v(out)"
+    with pytest.raises(MeasureError):
+        variable_name("\tv(out)\tvoltage")
+    with pytest.raises(MeasureError):
+        variable_name("\t2\tvoltage")
