@@ -30,13 +30,30 @@ def copy_project(root, target):
         shutil.copy2(os.path.join(root, name), destination)
 
 
+def sim_command(benches, corner, at=()):
+    """The schematic run of some benches at one or more corners, with any supply or temperature."""
+    command = ["signoff", "sim", "signoff/vco.toml", *benches, "--corner", corner]
+    for setting in at:
+        name, _, value = setting.partition("=")
+        if not name or not value:
+            raise SystemExit(f"patched run: --at takes NAME=VALUE, not '{setting}'")
+        command += ["--at", setting]
+    # Both runs use the core's schematic, since an extraction would not see the patch.
+    return command + ["--schematic", "--samples", "0", "-j", "1"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("patch")
-    parser.add_argument("bench")
-    parser.add_argument("--corner", default="slow_cold")
+    parser.add_argument("bench", nargs="+")
+    parser.add_argument("--corner", default="slow_cold", help="one corner, or several with commas")
+    parser.add_argument("--at", action="append", default=[],
+                        help="NAME=VALUE for vdd, vlogic or temp, once for each")
     options = parser.parse_args(argv)
     root = os.getcwd()
+    if not os.path.isfile(options.patch):
+        raise SystemExit(f"patched run: no patch {options.patch}")
+    command = sim_command(options.bench, options.corner, options.at)
     name = os.path.splitext(os.path.basename(options.patch))[0]
     copy = os.path.join(root, "build", "patched", name)
 
@@ -44,12 +61,12 @@ def main(argv=None):
     copy_project(root, copy)
     with open(options.patch) as handle:
         subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=handle, check=True)
-    subprocess.run(["make", "-s", "all"], cwd=copy, check=True)
+    # Build all but the layout, which checks the core's sizes against the drawing and so stops
+    # any patch that resizes a core device.
+    subprocess.run(["make", "-s", "logic", "saves", "model"], cwd=copy, check=True)
 
-    # Both runs use the core's schematic, since an extraction would not see the patch.
-    command = ["signoff", "sim", "signoff/vco.toml", options.bench, "--corner", options.corner,
-               "--schematic", "--samples", "0"]
-    print(f"patched run: {options.bench} at {options.corner} on the copy and on the project, "
+    where = options.corner + "".join(f" {setting}" for setting in options.at)
+    print(f"patched run: {' '.join(options.bench)} at {where} on the copy and on the project, "
           "in parallel", flush=True)
     runs = {
         "patched": subprocess.Popen(command + ["--out", "build/signoff/patched"], cwd=copy,
@@ -63,7 +80,7 @@ def main(argv=None):
         output = process.communicate()[0]
         print(f"patched run: {label}")
         for line in output.splitlines():
-            if line.startswith(f"{options.bench} ") or line.startswith("row "):
+            if line.startswith(tuple(f"{bench} " for bench in options.bench) + ("row ",)):
                 print(f"  {line}")
         if process.returncode not in (0, 1):
             failed = True
