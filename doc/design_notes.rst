@@ -165,10 +165,22 @@ Code 15 dead at the slow-hot-low crossing
         - 1.66
         - 1.11
 
-   The margin now stays well below the bound, because Q1's gm of about 0.11 S at 85 C is less
-   than omega (C1 + C2), about 0.16 S at code 15, so more core current would raise it. D's current
-   sets Q1's, and less of it costs noise suppression at the fast-hot-low crossing, so the row
-   stands as out of reach with its five attempts.
+   This bound leaves out the emitter's load at the carrier, Rf1 plus Rt, and the divider switch's
+   loss. With both, a half of the core gives
+   G = omega^2 C1 (C2 gm - C1 G_E) / ((gm + G_E)^2 + omega^2 (C1 + C2)^2),
+   where G_E is 15.1 mS for 66 ohm of Rf1 plus Rt and 4.8 mS for the switch's 1.34 ohm in series
+   with the unit. At the slow-hot-low crossing this peaks at a margin of 1.46 at gm 0.19 S, 1.73
+   times today's core current, which would take the supply current at typical from 12.4 mA
+   (``startup`` bench on the extracted core) to about 17.5 mA. The circuit stays 8 to 13% under the
+   formula. The figures come from the ``margin`` bench on the extracted core and the ``noise`` and
+   ``bank`` benches, each run by ``signoff sim`` at slow_cold with ``--at temp=85``. Three attempts
+   at that crossing are recorded with the row, each a patch that ``python3 -m scripts.patched_run``
+   runs on the schematic beside the unpatched project, which gives 1.13 there (1.11 on the extracted
+   core). An eighth of D's feed raised Q1's current by a third and gave 1.36, but the ``noise``
+   bench's suppression fell to 2.6 dB and the CCNF loop lost its crossing at the fast-hot-low
+   crossing. A 50 ohm Rf1 with a 1.0 kohm Rct gave 1.18 and cost the same loop crossing. A larger C1
+   against a smaller Cf and unit, at the same band, gave 1.16. The earlier five attempts are the
+   ones that this note and the note above describe. The row stands as out of reach.
 
 Divider switch that lifted the in-phase loop gain
    With a 600 um switch in the divider, the switch's junctions gave each emitter about 0.4 pF to
