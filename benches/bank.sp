@@ -1,7 +1,4 @@
 Bank and divider capacitance and Q
-* Sixteen copies of the bank, one at each code, driven differentially at 5.5 GHz around the tank's
-* DC level, and two copies of the switched divider, off and on, driven across the emitters around
-* their DC level. The post script takes each copy's capacitance and Q from its admittance.
 .include circuits/bank.sp
 .include circuits/divider.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -12,6 +9,7 @@ Rhi hi_src hi 100
 Rlo lo 0 100
 
 * one copy a code, bits tied high or low through 100 ohm
+* Each copy is driven differentially around the tank's DC level.
 Vp0 p0 0 dc 1.2 ac 0.5
 Vn0 n0 0 dc 1.2 ac -0.5
 X0 p0 n0 lo lo lo lo dvdd 0 bank
@@ -62,6 +60,7 @@ Vn15 n15 0 dc 1.2 ac -0.5
 X15 p15 n15 hi hi hi hi dvdd 0 bank
 
 * divider copies, bit 3 off and on, at the emitters' level of about 0.45 V
+* Each copy is driven across the emitters.
 Vep0 ep0 0 dc 0.45 ac 0.5
 Ven0 en0 0 dc 0.45 ac -0.5
 XD0 ep0 en0 lo dvdd 0 divider
@@ -70,6 +69,7 @@ Ven1 en1 0 dc 0.45 ac -0.5
 XD1 ep1 en1 hi dvdd 0 divider
 
 .control
+* each copy's admittance, from which the post script takes its capacitance and Q
 ac lin 1 5.5g 5.5g
 let y0 = -i(vp0)
 let y1 = -i(vp1)

@@ -1,6 +1,4 @@
 Bias currents
-* The bias block into copies of its loads' input devices, with en high and then low. The core's
-* diode node is held at its operating level of about 0.97 V.
 .include circuits/bias.sp
 
 Vavdd avdd 0 {vdd}
@@ -8,7 +6,8 @@ Vdvdd dvdd 0 {vlogic}
 Ven en_src 0 {vlogic}
 Ren en_src en 100
 
-* loads, each through an ammeter
+* copies of the loads' input devices, each through an ammeter
+* The core's diode nodes are held at their operating level of about 0.97 V.
 Vmp idp cp 0
 Vcp cp 0 0.97
 Vmn idn cn 0
@@ -24,6 +23,7 @@ XMC lc lc 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36e-12 ad=0.76e-12 ps=9.36e-6 p
 X1 avdd dvdd 0 en idp idn ibuf ipre icv bias
 
 .control
+* en high
 op
 let unit = i(vmp) * 1e6
 let unitn = i(vmn) * 1e6
@@ -37,6 +37,7 @@ echo "ibuf_ua = $&buf"
 echo "ipre_ua = $&pre"
 echo "icv_ua = $&cv"
 echo "avdd_ua = $&supply"
+* en low
 alter ven dc = 0
 op
 let leak = (i(vmp) + i(vmn) + i(vmb) + i(vmr) + i(vmc)) * 1e9

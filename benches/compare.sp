@@ -1,12 +1,8 @@
 One search step of the whole VCO
-* The logic's first search step on transistors at a 4-cycle window, from en low through start-up
-* to the band lines after the decision. The search always tries code 8 first, so the compare bench
-* runs this deck twice side by side with targets of its own: one that the count meets, so bit 3
-* is kept, and one that it misses, so bit 3 is dropped. The bench script judges both against the
-* tank's own cycles.
 .include circuits/vco.sp
 .include circuits/band_cal.sp
 
+* the logic's first search step, from en low through start-up to the band lines after the decision
 .param code = 8
 .param vt = 0.75
 .param man = 0
@@ -17,6 +13,9 @@ One search step of the whole VCO
 .include benches/vco_bench.inc
 
 * target, set by the bench script
+* The search always tries code 8 first, so the bench script runs this deck twice side by side with
+* targets of its own, one that the count meets, so bit 3 is kept, and one that it misses, so bit 3
+* is dropped. It judges both against the tank's own cycles.
 .param target = 29
 Vt0 t0_src 0 {vlogic * codebit(target, 0)}
 Vt1 t1_src 0 {vlogic * codebit(target, 1)}

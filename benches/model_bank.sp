@@ -1,12 +1,8 @@
 Bank capacitance for the model
-* Sixteen copies of the bank, one at each code, driven differentially at 5.5 GHz around the tank's
-* running DC level, as the tank transients found it. The bank's switches and MIM capacitors are
-* near linear over the swing, so a small-signal run gives the capacitance that the oscillator
-* sees. A large-signal run of the bank at typical, in a scratch deck that was not kept, gave the
-* same capacitance within 0.3 fF.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
+* tank's running DC level, as the tank transients found it
 .param vtank = 1.2
 
 Vdvdd dvdd 0 {vlogic}
@@ -14,7 +10,7 @@ Vhi hi_src 0 {vlogic}
 Rhi hi_src hi 100
 Rlo lo 0 100
 
-* one copy a code, bits through 100 ohm
+* one copy a code, bits through 100 ohm, driven differentially around the tank's level
 Vp0 p0 0 dc {vtank} ac 0.5
 Vn0 n0 0 dc {vtank} ac -0.5
 X0 p0 n0 lo lo lo lo dvdd 0 bank
@@ -65,6 +61,9 @@ Vn15 n15 0 dc {vtank} ac -0.5
 X15 p15 n15 hi hi hi hi dvdd 0 bank
 
 .control
+* The bank's switches and MIM capacitors are near linear over the swing, so a small-signal run
+* gives the capacitance that the oscillator sees. A large-signal run of the bank at typical, in a
+* scratch deck that was not kept, gave the same capacitance within 0.3 fF.
 echo "model_bank: bank at 5.5 GHz"
 ac lin 1 5.5g 5.5g
 let y0 = -i(vp0)

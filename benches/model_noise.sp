@@ -1,9 +1,4 @@
 Core noise for the model
-* The analog top level at its enabled operating point, band code qcode and vtune at 0.75 V. The
-* first run sweeps Q1's emitter-current noise, read across the upper sense resistor, for the
-* core's flicker corner. The second takes the tank's differential noise from 4.5 to 7.5 GHz, where
-* the model script sets the tank's own loss against all the rest for the noise factor. Both come
-* from the linearised circuit at rest, so the noise factor leaves out the core's switching.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/vco.sp
@@ -11,6 +6,7 @@ Core noise for the model
 * Keep the default sparse solver, since KLU breaks .noise.
 .option sparse rshunt=1e12
 
+* band code, set by the model script
 .param qcode = 8
 .func codebit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
 
@@ -45,13 +41,19 @@ XLD div_out 0 cap_cmim w=3.6u l=3.6u
 Vnin nin 0 dc 0 ac 1
 
 .control
+* enabled operating point
+* Both noise runs linearise the circuit at rest, so the noise factor leaves out the core's
+* switching.
 echo "model_noise: operating point"
 op
 let rf1 = v(x1.e1p) - v(x1.xcore.tapp)
+* Q1's emitter-current noise, read across the upper sense resistor, for the core's flicker corner
 echo "model_noise: emitter current noise from 100 Hz to 1 GHz"
 noise v(x1.e1p, x1.xcore.tapp) vnin dec 10 100 1g 1
 setplot noise1
 write model_noise_ie.raw
+* tank's differential noise, where the model script sets the tank's own loss against all the
+* rest for the noise factor
 echo "model_noise: tank noise from 4.5 to 7.5 GHz"
 noise v(x1.tp, x1.tn) vnin lin 61 4.5g 7.5g 1
 setplot noise3

@@ -1,12 +1,8 @@
 Varactor at the running amplitude for the model
-* Twelve copies of the varactor, at vtune from 0.2 to 1.3 V in 0.1 V steps, each driven
-* differentially by a sine of the tank's running amplitude at its running frequency around its
-* running DC level, as the tank transients found them. The model script takes each copy's
-* capacitance from the fundamental of its current, which is what sets the oscillator's frequency,
-* where a small-signal run would miss the averaging of the C-V curve over the swing.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
+* tank's running DC level, amplitude and frequency, as the tank transients found them
 .param vtank = 1.2
 .param amp = 0.4
 .param fosc = 5.5g
@@ -14,6 +10,7 @@ Varactor at the running amplitude for the model
 Vavdd avdd 0 {vdd}
 
 * one copy a tuning voltage, each through the loop filter's 1 kohm
+* Each copy is driven differentially by a sine of the tank's running amplitude.
 Vt0 t0_src 0 0.2
 Rt0 t0_src t0 1k
 Vp0 p0 0 dc {vtank} sin({vtank} {amp / 2} {fosc})
@@ -76,6 +73,9 @@ Vn11 n11 0 dc {vtank} sin({vtank} {-amp / 2} {fosc})
 X11 p11 n11 t11 avdd 0 varactor
 
 .control
+* The model script takes each copy's capacitance from the fundamental of its current, which is
+* what sets the oscillator's frequency, where a small-signal run would miss the averaging of the
+* C-V curve over the swing.
 echo "model_varactor: twelve tuning voltages at the running amplitude"
 tran 1p 1.6n 0 1p
 write model_varactor.raw v(p0) v(n0) i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vp5) i(vp6) i(vp7) i(vp8) i(vp9) i(vp10) i(vp11)

@@ -1,12 +1,10 @@
 Start-up of the whole VCO
-* The whole circuit from en low, with the logic holding code 8 in manual mode and reading the count
-* back at a 4-cycle window. The post script times the envelope, reads the first count, takes the
-* supply current with the code held and checks every npn and lv device, disabled before en rises
-* and running after.
 .include circuits/vco.sp
 .include circuits/band_cal.sp
+* every npn and lv device, which the post script checks disabled before en rises and running after
 .include $ROOT/build/saves/vco.inc
 
+* the logic holds code 8 in manual mode from en low and reads the count back
 .param code = 8
 .param vt = 0.75
 .param man = 1
@@ -30,6 +28,8 @@ Vt9 t9 0 0
 Vt10 t10 0 0
 Vt11 t11 0 0
 
+* The post script times the envelope, reads the first count and takes the supply current with
+* the code held.
 .save v(x1.xa.tp) v(x1.xa.tn) v(lo_p) v(lo_n) v(en) v(ref_clk) v(div_out) v(dvdd) i(vavdd) i(vdvdd)
 .save v(b0) v(b1) v(b2) v(b3) v(cal_busy) v(cal_done) v(cal_error)
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)

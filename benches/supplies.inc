@@ -1,6 +1,4 @@
 * Supplies, controls and loads of the whole-circuit benches
-* A deck sets vt, ten, en0 (1 holds en high before ten), toff and ton (en falls at toff and rises
-* again at ton) before it includes this file.
 
 * bit of a code, for the code and target pins
 .func codebit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
@@ -12,6 +10,8 @@ Vdvdd dvdd_src 0 {vlogic}
 Rdvdd dvdd_src dvdd 0.1
 
 * enable and tuning through their source impedance, 50 ps edges
+* The deck sets vt, ten, en0, toff and ton before it includes this file. en0 = 1 holds en high
+* before ten, and en falls at toff and rises again at ton.
 Ven en_src 0 pwl(0 {en0 * vlogic} {ten} {en0 * vlogic} {ten + 50p} {vlogic} {toff} {vlogic} {toff + 50p} 0
 + {ton} 0 {ton + 50p} {vlogic})
 Ren en_src en 100

@@ -1,13 +1,12 @@
 Enable toggled while the VCO runs
-* The analog top level at code 15 with vtune at 1.3 V and at code 0 with vtune at 0.2 V. en rises,
-* falls while the tank oscillates and rises again. The post script checks every npn and lv device
-* over the whole record and times the second start.
 .include circuits/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* every npn and lv device, which the post script checks over the whole record
 .include $ROOT/build/saves/vco_analog.inc
 
 .param code = 15
 .param vt = 1.3
+* en rises, falls while the tank oscillates and rises again
 .param ten = 1n
 .param en0 = 0
 .param toff = 25n
@@ -29,16 +28,18 @@ XD1 b1 b1_in dvdd 0 sg13g2_buf_1
 XD2 b2 b2_in dvdd 0 sg13g2_buf_1
 XD3 b3 b3_in dvdd 0 sg13g2_buf_1
 
-* the circuit
+* the analog top level
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 
 * start-up kicks across the tank, after each rise of en
 Ikick x1.tn x1.tp pwl(0 0 {ten + 0.5n} 0 {ten + 0.505n} {ikick} {ten + 0.515n} {ikick} {ten + 0.52n} 0
 + {ton + 0.5n} 0 {ton + 0.505n} {-ikick} {ton + 0.515n} {-ikick} {ton + 0.52n} 0)
 
+* The post script times the second start.
 .save v(x1.tp) v(x1.tn) v(lo_p) v(lo_n) v(en) v(dvdd)
 
 .control
+* code 15 with vtune at 1.3 V, then code 0 with vtune at 0.2 V
 tran 2p 70n 0 4p
 write toggle_15_1.3.raw
 destroy all

@@ -1,12 +1,10 @@
 Varactor capacitance, Q and tuning gain
-* Twenty-three copies of the varactor, at vtune from 0.2 to 1.3 V in 0.05 V steps, driven
-* differentially at 5.5 GHz around the tank's DC level. The post script takes each copy's
-* capacitance and Q, the tuning gain at 0.75 V and over the range, and the least step.
 .include circuits/varactor.sp
 
 Vavdd avdd 0 {vdd}
 
 * one copy a tuning voltage, each through the loop filter's 1 kohm
+* Each copy is driven differentially around the tank's DC level.
 Vt0 t0_src 0 0.20
 Rt0 t0_src t0 1k
 Vp0 p0 0 dc 1.2 ac 0.5
@@ -124,6 +122,8 @@ Vn22 n22 0 dc 1.2 ac -0.5
 X22 p22 n22 t22 avdd 0 varactor
 
 .control
+* each copy's admittance, from which the post script takes its capacitance and Q, the tuning gain
+* at 0.75 V and over the range, and the least step
 ac lin 1 5.5g 5.5g
 let y0 = -i(vp0)
 let y1 = -i(vp1)

@@ -1,13 +1,10 @@
 * Band bank
-* Each unit is a capacitor pair across the tank with its switch, bias resistors and on-state
-* pull-downs. Bits 0 to 2 switch one, two and four units. Bit 3 switches three units here and
-* adds the rest of its eight steps through the core's divider (circuits/divider.sp), which keeps
-* the divider's share of the tank large at the low codes.
-* The bank is written flat, because extraction flattens a drawn block and the save lists and
-* stress checks name each unit's nodes. Unit j of bit k carries the suffix <k>_<j> on its seven
-* devices and on its nets xp<k>_<j> and xn<k>_<j>. A layout script counts each bit's units by its
-* switches XMS<k>_<j>, so keep the names regular and every unit equal to unit 0_0.
+
 .subckt bank tp tn b0 b1 b2 b3 dvdd gnd
+* The bank is written flat, because extraction flattens a drawn block and the save lists and stress
+* checks name each unit's nodes. Unit j of bit k carries the suffix <k>_<j> on its seven devices
+* and on its nets xp<k>_<j> and xn<k>_<j>. A layout script counts each bit's units by its switches
+* XMS<k>_<j>, so keep the names regular and every unit equal to unit 0_0.
 
 * bit drivers
 XI0 b0n b0 dvdd gnd sg13g2_inv_1
@@ -32,6 +29,8 @@ XRBL3 b3m gnd gnd rppd w=0.5u l=75u b=0
 XCB3 b3m gnd cap_cmim w=6u l=6u
 
 * bit 0, one unit, whose sizes every unit repeats
+* A unit is a capacitor pair across the tank with its switch, bias resistors and on-state
+* pull-downs.
 XCP0_0 tp xp0_0 cap_cmim w=7.55u l=7.55u          ; 86 fF, 32 fF differential step after the off switch's share
 XCN0_0 tn xn0_0 cap_cmim w=7.55u l=7.55u
 XMS0_0 xp0_0 b0 xn0_0 gnd sg13_lv_nmos w=54u l=0.13u ng=18 as=10.0p ad=10.0p ps=73u pd=73u    ; 3 um fingers, Q of 40 with dvdd at 1.14 V and 85 C
@@ -92,6 +91,8 @@ XMDP2_3 xp2_3 b2 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.3
 XMDN2_3 xn2_3 b2 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * bit 3, three units
+* Bit 3 adds the rest of its eight steps through the core's switched divider, which keeps the
+* divider's share of the tank large at the low codes.
 XCP3_0 tp xp3_0 cap_cmim w=7.55u l=7.55u
 XCN3_0 tn xn3_0 cap_cmim w=7.55u l=7.55u
 XMS3_0 xp3_0 b3 xn3_0 gnd sg13_lv_nmos w=54u l=0.13u ng=18 as=10.0p ad=10.0p ps=73u pd=73u

@@ -1,20 +1,9 @@
 * Tuning varactor
-* Three sections of sg13_lv PMOS pairs, each AC-coupled to the tank and biased from its own filtered
-* node, with staggered gate biases so that the C-V steps fall near 0.35, 0.6 and 0.9 V of vtune at
-* typical. The well, source and drain of every varactor device sit on vtune.
-* The varactor devices use the kit's RF mode, whose channel and well resistances give them a Q of
-* 4 to 9 at 5.5 GHz. The quasi-static mode shows no channel loss and overstates the tank's Q. The
-* channel is 0.25 um long, because at 0.5 um the Q is only 2 to 3, and shorter channels lose
-* range to the fixed overlap capacitance.
-* Start-up clamps on the gates of sections 1 and 2 stop the gates falling far below their bias.
-* About 9 ns after en rises, the tank's common mode falls by about 0.4 V while the start-up swing
-* is still near twice its final size. The coupling capacitors carry that fall onto the gates at
-* once, and the gate resistors return them to their bias only in about 50 ns, so at 1.3 V of
-* vtune and -40 C the gate troughs reached 1.35 V below vtune and the shunts' gates. Each clamp is
-* a diode-connected lv NMOS from the bias node to its gate. It stays off at the running swing,
-* whose troughs sit 0.3 to 0.45 V below the bias, so it adds no loss. It adds about 5.6 fF of fixed
-* capacitance to the varactor, which lowers both band edges by about 0.3%.
+
 .subckt varactor tp tn vtune avdd gnd
+* Three sections of sg13_lv PMOS pairs, each AC-coupled to the tank and biased from its own
+* filtered node, with staggered gate biases so that the C-V steps fall near 0.35, 0.6 and 0.9 V of
+* vtune at typical.
 
 * tank common-mode sense for the bias dividers of sections 2 and 3
 * Their gate biases follow the tank's DC level, so that the step of about 0.4 V when en rises moves
@@ -37,6 +26,10 @@ XCCP1 tp gp1 cap_cmim w=37.7u l=37.7u            ; 2.1 pF, 13 times the device a
 XCCN1 tn gn1 cap_cmim w=37.7u l=37.7u
 XRGP1 vb1 gp1 gnd rhigh w=0.5u l=10.6u b=0        ; 31 kohm, the least that keeps Q at 20 at fast_hot
 XRGN1 vb1 gn1 gnd rhigh w=0.5u l=10.6u b=0
+* The well, source and drain of every varactor device sit on vtune. The devices use the kit's RF
+* mode, whose channel and well resistances give them a Q of 4 to 9 at 5.5 GHz. The quasi-static
+* mode shows no channel loss and overstates the tank's Q. The channel is 0.25 um long, because at
+* 0.5 um the Q is only 2 to 3, and shorter channels lose range to the fixed overlap capacitance.
 XMVP1 vtune gp1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 * The shunt's channel opens as vtune rises, where the devices' capacitance is large and the Q has
@@ -44,6 +37,14 @@ XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p
 * Its inversion charge also adds a few fF at the top of the range.
 XMSP1 gp1 vts vb1 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u      ; gate shunt
 XMSN1 gn1 vts vb1 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
+* Start-up clamps on the gates of sections 1 and 2 stop the gates falling far below their bias.
+* About 9 ns after en rises, the tank's common mode falls by about 0.4 V while the start-up swing
+* is still near twice its final size. The coupling capacitors carry that fall onto the gates at
+* once, and the gate resistors return them to their bias only in about 50 ns, so at 1.3 V of
+* vtune and -40 C the gate troughs reached 1.35 V below vtune and the shunts' gates. Each clamp is
+* a diode-connected lv NMOS from the bias node to its gate. It stays off at the running swing,
+* whose troughs sit 0.3 to 0.45 V below the bias, so it adds no loss. It adds about 5.6 fF of fixed
+* capacitance to the varactor, which lowers both band edges by about 0.3%.
 XMCP1 gp1 vb1 vb1 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; start-up clamp, 8 um for the mA that the dip needs, gate node on the middle diffusion
 XMCN1 gn1 vb1 vb1 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRB1 vb1 gnd gnd rhigh w=0.5u l=1015u b=0         ; 3 Mohm
