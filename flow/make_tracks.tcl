@@ -1,4 +1,5 @@
 # Routing tracks on the cells' grid
+
 # The platform's Metal1 to Metal5 tracks miss the 0.48 um site and the 0.42 um row grid,
 # so every signal layer gets the cells' pitches.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

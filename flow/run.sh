@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Band calibration flow run
-#
-# Takes band_cal through the kit's stock OpenROAD flow into build/flow, then times the
-# routed design at the slow and fast Liberty corners and estimates its power at typical.
-# Every run starts from synthesis, so a changed configuration is never mixed with old results.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -26,6 +22,7 @@ done
 [ -x /usr/bin/time ] || fail "/usr/bin/time is missing"
 
 # Fresh work folder
+# Every run starts from synthesis, so a changed configuration is never mixed with old results.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sta" \
   "$work/stage_times.txt" "$work/run_time.txt"
 mkdir -p "$work/sta"
@@ -40,7 +37,7 @@ cd "$work"
 log=$work/flow.log
 : > "$log"
 
-# Stock flow, one stage at a time
+# Kit's stock OpenROAD flow, one stage at a time
 start=$(date +%s)
 for stage in synth floorplan place cts route finish; do
   echo "flow: $stage"
@@ -56,7 +53,7 @@ peak=$(awk '{ if ($4 > m) m = $4 } END { print m + 0 }' "$work/stage_times.txt")
 echo "wall_s $((end - start)) peak_kB $peak" > "$work/run_time.txt"
 echo "flow: stock flow done in $((end - start)) s, peak memory $((peak / 1024)) MB"
 
-# Timing and power, one corner per session
+# Timing at the slow and fast Liberty corners and power at typical, one corner per session
 for corner in slow fast typ; do
   case $corner in
     slow) libs=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;

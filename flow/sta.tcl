@@ -1,14 +1,4 @@
 # Routed logic timing and power at one corner
-#
-# openroad -exit -no_init flow/sta.tcl, with
-#   STA_CORNER   slow, fast or typ
-#   STA_LIBS     that corner's Liberty files
-#   STA_ODB      the routed design, STA_SPEF its parasitics
-#   STA_SDC      the block's constraints
-#   STA_REPORT   the report to write
-#
-# One corner is loaded per session, because with several corners in one session OpenSTA
-# can mix their clock latencies (slow data against a fast strobe).
 
 proc need { name } {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
@@ -17,6 +7,12 @@ proc need { name } {
   return $::env($name)
 }
 
+# Settings from the environment of openroad -exit -no_init flow/sta.tcl
+#   STA_CORNER   slow, fast or typ
+#   STA_LIBS     that corner's Liberty files
+#   STA_ODB      the routed design, STA_SPEF its parasitics
+#   STA_SDC      the block's constraints
+#   STA_REPORT   the report to write
 set corner [need STA_CORNER]
 set report [need STA_REPORT]
 foreach file [list [need STA_ODB] [need STA_SPEF] [need STA_SDC] {*}[need STA_LIBS]] {
@@ -26,6 +22,8 @@ foreach file [list [need STA_ODB] [need STA_SPEF] [need STA_SDC] {*}[need STA_LI
 }
 
 # Design, constraints and parasitics
+# One corner is loaded per session, because with several corners in one session OpenSTA
+# can mix their clock latencies (slow data against a fast strobe).
 puts "sta: loading the routed design at the $corner corner"
 foreach lib $::env(STA_LIBS) {
   read_liberty $lib

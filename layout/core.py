@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""CCNF core layout
-
-Draws the subcircuit core of circuits/core.sp in IHP SG13G2 and writes it as GDS. Devices are the
-kit's KLayout PCells (library SG13_dev). Every wire, via and label is drawn here.
-
-    $PYTHON_EXE layout/core.py [--out build/gds/core.gds]
-
-The p half lies left of x = 0 and the n half is its mirror image. In each half, from the top down:
-Rc over the Q1 pair with C1 on its outer side and Cf on its inner side, then Rf1, Rf2 and Rt in a
-stack, and at the bottom the D and Q3 cluster between Cb and Cd. The centre column holds Rct, Cct,
-Rj and the footer Mf. D's cathode and Q3's emitter reach Rf2's two heads by their own wires (the
-sense wires), apart from the force plates that carry Q1's emitter current.
-
-D's six devices and Q3 stand in one row of turned tiles, D1 D2 D3 Q3 D4 D5 D6, on the axis of
-the Q1 pair and about 61 um from it, so that D's centroid and Q3 lie at the same distance from
-Q1's heat and the row's ends are at most 4 um farther.
-"""
+"""CCNF core layout"""
 
 import argparse
 import math
@@ -50,7 +34,7 @@ VIARULE = {
 
 GRID = 0.005
 
-# floorplan of the p half
+# floorplan of the p half, left of x = 0, whose mirror image is the n half
 XC = -85.0      # axis of the half, through Q1, Q3 and the middle of Rf2
 YQ = 31.8       # Q1 emitter line
 YCAP = 23.0     # C1 and Cf, clear of the tap force plate below them
@@ -341,15 +325,21 @@ def cmim_frame(x, y, w):
 
 
 def draw_half(cv, s, sense, labels):
-    """One half of the core in the frame of the p half (x < 0); s is 'p' or 'n'."""
+    """One half of the core in the frame of the p half (x < 0); s is 'p' or 'n'.
+
+    From the top down: Rc over the Q1 pair with C1 on its outer side and Cf on its inner side,
+    then Rf1, Rf2 and Rt in a stack, and at the bottom the D and Q3 cluster between Cb and Cd.
+    """
     lab = lambda t, m, x, y: labels.append(cv.label(t, m, x, y))
     rec = sense if s == "p" else None
 
-    # Rf2, the sense resistor
+    # Rf2, the sense resistor, in the middle of the stack
     x2 = XC - 60.0
     cv.pcell("rppd", RF2, x2, 0.0)
     rppd_heads(cv, x2, 0.0, 120.0, 14.5)
     # Head straps stay narrow but under the sense tabs, to keep F and tap light.
+    # D's cathode and Q3's emitter reach Rf2's two heads by their own wires, the sense wires,
+    # apart from the force plates that carry Q1's emitter current.
     fx0, fx1 = XC + 1.5, XC + 9.5       # F sense wire
     tx0, tx1 = XC - 9.5, XC - 1.5       # tap sense wire
     cv.metal(2, x2 + 0.02, -1.5, x2 + 119.98, -0.08)        # bottom head strap, F
@@ -357,7 +347,7 @@ def draw_half(cv, s, sense, labels):
     cv.metal(2, x2 + 0.02, 14.58, x2 + 119.98, 16.3)        # top head strap, tap
     cv.metal(2, tx0, 11.5, tx1, 16.3)
 
-    # Rt, the tail resistor
+    # Rt, the tail resistor, below Rf2
     xt = XC - 20.0
     yt = YT
     cv.pcell("rppd", RT, xt, yt)
@@ -365,7 +355,7 @@ def draw_half(cv, s, sense, labels):
     cv.metal(2, xt + 0.02, -4.2, xt + 39.98, -2.9)          # top head strap, F
     cv.metal(2, xt + 0.02, yt - 1.8, xt + 39.98, yt + 0.1)  # bottom head strap, foot
 
-    # Rf1, the upper sense part
+    # Rf1, the upper sense part, above Rf2
     y1 = 22.0
     cv.pcell("rppd", RF1, xt, y1)
     rppd_heads(cv, xt, y1, 40.0, 3.58)
@@ -403,7 +393,7 @@ def draw_half(cv, s, sense, labels):
     cv.vias(3, -6.0, FOOT[0], -0.5, FOOT[1])
     cv.vias(2, xt + 0.02, yt - 1.8, xt + 39.98, FOOT[1])
 
-    # Q1 pair, emitters on YQ
+    # Q1 pair above the stack, emitters on YQ
     xa = XC - 16.6
     for xo in (xa, xa + 20.25):
         npn_tile(cv.frame(cv.db.DTrans(xo, YQ)), 8)
@@ -451,7 +441,7 @@ def draw_half(cv, s, sense, labels):
     for n in (3, 4, 5):
         cv.vias(n, XC + 20.3, YQ - 4.0, XC + 24.0, YQ + 4.0)
 
-    # Rc and the avdd stack
+    # Rc over the Q1 pair, and the avdd stack
     yr = YQ + 4.85
     cv.pcell("rppd", RC, XC - 5.0, yr)
     rppd_heads(cv, XC - 5.0, yr, 10.0, 1.65)
@@ -475,6 +465,8 @@ def draw_half(cv, s, sense, labels):
     nt4 = cv.vias(4, tx0, 9.5, tx1, 14.9)
 
     # D and Q3 cluster: D1 D2 D3 Q3 D4 D5 D6, each tile turned by 90 degrees
+    # The row lies on the axis of the Q1 pair and about 61 um from it, so that D's centroid and Q3
+    # lie at the same distance from Q1's heat and the row's ends are at most 4 um farther.
     yd = YCL - 8.325            # origin of the Nx=10 tiles
     yq3 = YCL - 0.925           # origin of Q3
     d_tiles = []
@@ -649,7 +641,11 @@ def draw_centre(cv, labels):
 
 
 def build(out=None):
-    """Draw the core; returns (layout, sense, labels). Writes GDS when out is given."""
+    """Draw the core; returns (layout, sense, labels). Writes GDS when out is given.
+
+    The core is the subcircuit core of circuits/core.sp. Its devices are the kit's KLayout PCells
+    (library SG13_dev), and every wire, via and label is drawn here.
+    """
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                        "klayout", "python")
     sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]

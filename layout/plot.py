@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Core layout picture
-
-Renders a GDS with the kit's layer colours through KLayout's LayoutView and writes a PNG.
-
-    $PYTHON_EXE layout/plot.py build/gds/core.gds doc/img/core_layout.png [--width 1400]
-"""
+"""Core layout picture"""
 
 import argparse
 import os

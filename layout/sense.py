@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Sense-path resistance of the core layout
-
-Draws the core in memory with layout/core.py and prints, for each sense net, the wire and via
-resistance in series with the sense path, from the drawn widths, lengths and via counts and the
-kit's typical sheet and via resistances. Also prints how far D and Q3 sit from Q1.
-
-    $PYTHON_EXE layout/sense.py
-"""
+"""Sense-path resistance of the core layout"""
 
 import math
 import os
@@ -25,6 +18,11 @@ NETS = {
 
 
 def main():
+    """Print each sense net's series resistance and how far D and Q3 sit from Q1.
+
+    The resistance comes from the drawn widths, lengths and via counts and the kit's typical sheet
+    and via resistances.
+    """
     print("sense: drawing the core in memory")
     _, sense, _ = core.build(out=None)
     sense_v = core.I_E1 * core.RF2_OHM

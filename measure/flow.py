@@ -1,13 +1,4 @@
-"""Flow report figures
-
-Reads the reports of a run of flow/run.sh and prints the routed logic's figures:
-
-    python3 -m measure.flow [build/flow]
-
-setup_slack_ns and hold_slack_ns are the worst of the slow and fast corners, each timed in a
-session of its own with the 5% derate. route_violations is the detailed router's final count
-and power_typ_mw the total power at typical.
-"""
+"""Flow report figures"""
 import math
 import os
 import re
@@ -114,7 +105,12 @@ def total_power_mw(text):
 
 
 def figures(work):
-    """The bench's figures from a run folder."""
+    """The bench's figures from a run folder of flow/run.sh.
+
+    setup_slack_ns and hold_slack_ns are the worst of the slow and fast corners, each timed in a
+    session of its own with the 5% derate. route_violations is the detailed router's final count
+    and power_typ_mw the total power at typical.
+    """
     sta = os.path.join(work, "sta")
     if not os.path.isfile(os.path.join(sta, "done")):
         raise MeasureError(f"{work} holds no finished flow run")
@@ -134,6 +130,7 @@ def figures(work):
 
 
 def main(argv):
+    """Print the figures of a flow run, as python3 -m measure.flow [build/flow]."""
     work = argv[1] if len(argv) > 1 else os.path.join("build", "flow")
     try:
         found = figures(work)

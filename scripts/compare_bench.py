@@ -1,14 +1,4 @@
-"""Compare bench
-
-Runs the logic's first search step on the whole circuit on transistors twice, side by side, each
-run in its own folder with one ngspice thread, and prints the compare figures.
-
-The search always tries code 8 first, and a second step could only follow a first one in the same
-run, which would take a run of 640 ns. So each run is a single first step from en low, and the two
-runs differ only in the target. Code 8 counts 33 at typical, so a target of 29 keeps bit 3 and one
-of 37 drops it, each 4 counts from the expected count. Each count is checked against the tank's
-own cycles in that run, and the decisions must match their counts with one kept and one dropped.
-"""
+"""Compare bench"""
 import os
 import sys
 import time
@@ -18,6 +8,10 @@ from measure.bench import report
 from scripts.model_bench import deck_text, environment, side_by_side, spiceinit
 
 DECK = "compare"
+# The search always tries code 8 first, and a second step could only follow a first one in the same
+# run, which would take a run of 640 ns. So each run is a single first step from en low, and the two
+# runs differ only in the target. Code 8 counts 33 at typical, so a target of 29 keeps bit 3 and one
+# of 37 drops it, each 4 counts from the expected count.
 STEPS = (("keep", 29), ("drop", 37))
 WRAPPER = os.path.join("circuits", "band_cal.sp")
 LOGIC = os.path.join("build", "logic", "band_cal.vvp")
@@ -64,6 +58,11 @@ def prepare(env, name, target):
 
 
 def run():
+    """Run the first search step on transistors at both targets side by side and print the figures.
+
+    Each run has its own folder with one ngspice thread. Each count is checked against the tank's
+    own cycles in that run, and the decisions must match their counts with one kept and one dropped.
+    """
     env = environment()
     folders = [(name, prepare(env, name, target)) for name, target in STEPS]
     started = time.monotonic()

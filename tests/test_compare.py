@@ -1,9 +1,4 @@
-"""Compare bench tests
-
-The step reader runs on made-up records of one first search step: a tank sine, the reference
-clock, en, and the target, count and band buses. The bench script's run folder is checked
-without ngspice.
-"""
+"""Compare bench tests"""
 import os
 
 import numpy as np
@@ -27,7 +22,11 @@ def bits(prefix, width, value, when=0.0, before=0):
 
 
 def record(count, target, band, f_tank=5.5e9, end=T[-1]):
-    """One run: the count returns at 352.6 ns and the band lines change at 377.6 ns."""
+    """One made-up run of a first search step for the step reader.
+
+    It holds a tank sine, the reference clock, en, and the target, count and band buses. The count
+    returns at 352.6 ns and the band lines change at 377.6 ns.
+    """
     t = T[T <= end]
     phase = (t - 2.5e-9) % 25e-9
     plot = {"time": t, "ref_clk": np.where(phase < 12.5e-9, VLOGIC, 0.0),
@@ -141,6 +140,7 @@ def test_measure_fails_on_a_garbled_raw_file(tmp_path):
         measure([("keep", (str(tmp_path), "compare.raw"))])
 
 
+# bench script's run folder, without ngspice
 def test_the_bench_prepares_a_run_folder(tmp_path, monkeypatch):
     print("compare: a run folder of the bench script")
     from scripts import compare_bench

@@ -1,8 +1,4 @@
-"""Blocks to be drawn stay flat tests
-
-Extraction flattens a drawn block and renumbers its devices, so the bank and the varactor are
-written flat, and no bench or post script reads a device inside them by its instance name.
-"""
+"""Blocks to be drawn stay flat tests"""
 import glob
 import os
 import re
@@ -14,6 +10,8 @@ import pytest
 from measure import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Extraction flattens a drawn block and renumbers its devices, so these blocks are written flat,
+# and no bench or post script reads a device inside them by its instance name.
 FLAT_BLOCKS = {"bank": "circuits/bank.sp", "varactor": "circuits/varactor.sp",
                "divider": "circuits/divider.sp"}
 FAULT = "tests/faults/msb_extra_unit.patch"

@@ -1,14 +1,11 @@
-"""Core layout script tests
-
-Checks the parts of layout/core.py that need no KLayout: the schematic reader, the size check
-and the sense-path arithmetic. Run with pytest from the project's root.
-"""
+"""Core layout script tests"""
 
 import os
 import sys
 
 import pytest
 
+# layout script's schematic reader, size check and sense-path arithmetic, which need no KLayout
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 import core  # noqa: E402
 

@@ -1,8 +1,4 @@
-"""Model bench runner tests
-
-Runs small RC decks through the runner that the model and compare benches share, and checks the
-tank and calibration decks' texts. A missing ngspice fails the runner tests.
-"""
+"""Model bench runner tests"""
 import os
 import shutil
 import time
@@ -15,6 +11,7 @@ from scripts.model_bench import deck_text, set_params, side_by_side, tank_worker
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# small RC deck for the runner that the model and compare benches share
 RC = """RC step {name}
 V1 a 0 pwl(0 0 1n 1)
 R1 a b 1k

@@ -1,10 +1,4 @@
-"""Routed logic picture
-
-Renders the flow's final GDS of band_cal with the kit's layer colours and writes a PNG.
-Run by KLayout in batch mode, as make logic-plot does:
-
-    klayout -zz -r doc/img/logic_plot.py -rd gds=build/flow/.../6_final.gds -rd png=doc/img/logic.png
-"""
+"""Routed logic picture"""
 import os
 import sys
 
@@ -20,6 +14,11 @@ def fail(message):
 
 
 def main():
+    """Render the flow's final GDS of band_cal with the kit's layer colours into a PNG.
+
+    KLayout runs it in batch mode, as make logic-plot does, with the files given as
+    -rd gds=build/flow/.../6_final.gds -rd png=doc/img/logic.png.
+    """
     source = globals().get("gds")
     target = globals().get("png")
     if not source or not target:
