@@ -91,6 +91,8 @@ N1 b0 b1 b2 b3 vtune en dvdd 0 div_out fmon pnmon vco
 + cb8={cb8} cb9={cb9} cb10={cb10} cb11={cb11} cb12={cb12} cb13={cb13} cb14={cb14} cb15={cb15}
 + cv0={cv0} cv1={cv1} cv2={cv2} cv3={cv3} cv4={cv4} cv5={cv5}
 + cv6={cv6} cv7={cv7} cv8={cv8} cv9={cv9} cv10={cv10} cv11={cv11}
++ kv0={kv0} kv1={kv1} kv2={kv2} kv3={kv3} kv4={kv4} kv5={kv5} kv6={kv6} kv7={kv7}
++ kv8={kv8} kv9={kv9} kv10={kv10} kv11={kv11} kv12={kv12} kv13={kv13} kv14={kv14} kv15={kv15}
 + ndiv={ndiv} tpd={tpd} rout={rout}
 + fm={fm} amp={amp} rp={rp} ql={ql} nf={nf} fc={fc}
 

@@ -3,8 +3,10 @@ Tank loaded Q for the model
 * running DC level, driven by a differential AC current. The model script takes the loaded Q from
 * the impedance's half-power width and the parallel resistance from its peak, for the Leeson
 * estimate. The core's loss and its negative resistance cannot be told apart at an operating point,
-* so the core is left out and its capacitance stands in as a lossless capacitor, sized by the script
-* from the fitted fixed capacitance, so that the tank resonates at the running frequency.
+* so the core's transistors and resistors are left out. Its Colpitts divider stays, with the switched
+* divider on the emitters through the loop's inductance and bit 3 as the code has it, so that the Q
+* holds the divider switch's loss. The rest of the core's capacitance stands in as a lossless
+* capacitor, sized by the script so that the tank resonates at the model's frequency.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -38,6 +40,19 @@ XVAR tp tn vtune avdd 0 varactor
 XWTP tp 0 cparasitic c=12f
 XWTN tn 0 cparasitic c=12f
 XCX tp tn cparasitic c={cx}
+
+* Colpitts divider as in the core, with the switched divider on the emitters
+* The emitters take their DC level through 1 Gohm, far above any reactance in the sweep.
+XC1P tp ep cap_cmim w=35u l=35u
+XC1N tn en cap_cmim w=35u l=35u
+XCFP ep cj cap_cmim w=35u l=35u
+XCFN en cj cap_cmim w=35u l=35u
+XRJ cj 0 0 rhigh w=0.5u l=6.66u b=0
+REP ep 0 1g
+REN en 0 1g
+LDP ep epd 50p
+LDN en end 50p
+XDIV epd end b3 dvdd 0 divider
 
 * differential test current
 Idrive tn tp dc 0 ac 1

@@ -171,5 +171,32 @@ if $rg > 0
 else
   echo "varactor_noise: the gate resistor's copy made no noise, so no figure is given"
 end
+* swept densities for the datasheet's phase-noise curve
+* A noise run leaves its integrated plot current, so each write steps back to the densities.
+echo "varactor_noise: swept noise from 10 kHz to 10 MHz"
+noise v(cm1) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_1.raw onoise_spectrum
+destroy all
+noise v(cm2) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_2.raw onoise_spectrum
+destroy all
+noise v(cm3) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_3.raw onoise_spectrum
+destroy all
+noise v(cm1, ncm2) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_12.raw onoise_spectrum
+destroy all
+noise v(cm1, ncm3) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_13.raw onoise_spectrum
+destroy all
+noise v(cm2, ncm3) vnin dec 10 10k 10meg
+setplot previous
+write varactor_noise_23.raw onoise_spectrum
+destroy all
 .endc
 .end

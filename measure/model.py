@@ -7,17 +7,25 @@ import numpy as np
 from measure import MeasureError, wave
 from measure.raw import vector
 
-# tank and calibration, from the architecture
-L_TANK = 0.905e-9
+# tank and calibration, from the coil model and the architecture
+L_TANK = 0.930e-9
 F_TARGET = 5.5e9
 VT_MID = 0.75
 
 # tuning points of the model's varactor table, 0.2 to 1.3 V
 VTUNE_TABLE = [round(0.2 + 0.1 * index, 1) for index in range(12)]
 
-# codes of the tank transients
+# codes of the tank transients, and the tuning ends of the checked codes
 FIT_CODES = (4, 7, 12)
 CHECK_CODES = (0, 8, 15)
+END_VTUNE = (VTUNE_TABLE[0], VTUNE_TABLE[-1])
+
+# codes whose tuning ends set the bands' tuning gain, one with bit 3 off and two with it on
+GAIN_CODES = (4, 10, 13)
+
+# steady windows of the tank transients at mid tuning and at the tuning ends
+STEADY = (10e-9, 20e-9)
+STEADY_END = (8e-9, 14e-9)
 
 # noise runs
 OFFSET = 1e6
@@ -135,26 +143,137 @@ def fit_tank(measured, cbank, cvar_mid):
 
     1 / (2 pi f)^2 = L (Cfix + Cbank + Cdiv + Cvar) is linear in the bank's capacitance. The two
     codes with bit 3 off give L from the slope and Cfix from the intercept, and the code with bit
-    3 on gives Cdiv, the tank capacitance that bit 3 adds through the core's divider.
+    3 on gives Cdiv, the tank capacitance that bit 3 adds through the core's divider. cvar_mid is
+    the varactor's capacitance at mid tuning, one value for every code or a list of 16.
     """
+    if np.ndim(cvar_mid) == 0:
+        cvar_mid = [float(cvar_mid)] * 16
+    if len(cvar_mid) != 16 or len(cbank) != 16:
+        raise MeasureError("the bank and varactor tables need 16 codes")
     points = []
     for code in FIT_CODES:
         if code not in measured or not measured[code] > 0:
             raise MeasureError(f"no frequency for fit code {code}")
-        points.append((cbank[code], 1.0 / (2 * math.pi * measured[code]) ** 2))
+        points.append((cbank[code] + cvar_mid[code], 1.0 / (2 * math.pi * measured[code]) ** 2))
     (c_low, y_low), (c_high, y_high), (c_div, y_div) = points
     if not c_high > c_low:
         raise MeasureError("the fitted codes' bank capacitances must differ")
     inductance = (y_high - y_low) / (c_high - c_low)
     if not inductance > 0:
         raise MeasureError("the fitted codes give no positive inductance")
-    cfix = y_low / inductance - c_low - cvar_mid
+    cfix = y_low / inductance - c_low
     if not cfix > 0:
         raise MeasureError("the fit leaves no positive fixed capacitance")
-    cdiv = y_div / inductance - cfix - c_div - cvar_mid
+    cdiv = y_div / inductance - cfix - c_div
     if not cdiv > 0:
         raise MeasureError("the fit gives bit 3 no capacitance through the divider")
     return float(inductance), float(cfix), float(cdiv)
+
+
+def table_at(amplitudes, tables, amplitude):
+    """Varactor table at a tank amplitude, linear between the tables taken at other amplitudes.
+
+    Outside the amplitudes given, the nearest table holds.
+    """
+    if len(amplitudes) != len(tables) or not tables:
+        raise MeasureError("need one varactor table for each amplitude")
+    if len(set(amplitudes)) != len(amplitudes):
+        raise MeasureError("two varactor tables share one amplitude")
+    order = np.argsort(amplitudes)
+    amplitudes = np.asarray(amplitudes, dtype=float)[order]
+    tables = np.asarray(tables, dtype=float)[order]
+    if tables.shape[1] != len(VTUNE_TABLE):
+        raise MeasureError(f"a varactor table needs {len(VTUNE_TABLE)} points")
+    return [float(np.interp(amplitude, amplitudes, tables[:, point]))
+            for point in range(tables.shape[1])]
+
+
+def table_middle(table):
+    """A varactor table's capacitance at mid tuning."""
+    return float(np.interp(VT_MID, VTUNE_TABLE, table))
+
+
+def band_tuning(table, reference):
+    """A band's tuning gain against the reference table, and its shift at mid tuning.
+
+    The gain is the band's capacitance swing over the tuning range against the reference's, and
+    the shift is the band's mid-tuning capacitance less the reference's. The varactor's
+    capacitance rises with vtune.
+    """
+    swing = table[-1] - table[0]
+    reference_swing = reference[-1] - reference[0]
+    if not reference_swing > 0 or not swing > 0:
+        raise MeasureError("a varactor table must rise from the low to the high tuning end")
+    return swing / reference_swing, table_middle(table) - table_middle(reference)
+
+
+def steady_window(vtune):
+    """The steady window of a tank transient at a tuning voltage."""
+    return STEADY if abs(vtune - VT_MID) < 1e-9 else STEADY_END
+
+
+def end_gain(low, high, inductance, reference):
+    """Tuning gain that puts a band's model ends on the transistors' frequencies.
+
+    low and high are the transistors' frequencies at the low and high tuning ends. The gain is the
+    tank capacitance swing that they need with the model's inductance, against the reference
+    table's swing.
+    """
+    if not low > high > 0 or not inductance > 0:
+        raise MeasureError("a band's frequency must fall from the low to the high tuning end")
+    needed = 1.0 / ((2 * math.pi * high) ** 2 * inductance) \
+        - 1.0 / ((2 * math.pi * low) ** 2 * inductance)
+    swing = reference[-1] - reference[0]
+    if not swing > 0:
+        raise MeasureError("a varactor table must rise from the low to the high tuning end")
+    return needed / swing
+
+
+def band_gains(table_gains, ratios):
+    """Every band's tuning gain, from the table gains and the ratios measured at a few codes.
+
+    ratios maps a gain code to its measured gain over its table gain. Codes with bit 3 off and on
+    each take their own group's ratios, constant with one code and on the line through two or
+    more otherwise, extended past the group's outer codes.
+    """
+    if len(table_gains) != 16:
+        raise MeasureError("the table gains need 16 codes")
+    gains = []
+    for code in range(16):
+        group = sorted(c for c in ratios if (c >= 8) == (code >= 8))
+        if not group:
+            raise MeasureError(f"no gain code shares bit 3 with code {code}")
+        if len(group) == 1:
+            ratio = ratios[group[0]]
+        else:
+            slope, offset = np.polyfit(group, [ratios[c] for c in group], 1)
+            ratio = slope * code + offset
+        gains.append(table_gains[code] * ratio)
+    return gains
+
+
+def tuning_ranges(frequency, measured):
+    """Largest distance of the model's tuning range from the transistors', in %, and its code.
+
+    measured maps (code, vtune) at both tuning ends to the transistors' frequency, and
+    frequency(code, vtune) gives the model's. A band's range is its frequency at the low tuning
+    end less that at the high end.
+    """
+    low, high = END_VTUNE
+    codes = sorted({code for code, _vtune in measured})
+    if not codes:
+        raise MeasureError("no transistor run at the tuning ends")
+    distances = {}
+    for code in codes:
+        if (code, low) not in measured or (code, high) not in measured:
+            raise MeasureError(f"code {code} lacks a transistor run at a tuning end")
+        actual = measured[(code, low)] - measured[(code, high)]
+        if not actual > 0:
+            raise MeasureError(f"code {code}: the transistors' frequency does not fall with vtune")
+        predicted = frequency(code, low) - frequency(code, high)
+        distances[code] = 100.0 * abs(predicted / actual - 1.0)
+    code = max(distances, key=distances.get)
+    return distances[code], code
 
 
 def with_divider(cbank, cdiv):
@@ -230,6 +349,19 @@ def chain_delay(t, stages, start):
             when = last_crossing(t, signal, when)
         delays.append(edge - when)
     return float(np.mean(delays))
+
+
+def output_swing(plot, start, stop):
+    """Differential swing at lo_p and lo_n, the prescaler's input, as the band bench takes it.
+
+    The swing is the mean peak-to-peak of the whole cycles from start to stop.
+    """
+    t = np.real(plot["time"])
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("the transient does not cover its steady window")
+    diff = np.real(vector(plot, "lo_p")) - np.real(vector(plot, "lo_n"))
+    return float(wave.swing_pp(t[inside], diff[inside], start))
 
 
 def tank_run(plot, start, stop):

@@ -11,17 +11,19 @@ from measure.raw import read_raw, vector
 # model parameters in the order of model/vco.va, with its defaults
 BANK = [f"cb{code}" for code in range(16)]
 VARACTOR = [f"cv{point}" for point in range(12)]
-PARAMETERS = (["l", "cfix"] + BANK + VARACTOR
+GAIN = [f"kv{code}" for code in range(16)]
+PARAMETERS = (["l", "cfix"] + BANK + VARACTOR + GAIN
               + ["ndiv", "tpd", "rout", "fm", "amp", "rp", "ql", "nf", "fc"])
 
 DEFAULTS = {"l": 0.905e-9, "cfix": 0.55e-12}
 DEFAULTS.update({f"cb{code}": float(f"{171.0 + 31.9 * code:.1f}e-15") for code in range(16)})
 DEFAULTS.update(zip(VARACTOR, [96.0e-15, 94.0e-15, 90.0e-15, 84.0e-15, 76.0e-15, 67.0e-15,
                                58.0e-15, 50.0e-15, 45.0e-15, 41.0e-15, 38.5e-15, 37.0e-15]))
+DEFAULTS.update({name: 1.0 for name in GAIN})
 DEFAULTS.update({"ndiv": 16, "tpd": 250e-12, "rout": 200.0, "fm": 1e6, "amp": 0.6,
                  "rp": 250.0, "ql": 7.5, "nf": 10.0, "fc": 100e3})
 
-# varactor table, as in the model
+# varactor table, as in the model, with 0.75 V halfway between cv5 and cv6
 VT_FIRST = 0.2
 VT_STEP = 0.1
 
@@ -59,7 +61,9 @@ def frequency(params, code, vtune):
     check_parameters(params)
     if code not in range(16):
         raise MeasureError(f"band code {code} is outside 0 to 15")
-    total = params["cfix"] + params[f"cb{code}"] + varactor_capacitance(params, vtune)
+    middle = 0.5 * (params["cv5"] + params["cv6"])
+    swing = params[f"kv{code}"] * (varactor_capacitance(params, vtune) - middle)
+    total = params["cfix"] + params[f"cb{code}"] + middle + swing
     return 1.0 / (2.0 * math.pi * math.sqrt(params["l"] * total))
 
 
@@ -73,6 +77,20 @@ def leeson_dbc(params, freq, temp_k):
     density = (2.0 * params["nf"] * BOLTZMANN * temp_k / power
                * (1.0 + (freq / (2.0 * params["ql"] * fm)) ** 2) * (1.0 + params["fc"] / fm))
     return 10.0 * math.log10(density)
+
+
+def leeson_terms(params, freq, temp_k, offset):
+    """The Leeson estimate's white and flicker terms in dBc/Hz at an offset.
+
+    The white term is the estimate without the flicker corner, and the flicker term is that times
+    fc over the offset, so that their power sum is the estimate at that offset.
+    """
+    if not math.isfinite(offset) or offset <= 0:
+        raise MeasureError(f"the offset {offset!r} is not a positive number")
+    white = leeson_dbc(dict(params, fm=offset, fc=0.0), freq, temp_k)
+    if params["fc"] <= 0:
+        return white, float("-inf")
+    return white, white + 10.0 * math.log10(params["fc"] / offset)
 
 
 def error_pct(freq, target=F_TARGET):

@@ -60,6 +60,28 @@ def fm_noise(slopes, densities, pairs, offset=OFFSET):
     return 10 * math.log10(total / (2 * offset ** 2)), terms
 
 
+def fm_spectrum(slopes, sweeps, pair_sweeps):
+    """FM contribution in dBc/Hz at each swept offset.
+
+    sweeps holds each section's (frequency, density) sweep and pair_sweeps each pair's, keyed as
+    fm_noise keys its pairs. Every sweep must share one frequency axis.
+    """
+    if len(sweeps) != len(slopes) or not sweeps:
+        raise MeasureError("need one sweep for each section")
+    frequency = np.real(np.asarray(sweeps[0][0], dtype=complex))
+    for axis, _density in list(sweeps) + list(pair_sweeps.values()):
+        axis = np.real(np.asarray(axis, dtype=complex))
+        if axis.shape != frequency.shape or not np.allclose(axis, frequency, rtol=1e-9):
+            raise MeasureError("the noise sweeps do not share one frequency axis")
+    levels = []
+    for index, offset in enumerate(frequency):
+        densities = [float(np.abs(density[index])) for _axis, density in sweeps]
+        pairs = {key: float(np.abs(density[index])) for key, (_axis, density)
+                 in pair_sweeps.items()}
+        levels.append(fm_noise(slopes, densities, pairs, offset)[0])
+    return frequency, np.array(levels)
+
+
 def noise_kelvin(density, resistance):
     """Temperature at which a resistor's thermal noise gives the density, 4kTR = density^2."""
     if not (np.isfinite(density) and np.isfinite(resistance)) or resistance <= 0:

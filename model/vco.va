@@ -14,7 +14,7 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
     parameter real l = 0.905e-9 from (0:inf);
     parameter real cfix = 0.55e-12 from [0:inf);
 
-    // Bank, differential capacitance at each code
+    // Band capacitance at each code and mid tuning, besides cfix and the varactor at 0.75 V
     parameter real cb0 = 171.0e-15 from [0:inf);
     parameter real cb1 = 202.9e-15 from [0:inf);
     parameter real cb2 = 234.8e-15 from [0:inf);
@@ -32,7 +32,7 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
     parameter real cb14 = 617.6e-15 from [0:inf);
     parameter real cb15 = 649.5e-15 from [0:inf);
 
-    // Varactor, differential capacitance at vtune = 0.2, 0.3, ... 1.3 V
+    // Varactor, differential capacitance at vtune = 0.2, 0.3, ... 1.3 V, reference amplitude
     parameter real cv0 = 96.0e-15 from [0:inf);
     parameter real cv1 = 94.0e-15 from [0:inf);
     parameter real cv2 = 90.0e-15 from [0:inf);
@@ -45,6 +45,24 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
     parameter real cv9 = 41.0e-15 from [0:inf);
     parameter real cv10 = 38.5e-15 from [0:inf);
     parameter real cv11 = 37.0e-15 from [0:inf);
+
+    // Tuning gain of each band, as a scale on the varactor's swing from 0.75 V
+    parameter real kv0 = 1 from [0:inf);
+    parameter real kv1 = 1 from [0:inf);
+    parameter real kv2 = 1 from [0:inf);
+    parameter real kv3 = 1 from [0:inf);
+    parameter real kv4 = 1 from [0:inf);
+    parameter real kv5 = 1 from [0:inf);
+    parameter real kv6 = 1 from [0:inf);
+    parameter real kv7 = 1 from [0:inf);
+    parameter real kv8 = 1 from [0:inf);
+    parameter real kv9 = 1 from [0:inf);
+    parameter real kv10 = 1 from [0:inf);
+    parameter real kv11 = 1 from [0:inf);
+    parameter real kv12 = 1 from [0:inf);
+    parameter real kv13 = 1 from [0:inf);
+    parameter real kv14 = 1 from [0:inf);
+    parameter real kv15 = 1 from [0:inf);
 
     // Prescaler and output
     parameter integer ndiv = 16 from [1:inf);
@@ -70,7 +88,7 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
     localparam real rmon = 1e3;
 
     integer code, k, running;
-    real vt, u, clo, chi, cbank, cvar, ctot, f, w, dph, mag, grow, x, y, xr, steep, gate, vout;
+    real vt, u, clo, chi, cbank, kv, cmid, cvar, ctot, f, w, dph, mag, grow, x, y, xr, steep, gate, vout;
     real ps, pn;
 
     analog begin
@@ -80,24 +98,24 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
              + (V(b2, gnd) > 0.5 * V(dvdd, gnd) ? 4 : 0)
              + (V(b3, gnd) > 0.5 * V(dvdd, gnd) ? 8 : 0);
 
-        // Bank capacitance
+        // Band capacitance and tuning gain
         case (code)
-            0: cbank = cb0;
-            1: cbank = cb1;
-            2: cbank = cb2;
-            3: cbank = cb3;
-            4: cbank = cb4;
-            5: cbank = cb5;
-            6: cbank = cb6;
-            7: cbank = cb7;
-            8: cbank = cb8;
-            9: cbank = cb9;
-            10: cbank = cb10;
-            11: cbank = cb11;
-            12: cbank = cb12;
-            13: cbank = cb13;
-            14: cbank = cb14;
-            default: cbank = cb15;
+            0: begin cbank = cb0; kv = kv0; end
+            1: begin cbank = cb1; kv = kv1; end
+            2: begin cbank = cb2; kv = kv2; end
+            3: begin cbank = cb3; kv = kv3; end
+            4: begin cbank = cb4; kv = kv4; end
+            5: begin cbank = cb5; kv = kv5; end
+            6: begin cbank = cb6; kv = kv6; end
+            7: begin cbank = cb7; kv = kv7; end
+            8: begin cbank = cb8; kv = kv8; end
+            9: begin cbank = cb9; kv = kv9; end
+            10: begin cbank = cb10; kv = kv10; end
+            11: begin cbank = cb11; kv = kv11; end
+            12: begin cbank = cb12; kv = kv12; end
+            13: begin cbank = cb13; kv = kv13; end
+            14: begin cbank = cb14; kv = kv14; end
+            default: begin cbank = cb15; kv = kv15; end
         endcase
 
         // Varactor capacitance, linear between points
@@ -126,7 +144,9 @@ module vco_model(b0, b1, b2, b3, vtune, en, dvdd, gnd, div_out, fmon, pnmon);
         cvar = clo + (u - k) * (chi - clo);
 
         // Oscillator frequency
-        ctot = cfix + cbank + cvar;
+        // 0.75 V lies halfway between cv5 and cv6.
+        cmid = 0.5 * (cv5 + cv6);
+        ctot = cfix + cbank + cmid + kv * (cvar - cmid);
         f = 1 / (2 * `M_PI * sqrt(l * ctot));
         w = 2 * `M_PI * f / ndiv;
 

@@ -21,7 +21,9 @@ from measure.raw import read_raw, vector
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TANK_CODES = (0, 4, 7, 8, 12, 15)
-STEADY = (10e-9, 20e-9)
+# The runs at the tuning ends stop at 14 ns. Their frequency drifts by about 100 ppm from 8 to
+# 14 ns, alike at both ends of a band, which moves a band's range by well under 0.1%.
+END_STOP = "14n"
 TANK_RAW = "model_tank.raw"
 # One tank run at a time by default. The sign-off counts a command bench as one job, and three
 # runs at a time in each of the six model runs overloaded the cores until other benches timed out.
@@ -32,6 +34,8 @@ VARACTOR_START = 0.5e-9
 # differential capacitance that the Q deck holds besides the bank and varactor: the coil's
 # substrate capacitance and the tank's wiring, 20 fF and 12 fF a side
 TANK_DECK_C = 16e-15
+# differential capacitance of the core's C1 and Cf in series, 1.84 pF each, in the Q deck
+COLPITTS_C = 460e-15
 Q_ATTEMPTS = 4
 
 
@@ -158,30 +162,35 @@ def side_by_side(runs, workers, bench="model", report_every=60):
                 entry[4].wait()
 
 
-def tank_transients(env, codes=TANK_CODES):
-    """Frequency, amplitude and DC level at each transient code, and the divider's delay.
+def tank_transients(env, codes=TANK_CODES, ends=()):
+    """Frequency, amplitude and DC level of each transient, and the divider's delay.
 
-    Each code runs in its own folder, at most TANK_WORKERS at once, the highest frequency first,
-    since it takes longest. The delay is traced in the code 8 run, and is None without one.
+    codes run at mid tuning and ends holds (code, vtune) pairs at the tuning ends. Each run has
+    its own folder, at most TANK_WORKERS at once. The delay is traced in the code 8 run at mid
+    tuning, and is None without one.
     """
     runs = []
-    for code in codes:
-        folder = os.path.join(env["SIGNOFF_DIR"], f"tank_{code}")
+    for code, vtune in [(code, model.VT_MID) for code in codes] + list(ends):
+        folder = tank_folder(env, code, vtune)
         os.makedirs(folder, exist_ok=True)
         spiceinit(folder, env)
+        text = deck_text("model_tank", env, {"code": code, "vt": vtune})
+        if abs(vtune - model.VT_MID) > 1e-9:
+            text, count = re.subn(r"^tran 2p 20n ", f"tran 2p {END_STOP} ", text,
+                                  flags=re.MULTILINE)
+            if count != 1:
+                raise MeasureError("the tank deck has no single 'tran 2p 20n' line")
         with open(os.path.join(folder, "model_tank.sp"), "w") as out:
-            out.write(deck_text("model_tank", env, {"code": code}))
-        runs.append((f"code {code}", folder, "model_tank", [TANK_RAW]))
+            out.write(text)
+        runs.append((f"code {code} at {vtune:.2f} V", folder, "model_tank", [TANK_RAW]))
     side_by_side(runs, tank_workers())
     found = {}
     for code in codes:
-        plot = read_raw(tank_raw(env, code))[0]
-        found[code] = model.tank_run(plot, *STEADY)
-        print(f"model: code {code:2d} at 0.75 V: {found[code][0] / 1e9:.4f} GHz, "
-              f"{found[code][1] * 1e3:.0f} mV peak, tank at {found[code][2]:.3f} V")
+        found[code] = tank_figures(env, code, model.VT_MID)
+    at_ends = {(code, vtune): tank_figures(env, code, vtune) for code, vtune in ends}
     if 8 not in codes:
-        return found, None
-    plot = read_raw(tank_raw(env, 8))[0]
+        return found, at_ends, None
+    plot = read_raw(os.path.join(tank_folder(env, 8, model.VT_MID), TANK_RAW))[0]
     t = np.real(plot["time"])
     vlogic = float(np.max(np.real(vector(plot, "div_out"))))
     stages = [np.real(vector(plot, "x1.tp")) - np.real(vector(plot, "x1.tn")),
@@ -191,9 +200,28 @@ def tank_transients(env, codes=TANK_CODES):
                       - np.real(vector(plot, f"x1.xpre.{stage}n")))
     stages.append(np.real(vector(plot, "x1.pp")) - np.real(vector(plot, "x1.pn")))
     stages.append(np.real(vector(plot, "div_out")) - 0.5 * vlogic)
-    delay = model.chain_delay(t, stages, STEADY[0])
+    delay = model.chain_delay(t, stages, model.STEADY[0])
     print(f"model: tank to divided output {delay * 1e12:.0f} ps")
-    return found, delay
+    return found, at_ends, delay
+
+
+def tank_figures(env, code, vtune):
+    """Frequency, amplitude and tank level of one tank run, printed with the swing at lo_p/lo_n."""
+    plot = read_raw(os.path.join(tank_folder(env, code, vtune), TANK_RAW))[0]
+    window = model.steady_window(vtune)
+    figures = model.tank_run(plot, *window)
+    swing = model.output_swing(plot, *window)
+    print(f"model: code {code:2d} at {vtune:.2f} V: {figures[0] / 1e9:.4f} GHz, "
+          f"{figures[1] * 1e3:.0f} mV peak, tank at {figures[2]:.3f} V, "
+          f"{swing * 1e3:.0f} mVpp into the prescaler")
+    return figures
+
+
+def tank_folder(env, code, vtune):
+    """Run folder of one tank transient; runs at mid tuning keep the code's name alone."""
+    if abs(vtune - model.VT_MID) < 1e-9:
+        return os.path.join(env["SIGNOFF_DIR"], f"tank_{code}")
+    return os.path.join(env["SIGNOFF_DIR"], f"tank_{code}_{round(vtune * 1000)}mv")
 
 
 def tank_workers():
@@ -208,16 +236,13 @@ def tank_workers():
     return workers
 
 
-def tank_raw(env, code):
-    return os.path.join(env["SIGNOFF_DIR"], f"tank_{code}", TANK_RAW)
-
-
-def parameters(inductance, cfix, cbank, cvar):
+def parameters(inductance, cfix, cbank, cvar, gains):
     """The model's parameter set with this corner's tank, the rest at the model's defaults."""
     params = dict(model_cal.DEFAULTS)
     params.update({"l": float(inductance), "cfix": float(cfix)})
     params.update({f"cb{code}": float(value) for code, value in enumerate(cbank)})
     params.update({f"cv{point}": float(value) for point, value in enumerate(cvar)})
+    params.update({f"kv{code}": float(value) for code, value in enumerate(gains)})
     return params
 
 
@@ -246,32 +271,63 @@ def varactor_table(env, vtank, amp):
     return table
 
 
-def tank_model(env, codes=TANK_CODES):
+def tank_model(env, codes=TANK_CODES, ends=()):
     """Tank transients, bank and varactor tables, and the model's tank parameters from them."""
-    runs, delay = tank_transients(env, codes)
+    runs, at_ends, delay = tank_transients(env, codes, ends)
     vtank = float(np.mean([runs[code][2] for code in codes]))
     measured = {code: runs[code][0] for code in codes}
     guess = float(np.interp(-model.F_TARGET, [-measured[c] for c in codes], list(codes)))
-    amp = interpolate_code(runs, 1, guess)
 
-    # bank and varactor
+    # bank, and the varactor at each transient code's amplitude
+    # The amplitude falls from code 0 to code 15, and the varactor's large-signal curve steepens
+    # as it falls, so each band takes its tuning gain from a table at its own amplitude.
     cbank = bank_table(env, vtank)
-    cvar = varactor_table(env, vtank, amp)
     print("model: bank " + " ".join(f"{c * 1e15:.1f}" for c in cbank) + " fF")
-    print("model: varactor " + " ".join(f"{c * 1e15:.1f}" for c in cvar) + " fF")
+    amplitudes = [runs[code][1] for code in codes]
+    tables = []
+    for code, amplitude in zip(codes, amplitudes):
+        tables.append(varactor_table(env, vtank, amplitude))
+        print(f"model: varactor at {amplitude * 1e3:.0f} mV (code {code}) "
+              + " ".join(f"{c * 1e15:.1f}" for c in tables[-1]) + " fF")
+    reference = model.table_at(amplitudes, tables, interpolate_code(runs, 1, guess))
+    gains, middles = [], []
+    for code in range(16):
+        table = model.table_at(amplitudes, tables, interpolate_code(runs, 1, code))
+        gain, shift = model.band_tuning(table, reference)
+        gains.append(gain)
+        middles.append(model.table_middle(reference) + shift)
+    print("model: table tuning gains " + " ".join(f"{gain:.3f}" for gain in gains))
 
     # inductance and fixed capacitance through codes 4 and 7, the divider's share through 12
     # The core's capacitance falls as the swing grows, and the swing grows as the bank shrinks,
     # so with the coil's own inductance the fixed capacitance would differ between codes. Fitting
     # the inductance as well takes that trend up. Codes 0, 8 and 15 stay out of the fit, since
     # the model is judged against them.
-    cvar_mid = float(np.interp(model.VT_MID, model.VTUNE_TABLE, cvar))
-    inductance, cfix, cdiv = model.fit_tank(measured, cbank, cvar_mid)
+    inductance, cfix, cdiv = model.fit_tank(measured, cbank, middles)
     print(f"model: effective inductance {inductance * 1e9:.4f} nH, fixed capacitance "
           f"{cfix * 1e15:.1f} fF, bit 3 through the divider {cdiv * 1e15:.1f} fF")
-    params = parameters(inductance, cfix, model.with_divider(cbank, cdiv), cvar)
-    return {"runs": runs, "delay": delay, "vtank": vtank, "cbank": cbank, "cvar_mid": cvar_mid,
-            "cdiv": cdiv, "params": params}
+
+    # tuning gain from the gain codes' tuning ends
+    # The tables alone left the bands' ranges 3 to 9% short of the transistors' in a run at
+    # typical, most with bit 3 on, so the varactor's own curve is not the whole tuning gain. The
+    # gain codes' end runs give each group of codes its ratio of measured to table gain.
+    low, high = model.END_VTUNE
+    ratios = {}
+    for code in model.GAIN_CODES:
+        if (code, low) in at_ends and (code, high) in at_ends:
+            gain = model.end_gain(at_ends[(code, low)][0], at_ends[(code, high)][0], inductance,
+                                  reference)
+            ratios[code] = gain / gains[code]
+    if ratios:
+        print("model: measured over table gain " + ", ".join(
+            f"code {code} {ratio:.3f}" for code, ratio in sorted(ratios.items())))
+        gains = model.band_gains(gains, ratios)
+        print("model: band tuning gains " + " ".join(f"{gain:.3f}" for gain in gains))
+    shifts = [middle - model.table_middle(reference) for middle in middles]
+    band = [value + shift for value, shift in zip(model.with_divider(cbank, cdiv), shifts)]
+    params = parameters(inductance, cfix, band, reference, gains)
+    return {"runs": runs, "ends": at_ends, "delay": delay, "vtank": vtank, "cbank": cbank,
+            "middles": middles, "cdiv": cdiv, "params": params}
 
 
 def characterise():
@@ -282,15 +338,18 @@ def characterise():
     temp = float(env["SIGNOFF_TEMP"])
 
     # tank transients, bank and varactor
-    tank = tank_model(env)
+    ends = [(code, vtune) for code in model.CHECK_CODES + model.GAIN_CODES
+            for vtune in model.END_VTUNE]
+    tank = tank_model(env, TANK_CODES, ends)
     runs, delay, vtank = tank["runs"], tank["delay"], tank["vtank"]
-    cbank, cvar_mid, params = tank["cbank"], tank["cvar_mid"], tank["params"]
+    cbank, middles, params = tank["cbank"], tank["middles"], tank["params"]
     frequency = lambda code, vtune: model_cal.frequency(params, code, vtune)
     qcode = min(range(16), key=lambda code: abs(frequency(code, model.VT_MID) - model.F_TARGET))
     f_q = frequency(qcode, model.VT_MID)
 
     # loaded Q of the tank at the code nearest 5.5 GHz
-    rp, ql = tank_q(env, vtank, qcode, f_q, cbank[qcode] + cvar_mid)
+    extra = tank["cdiv"] if qcode >= 8 else 0.0
+    rp, ql = tank_q(env, vtank, qcode, f_q, cbank[qcode] + middles[qcode] + extra)
 
     # flicker corner and noise factor
     folder = run_deck("model_noise", env, {"qcode": qcode},
@@ -309,21 +368,24 @@ def characterise():
     params.update({"tpd": float(delay), "amp": float(amp_q), "rp": float(rp), "ql": float(ql),
                    "nf": float(nf), "fc": float(fc)})
     return {
-        "runs": runs, "params": params, "qcode": qcode, "fm": fm, "temp": temp,
-        "frequency": frequency,
+        "runs": runs, "ends": tank["ends"], "params": params, "qcode": qcode, "fm": fm,
+        "temp": temp, "frequency": frequency,
     }
 
 
 def tank_q(env, vtank, qcode, f_q, parts):
     """Parallel resistance and loaded Q of the tank at the model's frequency for a code.
 
-    The deck holds the coil itself, so the core's share is what the coil's inductance needs
-    besides the bank, the varactor and the deck's own wiring to resonate at f_q. The kit's
-    parasitic capacitor scales with the capacitor corner, so the share is corrected from each
-    run's peak until the peak lies within 0.5% of f_q.
+    parts is the tank capacitance of the bank, the varactor and, with bit 3, the divider's share.
+    The deck holds the coil and the core's Colpitts divider itself, so the stand-in is what the
+    coil's inductance needs besides these and the deck's own wiring to resonate at f_q. The kit's
+    capacitors scale with the capacitor corner, so the stand-in is corrected from each run's peak
+    until the peak lies within 0.5% of f_q.
     """
-    cx = 1.0 / ((2 * np.pi * f_q) ** 2 * model.L_TANK) - parts - TANK_DECK_C
+    cx = 1.0 / ((2 * np.pi * f_q) ** 2 * model.L_TANK) - parts - TANK_DECK_C - COLPITTS_C
     for _attempt in range(Q_ATTEMPTS):
+        if not cx > 0:
+            raise MeasureError(f"the Q deck's stand-in capacitance came out at {cx * 1e15:.1f} fF")
         folder = run_deck("model_q", env, {"vtank": vtank, "qcode": qcode, "cx": cx},
                           ["model_q.raw"])
         plot = read_raw(os.path.join(folder, "model_q.raw"))[0]
@@ -382,6 +444,13 @@ def figures(found, cal, pn):
                                     for code in model.CHECK_CODES},
                                    {code: runs[code][0] for code in model.CHECK_CODES})
     print(f"model: largest distance from the transistors {agree:.3f}% at code {worst}")
+    ends = {key: value[0] for key, value in found["ends"].items() if key[0] in model.CHECK_CODES}
+    span, span_code = model.tuning_ranges(frequency, ends)
+    print(f"model: largest distance of a tuning range from the transistors' {span:.2f}% at "
+          f"code {span_code}")
+    end, (end_code, end_vtune) = model.agreement({key: frequency(*key) for key in ends}, ends)
+    print(f"model: largest distance at a tuning end {end:.3f}% at code {end_code}, "
+          f"{end_vtune:.1f} V")
     qcode = found["qcode"]
     gain = (frequency(qcode, 0.7) - frequency(qcode, 0.8)) / 0.1
     leeson = model_cal.leeson_dbc(params, frequency(cal.code, model.VT_MID),
@@ -393,6 +462,8 @@ def figures(found, cal, pn):
         "overlap_min_pct": overlap,
         "cal_error_pct": cal.error_pct,
         "agreement_pct": agree,
+        "tuning_range_error_pct": span,
+        "tuning_end_error_pct": end,
         "pn_1mhz_dbc": pn,
         "pn_total_1mhz_dbc": model.power_sum_dbc(pn, found["fm"]),
         "fm_1mhz_dbc": found["fm"],

@@ -169,7 +169,7 @@ POINTS = [(0, 0.2), (15, 1.3), (8, 0.75), (4, 0.75), (3, 0.43), (11, 0.1), (6, 1
 
 def test_python_frequency_equals_fmon(tmp_path, osdi):
     print("model: f(code, vtune) in Python against fmon at nine points")
-    params = dict(DEFAULTS, cv4=80e-15, cb3=250e-15)
+    params = dict(DEFAULTS, cv4=80e-15, cb3=250e-15, kv0=1.3, kv15=0.7, kv6=1.1)
     body = [model_line("vco", params)]
     body += [instance(index, code, vtune) for index, (code, vtune) in enumerate(POINTS)]
     plot = run(tmp_path, osdi, "\n".join(body), "op")
@@ -190,6 +190,21 @@ def test_varactor_table_is_linear_between_points_and_flat_outside():
     assert capacitance(0.0) == pytest.approx(96e-15, rel=1e-9)
     assert capacitance(1.6) == pytest.approx(37e-15, rel=1e-9)
     assert frequency(DEFAULTS, 15, 0.75) < frequency(DEFAULTS, 0, 0.75)
+
+
+def test_band_gain_scales_the_varactor_swing_about_mid_tuning():
+    print("model: a band's tuning gain scales its capacitance swing and keeps its mid point")
+    params = dict(DEFAULTS, l=1e-9, cfix=0.0, cb2=0.0, cb3=0.0, kv3=1.5)
+
+    def capacitance(code, vtune):
+        return 1.0 / ((2 * math.pi * frequency(params, code, vtune)) ** 2 * params["l"])
+
+    middle = 0.5 * (67e-15 + 58e-15)
+    assert capacitance(3, 0.75) == pytest.approx(middle, rel=1e-9)
+    assert capacitance(2, 0.75) == pytest.approx(middle, rel=1e-9)
+    assert capacitance(3, 0.2) - middle == pytest.approx(1.5 * (96e-15 - middle), rel=1e-9)
+    assert capacitance(3, 1.3) - middle == pytest.approx(1.5 * (37e-15 - middle), rel=1e-9)
+    assert capacitance(2, 1.3) - middle == pytest.approx(37e-15 - middle, rel=1e-9)
 
 
 def test_bad_parameter_sets_and_codes_fail():

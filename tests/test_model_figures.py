@@ -260,3 +260,146 @@ def test_read_params_rejects_a_garbled_line(tmp_path):
     path.write_text(model_cal.param_lines(model_cal.DEFAULTS).replace(".param cb3 =", ".param cb3"))
     with pytest.raises(MeasureError):
         model_cal.read_params(str(path))
+
+
+def rising_table(scale, offset=0.0):
+    return [offset + 40e-15 + scale * 60e-15 * (vtune - 0.2) / 1.1 for vtune in model.VTUNE_TABLE]
+
+
+def test_table_at_interpolates_between_amplitudes_in_either_order():
+    small, large = rising_table(1.2), rising_table(0.8)
+    for amplitudes, tables in (([0.3, 0.5], [small, large]), ([0.5, 0.3], [large, small])):
+        middle = model.table_at(amplitudes, tables, 0.4)
+        assert middle == pytest.approx(rising_table(1.0), rel=1e-9)
+        assert model.table_at(amplitudes, tables, 0.2) == pytest.approx(small, rel=1e-9)
+        assert model.table_at(amplitudes, tables, 0.9) == pytest.approx(large, rel=1e-9)
+
+
+def test_table_at_rejects_mismatched_or_repeated_amplitudes():
+    with pytest.raises(MeasureError):
+        model.table_at([0.3], [rising_table(1.0), rising_table(1.1)], 0.3)
+    with pytest.raises(MeasureError):
+        model.table_at([0.3, 0.3], [rising_table(1.0), rising_table(1.1)], 0.3)
+    with pytest.raises(MeasureError):
+        model.table_at([0.3], [[1e-15, 2e-15]], 0.3)
+
+
+def test_band_tuning_gives_gain_and_mid_shift():
+    reference = rising_table(1.0)
+    gain, shift = model.band_tuning(rising_table(1.25, 3e-15), reference)
+    assert gain == pytest.approx(1.25, rel=1e-9)
+    middle = 60e-15 * (model.VT_MID - 0.2) / 1.1
+    assert shift == pytest.approx(3e-15 + 0.25 * middle, rel=1e-9)
+    gain, _shift = model.band_tuning(reference, rising_table(1.25))
+    assert gain == pytest.approx(0.8, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.band_tuning(list(reversed(reference)), reference)
+
+
+def ends(ranges, top=6.0e9):
+    measured = {}
+    for code, span in ranges.items():
+        measured[(code, 0.2)] = top - 0.1e9 * code
+        measured[(code, 1.3)] = top - 0.1e9 * code - span
+    return measured
+
+
+@pytest.mark.parametrize("order", [(0, 8, 15), (15, 8, 0)])
+def test_tuning_ranges_take_the_worst_code(order):
+    measured = ends({code: 200e6 for code in order})
+    spans = {0: 196e6, 8: 230e6, 15: 210e6}
+
+    def frequency(code, vtune):
+        return measured[(code, 0.2)] - (spans[code] if vtune == 1.3 else 0.0)
+
+    distance, code = model.tuning_ranges(frequency, measured)
+    assert code == 8
+    assert distance == pytest.approx(15.0, rel=1e-9)
+
+
+def test_tuning_ranges_need_both_ends_and_a_falling_band():
+    measured = ends({0: 200e6})
+    del measured[(0, 1.3)]
+    with pytest.raises(MeasureError):
+        model.tuning_ranges(lambda code, vtune: 5e9, measured)
+    with pytest.raises(MeasureError):
+        model.tuning_ranges(lambda code, vtune: 5e9, ends({0: -50e6}))
+    with pytest.raises(MeasureError):
+        model.tuning_ranges(lambda code, vtune: 5e9, {})
+
+
+def test_fit_tank_takes_each_codes_own_varactor_middle():
+    cbank = split_bank()
+    middles = [60e-15 + 1e-15 * code for code in range(16)]
+    total = model.with_divider(cbank, 160e-15)
+    measured = {code: 1 / (2 * math.pi * math.sqrt(0.9e-9 * (0.6e-12 + total[code]
+                                                               + middles[code])))
+                for code in model.FIT_CODES}
+    inductance, cfix, cdiv = model.fit_tank(measured, cbank, middles)
+    assert inductance == pytest.approx(0.9e-9, rel=1e-6)
+    assert cfix == pytest.approx(0.6e-12, rel=1e-6)
+    assert cdiv == pytest.approx(160e-15, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.fit_tank(measured, cbank, middles[:8])
+
+
+def test_output_swing_of_a_known_wave():
+    t = np.linspace(0, 20e-9, 200001)
+    wave = 0.5 * np.sin(2 * np.pi * 5.3e9 * t) * np.where(t < 10e-9, 0.2, 1.0)
+    plot = {"time": t, "v(lo_p)": 0.5 + wave / 2, "v(lo_n)": 0.5 - wave / 2}
+    assert model.output_swing(plot, 10e-9, 20e-9) == pytest.approx(1.0, rel=1e-3)
+    plot["v(lo_n)"], plot["v(lo_p)"] = plot["v(lo_p)"], plot["v(lo_n)"]
+    assert model.output_swing(plot, 10e-9, 20e-9) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model.output_swing({"time": t, "v(lo_p)": plot["v(lo_p)"]}, 10e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        model.output_swing(plot, 30e-9, 40e-9)
+
+
+def test_leeson_terms_sum_to_the_estimate_at_each_offset():
+    params = dict(model_cal.DEFAULTS, amp=0.4, rp=270.0, ql=8.5, nf=4.0, fc=4e3)
+    for offset in (10e3, 1e6, 10e6):
+        white, flicker = model_cal.leeson_terms(params, 5.5e9, 300.0, offset)
+        assert model.power_sum_dbc(white, flicker) == pytest.approx(
+            model_cal.leeson_dbc(dict(params, fm=offset), 5.5e9, 300.0), abs=1e-9)
+    white_10k, flicker_10k = model_cal.leeson_terms(params, 5.5e9, 300.0, 10e3)
+    white_1m, flicker_1m = model_cal.leeson_terms(params, 5.5e9, 300.0, 1e6)
+    assert white_10k - white_1m == pytest.approx(40.0, abs=0.01)
+    assert flicker_10k - flicker_1m == pytest.approx(60.0, abs=0.01)
+    assert flicker_1m - white_1m == pytest.approx(10 * math.log10(4e3 / 1e6), abs=1e-9)
+    with pytest.raises(MeasureError):
+        model_cal.leeson_terms(params, 5.5e9, 300.0, 0.0)
+
+
+def test_end_gain_recovers_a_known_swing():
+    reference = rising_table(1.0)
+    inductance = 0.9e-9
+    middle = 1.1e-12
+    swing = 1.3 * (reference[-1] - reference[0])
+    low = 1 / (2 * math.pi * math.sqrt(inductance * (middle - swing / 2)))
+    high = 1 / (2 * math.pi * math.sqrt(inductance * (middle + swing / 2)))
+    assert model.end_gain(low, high, inductance, reference) == pytest.approx(1.3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.end_gain(high, low, inductance, reference)
+    with pytest.raises(MeasureError):
+        model.end_gain(low, high, inductance, list(reversed(reference)))
+
+
+def test_band_gains_hold_one_ratio_and_extend_a_line_through_two():
+    table = [1.0 + 0.01 * code for code in range(16)]
+    gains = model.band_gains(table, {4: 1.06, 10: 1.07, 13: 1.04})
+    assert gains[0] == pytest.approx(1.06 * 1.00, rel=1e-9)
+    assert gains[7] == pytest.approx(1.06 * 1.07, rel=1e-9)
+    assert gains[8] == pytest.approx((1.07 + 0.02) * 1.08, rel=1e-9)
+    assert gains[15] == pytest.approx((1.04 - 0.02) * 1.15, rel=1e-9)
+    swapped = model.band_gains(table, {13: 1.04, 10: 1.07, 4: 1.06})
+    assert swapped == pytest.approx(gains, rel=1e-12)
+    with pytest.raises(MeasureError):
+        model.band_gains(table, {4: 1.06})
+    with pytest.raises(MeasureError):
+        model.band_gains(table[:8], {4: 1.06, 10: 1.07})
+
+
+def test_steady_window_by_tuning_voltage():
+    assert model.steady_window(model.VT_MID) == model.STEADY
+    assert model.steady_window(0.2) == model.STEADY_END

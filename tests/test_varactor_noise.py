@@ -121,3 +121,21 @@ def test_a_garbled_density_fails():
         fm_noise([25e-15], [float("nan")], {})
     with pytest.raises(MeasureError):
         fm_noise([25e-15, 30e-15], [8e-9, -9e-9], {(0, 1): 12e-9})
+
+
+def test_fm_spectrum_falls_20_db_a_decade_on_white_noise_and_matches_fm_noise():
+    import numpy as np
+    from measure.varactor_noise import fm_spectrum
+    axis = np.array([1e4, 1e5, 1e6, 1e7])
+    slopes = [30e-15, -10e-15]
+    sweeps = [(axis, np.full(4, 8e-9)), (axis, np.full(4, 9e-9))]
+    pairs = {(0, 1): (axis, np.full(4, math.hypot(8e-9, 9e-9)))}
+    frequency, levels = fm_spectrum(slopes, sweeps, pairs)
+    assert list(frequency) == list(axis)
+    assert levels[0] - levels[1] == pytest.approx(20.0, abs=1e-9)
+    assert levels[2] == pytest.approx(fm_noise(slopes, [8e-9, 9e-9],
+                                               {(0, 1): math.hypot(8e-9, 9e-9)}, 1e6)[0])
+    with pytest.raises(MeasureError):
+        fm_spectrum(slopes, sweeps[:1], pairs)
+    with pytest.raises(MeasureError):
+        fm_spectrum(slopes, [sweeps[0], (axis * 2, sweeps[1][1])], pairs)
