@@ -1,12 +1,4 @@
 Tank loaded Q for the model
-* The coil, the bank at the code nearest 5.5 GHz and the varactor at 0.75 V, around the tank's
-* running DC level, driven by a differential AC current. The model script takes the loaded Q from
-* the impedance's half-power width and the parallel resistance from its peak, for the Leeson
-* estimate. The core's loss and its negative resistance cannot be told apart at an operating point,
-* so the core's transistors and resistors are left out. Its Colpitts divider stays, with the switched
-* divider on the emitters through the loop's inductance and bit 3 as the code has it, so that the Q
-* holds the divider switch's loss. The rest of the core's capacitance stands in as a lossless
-* capacitor, sized by the script so that the tank resonates at the model's frequency.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -33,6 +25,9 @@ Vtune vt_src 0 0.75
 Rtune vt_src vtune 1k
 
 * the tank, its centre tap at the running level
+* The core's loss and its negative resistance cannot be told apart at an operating point, so its
+* transistors and resistors are left out. The rest of its capacitance stands in as a lossless
+* capacitor that the script sizes so that the tank peaks at the model's frequency.
 Vct ct 0 {vtank}
 XCOIL tp tn ct coil
 XBANK tp tn b0 b1 b2 b3 dvdd 0 bank
@@ -42,7 +37,8 @@ XWTN tn 0 cparasitic c=12f
 XCX tp tn cparasitic c={cx}
 
 * Colpitts divider as in the core, with the switched divider on the emitters
-* The emitters take their DC level through 1 Gohm, far above any reactance in the sweep.
+* The emitters swing by C1 over C1 and C2 of the tank's voltage, as in the oscillating core, so
+* the divider's switch loads the tank as it does there. They take their DC level through 1 Gohm.
 XC1P tp ep cap_cmim w=35u l=35u
 XC1N tn en cap_cmim w=35u l=35u
 XCFP ep cj cap_cmim w=35u l=35u
@@ -55,6 +51,8 @@ LDN en end 50p
 XDIV epd end b3 dvdd 0 divider
 
 * differential test current
+* The script takes the loaded Q from the impedance's half-power width and the parallel resistance
+* from its peak.
 Idrive tn tp dc 0 ac 1
 
 .control

@@ -1,17 +1,14 @@
 Tank transient for the model
-* The analog top level at one band code with vtune at 0.75 V. The model script runs it at codes 0,
-* 4, 7, 8, 12 and 15, each in its own folder, side by side. en is high from the operating point on,
-* so the bias is settled at time zero, and a large kick puts the tank near its running amplitude
-* at once. The frequency then settles within 0.1% by 10 ns, where a start from en low still drifts
-* by 0.4% at 40 ns while the bias block's filters charge. The model script times each run from 10
-* to 20 ns and traces the divider's delay in the code 8 run.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/vco.sp
 
+* code and tuning voltage, set by the model script for each run
 .param code = 8
 .param vt = 0.75
 .param ten = 1n
+* en high from the operating point on, so the bias is settled at time zero
+* A start from en low still drifts by 0.4% at 40 ns while the bias block's filters charge.
 .param en0 = 1
 .param toff = 1
 .param ton = 2
@@ -31,6 +28,9 @@ Rb3 b3_src b3 100
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 
 * large kick across the tank, about 0.4 V
+* It puts the tank near its running amplitude at once, and the frequency settles within 0.1% by
+* 10 ns. The model script times the runs at 0.75 V from 10 to 20 ns and traces the divider's delay
+* in the code 8 run.
 Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 
 .save v(x1.tp) v(x1.tn) v(lo_p) v(lo_n) v(div_out)

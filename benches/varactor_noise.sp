@@ -1,9 +1,4 @@
 Varactor bias FM noise
-* The FM term of the varactor's bias network at 1 MHz offset, with vtune at 0.75 V and band code 8.
-* The analog top level at its enabled operating point feeds the varactor, so the tank's own
-* common-mode noise reaches the gates as it does in the product. A second copy of the varactor,
-* driven at 5.5 GHz around the same tank level, gives each section's capacitance slope against its
-* gate voltage. The post script turns slopes and densities into the FM figure.
 .include circuits/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -36,12 +31,16 @@ Vtune vt_src 0 0.75
 Rtune vt_src vtune 1k noisy=0
 
 * the circuit and its output loads
+* The analog top level at its enabled operating point feeds the varactor, so the tank's own
+* common-mode noise reaches the gates as it does in the product.
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 XLP lo_p 0 cap_cmim w=5.8u l=5.8u
 XLN lo_n 0 cap_cmim w=5.8u l=5.8u
 XLD div_out 0 cap_cmim w=3.6u l=3.6u
 
 * copy for the capacitance slopes, at the tank's level from the operating point
+* Driven at 5.5 GHz, it gives each section's capacitance slope against its gate voltage, which
+* the post script turns with the densities into the FM term at 1 MHz.
 Vtc vtc_src 0 0.75
 Rtc vtc_src vtc 1k noisy=0
 Vp p 0 dc 1.2 ac 0.5

@@ -1,9 +1,8 @@
 * Switched Colpitts divider
-* Bit 3 of the band code adds capacitance to the emitter half of the Colpitts divider as well as
-* units to the bank. At the low codes, where the tank carries the most capacitance, the divider's
-* share of it then stays large, and so does the negative conductance that the core can give.
-* The unit is a capacitor pair across the two emitters with its switch between them, so that the
-* switch's junctions load only the emitters and never the tank.
+
+* Bit 3 adds capacitance to the emitter half of the Colpitts divider as well as units to the bank,
+* so that at the low codes the divider's share of the tank, and the core's negative conductance,
+* stay large.
 .subckt divider e1p e1n b3 dvdd gnd
 
 * bit driver and off-state bias
@@ -16,6 +15,8 @@ XRBL3 b3m gnd gnd rppd w=0.5u l=75u b=0        ; 40 kohm, equal half gives dvdd 
 XCB3 b3m gnd cap_cmim w=18u l=18u              ; 0.5 pF, holds the bias while the switch nodes recharge
 
 * switched unit
+* A capacitor pair across the emitters with the switch between them, so that the switch's
+* junctions load only the emitters and never the tank.
 XCP e1p xp cap_cmim w=34u l=34u                 ; 1.73 pF, with bit 3's three bank units about eight bank steps
 XCN e1n xn cap_cmim w=34u l=34u
 XMS xp b3d xn gnd sg13_lv_nmos w=300u l=0.13u ng=100 as=55p ad=55p ps=405u pd=405u    ; 3 um fingers, about 2 ohm, no wider because its junctions lift the in-phase loop gain

@@ -41,13 +41,37 @@ Main curves
    Band edges at both tuning ends, from the ``band`` bench of the sign-off run, on the extracted
    core. The dashed lines are the specification's 5.20 and 5.80 GHz.
 
-.. figure:: img/model_bands.png
+.. figure:: img/tuning.png
 
-   Tuning curves of the 16 bands at typical, from the model's parameters that the ``model``
-   bench of the sign-off run wrote, with the core extracted.
+   Frequency against vtune for every band at the three corners. The lines are the model with the
+   parameters that the ``model`` bench of the sign-off run wrote at each corner, and the crosses
+   are that bench's transistor runs with the core extracted.
 
-The plots are made by ``python3 doc/plots.py`` from the run folders of ``signoff run
-signoff/vco.toml``.
+.. figure:: img/phase_noise.png
+
+   Phase noise estimate against offset at typical at the calibrated code, with its terms: the
+   Leeson estimate's white part and its flicker part from the model's parameters, and the
+   varactor bias network's FM term from the ``varactor_noise`` deck's swept densities in the same
+   run. In a PLL the loop suppresses the FM term below its bandwidth.
+
+.. figure:: img/swing.png
+
+   Differential swing at ``lo_p`` and ``lo_n`` into the prescaler against the band code, from
+   the ``model`` bench's transistor runs of the sign-off run with the core extracted. The dots
+   are at vtune 0.75 V and the crosses at 0.2 and 1.3 V. The dashed line is the specification's
+   400 mVpp.
+
+The plots and the generated tables below are made by ``python3 doc/plots.py`` from the run folders
+of ``signoff run signoff/vco.toml``.
+
+Tuning gain
+-----------
+
+Each band's tuning gain at vtune 0.75 V, from the model at each corner, in MHz/V. The gain of a
+PLL's VCO is negative here, since the frequency falls as vtune rises, and the table gives its
+magnitude.
+
+.. include:: gain_table.rst
 
 Blocks
 ------
@@ -71,8 +95,8 @@ Sizes are design values.
      - Q1 at 3.39 mA a half, core 7.01 mA, start-up margin 1.67 at code 15 (``margin``)
    * - divider
      - Two 1.73 pF cap_cmim across the Q1 emitters with a 300 um sg13_lv switch between them,
-       36 um pull-downs and its own gate inverter, switched by bit 3, with an estimated 0.1 nH
-       wire loop
+       36 um pull-downs and its own gate inverter, switched by bit 3, reached from the emitters
+       through an estimated 50 pH a side of loop inductance that ``vco_analog`` holds
      - 87 fF off, 967 fF on, Q of 14 at 5.5 GHz (``bank``)
    * - coil
      - 0.930 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
@@ -110,57 +134,7 @@ The ``model`` bench fits the Verilog-A model to transistor runs at each corner, 
 extracted, and then calibrates the real logic against it (``doc/model.rst``). The figures are from
 the sign-off run named in the README.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (model)
-     - typical
-     - slow_cold
-     - fast_hot
-   * - Least band overlap, % of a step
-     - 75.6
-     - 62.7
-     - 89.7
-   * - Calibrated code and distance from 5.50 GHz
-     - 5, 0.47 %
-     - 3, 0.45 %
-     - 9, 0.17 %
-   * - Model against transistors, codes 0, 8, 15
-     - 0.18 %
-     - 0.12 %
-     - 0.23 %
-   * - Tuning gain at vtune 0.75 V, calibrated band
-     - 0.19 GHz/V
-     - 0.23 GHz/V
-     - 0.16 GHz/V
-   * - Tank amplitude, differential peak
-     - 417 mV
-     - 384 mV
-     - 403 mV
-   * - Loaded Q and parallel resistance of the tank
-     - 8.5, 269 ohm
-     - 10.8, 340 ohm
-     - 7.1, 223 ohm
-   * - Noise factor at the operating point, flicker corner
-     - 6.1 dB, 3.9 kHz
-     - 7.2 dB, 2.5 kHz
-     - 5.1 dB, 3.5 kHz
-   * - Tank to ``div_out`` delay
-     - 754 ps
-     - 947 ps
-     - 623 ps
-   * - Phase noise at 1 MHz, Leeson estimate
-     - -109.6 dBc/Hz
-     - -110.0 dBc/Hz
-     - -108.8 dBc/Hz
-   * - Varactor bias FM term at 1 MHz
-     - -120.2 dBc/Hz
-     - -118.3 dBc/Hz
-     - -119.8 dBc/Hz
-   * - Phase noise at 1 MHz, Leeson estimate plus FM term
-     - -109.2 dBc/Hz
-     - -109.4 dBc/Hz
-     - -108.4 dBc/Hz
+.. include:: model_table.rst
 
 The specification's phase noise row is the Leeson estimate alone. The total with the varactor's FM
 term is the project's own row and the figure to use in a budget. Both are estimates: ngspice has no
@@ -252,10 +226,13 @@ Known limits of this cut
 
 The small-signal start-up margin at code 15 is 1.11 at the slow-hot-low crossing (slow
 transistors, wcs passives, 85 C and 1.425 V) against the project's 1.3, although code 15 starts
-there and swings 555 mVpp in the ``band`` bench. The bound that the Colpitts divider sets there
-is 1.66, and Q1's gm keeps the margin below it. The core's current, and so its swing, nearly
-doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit over
-the corners. The Leeson estimate leaves out the loss of the divider's switch at codes 8 to 15.
-The bank and the varactor are still schematics with estimated wire loads, and the divider's
-estimated 0.1 nH loop must hold when it is drawn. The crossings are recorded in
+there and swings 555 mVpp in the ``band`` bench. With the emitter's 66 ohm load and the divider
+switch's loss, the Colpitts bound there is 1.46 at 1.73 times today's core current, which would
+take the supply current at typical to about 17.5 mA. More core current from D's feed reaches 1.3
+but costs the noise suppression and the CCNF loop's crossing at the fast-hot-low crossing, so the
+row stands out of reach with three recorded attempts. The core's current, and so its swing,
+nearly doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit
+over the corners. The bank, the varactor and the divider are still schematics with estimated wire
+loads, and the divider's estimated 50 pH a side of loop inductance must hold when it is drawn.
+The crossings are recorded in
 ``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

@@ -428,6 +428,16 @@ Q deck off resonance at slow_cold
    the capacitor corner. The bench now corrects the stand-in from each run's peak until the peak
    lies within 0.5% of the model's frequency.
 
+Tuning range short with one varactor table
+   The model held the varactor table at the amplitude of the code nearest 5.5 GHz and its range
+   within a band fell short of the transistors' by 2.2% at code 0, 9.5% at code 8 and 5.4% at
+   code 15 at typical, from a ``model`` bench run on the extracted core with transistor runs at
+   both tuning ends, the model refitted by hand from its tables. Tables at each code's own amplitude moved the shortfall to 5.6%, 8.0% and 2.7%: the
+   varactor's swing grows only 2.5% from 523 to 273 mV, so the amplitude is not the main cause.
+   Each band now also takes the ratio of measured to table gain from runs at both tuning ends of
+   codes 4, 10 and 13, held for codes 0 to 7 and on a line for codes 8 to 15, and the model's
+   range meets the transistors' within 0.8% at codes 0, 8 and 15 at typical.
+
 Logic
 -----
 

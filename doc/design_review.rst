@@ -6,7 +6,8 @@ They worked cases by hand with the kit's model cards and simulated nothing. A se
 plan added three cases (R2-1 to R2-3). The first cut on transistors was then read and run as a
 whole, which added cases 11 to 17, and the drawn core's sign-off added R3-1 and R3-2. The plan for
 the whole legal range and the drawn tank added cases 18 to 23, and the switched divider, which
-changed the core's architecture, was reviewed on its own and added R4-1 to R4-6. The table keeps each finding with its failing case, its
+changed the core's architecture, was reviewed on its own and added R4-1 to R4-6. A review of the
+whole-range work, with the core extracted, added cases 24 to 28. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
 yet is listed in ``signoff/pending``.
 
@@ -215,7 +216,7 @@ yet is listed in ``signoff/pending``.
      - serious
      - The slow-hot-low crossing is judged by the band bench's edges and swing, and the margin
        bench there is held to 1.3 as at the corners. Code 15 now starts there (556 mVpp); its
-       margin of 1.11 stands as out of reach with five attempts.
+       margin of 1.11 stands as out of reach with three attempts at that crossing (case 25).
      - rows ``band_low_slow_hot_low``, ``band_high_slow_hot_low``,
        ``band_high_margin_slow_hot_low``, ``swing_slow_hot_low`` and
        ``startup_margin_slow_hot_low``
@@ -230,15 +231,18 @@ yet is listed in ``signoff/pending``.
    * - 23
      - The CI budget was spent before the crossing rows were added: 22 + 11 + 0.5 minutes.
      - minor
-     - The ``compare`` bench runs its two search steps as two runs side by side, the model bench
-       runs its tank transients three at a time and ends its calibration when the search ends.
+     - The ``compare`` bench runs its two search steps as two runs side by side, and the model
+       bench ends its calibration when the search ends. Three tank transients at a time in each
+       model run overloaded the cores until other benches timed out, so they now run one at a
+       time.
      - the wall time of ``.ci/run`` on a clean clone, in the README
    * - R4-1
      - With the divider, the margin at the slow-hot-low crossing is 1.11, which only just starts
        code 15 from a kT/C kick, and the crossing's margin row misses 1.3.
      - serious
      - The band bench is the judge of start-up there, and it swings 556 mVpp or more at every
-       band edge. The margin row stands as out of reach with five attempts and its bound.
+       band edge. The margin row stands as out of reach with three attempts and its bound
+       (case 25).
      - rows ``swing_slow_hot_low`` and ``startup_margin_slow_hot_low``
    * - R4-2
      - With 12 um pull-downs, the divider's switch saw 1.34 V from gate to node when en rose at
@@ -260,16 +264,17 @@ yet is listed in ``signoff/pending``.
        divider out, so the Leeson estimate at codes 8 and up leaves out that loss.
      - minor
      - A wider switch raises the in-phase loop gain (design notes), so the switch stays at 300
-       um. The model's documentation states that the estimate leaves out the divider's loss,
-       which by hand makes it 0.5 to 2 dB optimistic at codes 8 and up.
-     - ``doc/model.rst``
+       um. The model's Q deck now holds the core's Colpitts capacitors and the divider with bit
+       3 as the code has it, so the estimate carries the switch's loss.
+     - ``model`` bench's ``phase_noise`` rows
    * - R4-5
      - The loop from one emitter plate through the divider to the other is about 200 um long,
        0.1 nH or so, which a capacitance-only extraction cannot show. It raises the unit's
        capacitance by about a tenth and would close the overlap of bands 7 and 8.
      - serious
-     - The divider carries the loop estimate as a wire load, and its capacitors were sized with
-       it. The divider's layout must keep its loop at or below the estimate.
+     - The loop estimate, 50 pH a side, sits in series between the core's emitters and the
+       divider, and its capacitors were sized with it. The divider's layout must keep its loop
+       at or below the estimate (case 24).
      - ``model`` bench's ``band_overlap`` and the ``model_bands`` bench's ``band_overlap_fit``
    * - R4-6
      - The bit-3 line carried more gate than the logic's output cell is rated for.
@@ -277,3 +282,56 @@ yet is listed in ``signoff/pending``.
      - The divider's switch takes its own inverter, so the line carries three bank units and two
        small inputs, less than before the change.
      - ``band`` bench's stress rows
+   * - 24
+     - The divider's cell carried the loop's 50 pH a side as a wire load. A drawn cell loses its
+       wire loads and Magic extracts no inductance, so the loop would vanish from every bench
+       once the divider is drawn. By hand the loop raises the unit's capacitance by 8% at
+       4.6 GHz and 15% at 6.1 GHz, about half a band step on bit 3.
+     - serious
+     - The loop's inductance sits at the level that joins the core and the divider, in
+       ``vco_analog`` and in the ``margin``, ``noise`` and ``loop`` benches, which join them
+       themselves, and in the model's Q deck. The divider's cell holds no inductor. Once the
+       divider is drawn, its layout script gives the value from the drawn loop.
+     - ``tests/test_divider_loop.py``, which fails when a netlist that joins the core and the
+       divider has no series inductance between them, and the band overlap rows
+   * - 25
+     - ``startup_margin_slow_hot_low`` (1.11 against 1.3) listed five attempts, four of them at
+       fast_hot on the circuit before the divider and the fifth the design that was kept. Its
+       bound left out the emitter's resistive load and the switch's loss, and its text argued
+       that more core current would reach the row.
+     - serious
+     - Three attempts at that crossing on this circuit, each a patched copy against the project
+       on the schematic: an eighth of D's feed gave 1.36 but left 2.6 dB of noise suppression
+       and no CCNF loop crossing at the fast-hot-low crossing, a 50 ohm Rf1 gave 1.18 and a
+       larger C1 against the emitter half gave 1.16. With the emitter's 66 ohm load and the
+       switch's 1.34 ohm the bound is 1.46 at 0.19 S, 1.73 times today's core current, about
+       17.5 mA of supply at typical. No change is taken, and the row stays out of reach.
+     - ``signoff sim signoff/vco.toml margin --corner slow_cold --at temp=85`` and the attempt
+       records of row ``startup_margin_slow_hot_low``
+   * - 26
+     - The model held one varactor table, taken at the amplitude of the code nearest 5.5 GHz,
+       and its tuning range within a band fell 4 to 9% short of the transistors', most with bit
+       3 on. At fast_hot the transistors overlapped bands 7 and 8 by 55% of a step where the
+       model gave 32%. The agreement row checked only mid tuning.
+     - serious
+     - Each band takes a tuning gain k(code), from varactor tables at each transient code's
+       amplitude and from transients at both tuning ends of codes 4, 10 and 13. The tables
+       alone closed only part of the gap, so the varactor's own curve is not the whole gain.
+     - rows ``model_tuning_range`` (3%) and ``model_tuning_ends`` (0.5%), transistors at both
+       tuning ends of codes 0, 8 and 15 at every corner
+   * - 27
+     - The varactor's start-up clamps must conduct in the start-up dip and stay off at the
+       running troughs, a window narrower than the threshold's spread.
+     - minor
+     - None. The review measured the gate's mean move by at most 13 mV at fast_hot and at
+       fast_hot with -40 C, codes 5 and 12 at three tuning voltages, and the clamps' fixed
+       capacitance cuts the range by 0.7 to 1.5%, which the band rows hold.
+     - the review's runs, not repeated here, and the band and model rows
+   * - 28
+     - The nearest-code step from 7 to 8 switches bit 3 on while the tank runs, and the
+       divider's pull-downs kick the emitters. Only dropping bit 3 was simulated.
+     - minor
+     - None. The review stepped code 7 to 8 and back while running at fast_hot with -40 C at
+       vtune 0.2 and 1.3 V: 1.466 V largest npn collector-emitter voltage, 1.306 V on an
+       sg13_lv pair, amplitude 0.97 of its value before. Keep the case when the tank is drawn.
+     - the review's runs, not repeated here

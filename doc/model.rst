@@ -8,10 +8,12 @@ Design
 OpenVAF (``make model``). It takes the band bits, ``vtune`` and ``en`` and drives ``div_out``, so
 that the real ``band_cal`` logic can calibrate it in ngspice through d_cosim. Its frequency is
 
-    f(code, vtune) = 1 / (2 pi sqrt(L (Cfix + Cbank(code) + Cvar(vtune))))
+    f(code, vtune) = 1 / (2 pi sqrt(L (Cfix + Cband(code) + Cmid + k(code) (Cvar(vtune) - Cmid))))
 
-with a tank capacitance for each of the 16 band codes and a varactor capacitance at vtune = 0.2, 0.3,
-..., 1.3 V, linear between points and flat outside them. The divided phase is an integrator state,
+with a band capacitance and a tuning gain k for each of the 16 band codes, and a varactor
+capacitance at vtune = 0.2, 0.3, ..., 1.3 V, linear between points and flat outside them. Cmid is
+the varactor's capacitance at 0.75 V, so a band's frequency at mid tuning does not depend on its
+gain. The divided phase is an integrator state,
 d ph / dt = 2 pi f / 16, and an amplitude state restores itself to 1 while ``en`` is high and decays
 while it is low. ``div_out`` is a square wave of ``tanh`` edges, about 50 ps, delayed by the
 prescaler's delay ``tpd`` as a rotation of the phase, from a 200 ohm source. OpenVAF compiles
@@ -46,28 +48,38 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
        0.86 nH against 0.93 nH at typical in a ``signoff sim`` run of the model bench, because
        the core's capacitance falls as the swing grows with a smaller bank, which the fit takes
        up as inductance.
-   * - Cbank(code)
+   * - Cband(code)
      - AC run of 16 bank copies at 5.5 GHz around the tank's running DC level (``model_bank``),
-       plus, at codes 8 to 15, the capacitance that bit 3 adds through the core's divider. That
+       plus, at codes 8 to 15, the capacitance that bit 3 adds through the core's divider, plus
+       the shift of the varactor's mid-tuning capacitance at the band's amplitude. The divider's
        share comes from the transient at code 12 with L and Cfix fitted. A large-signal run of
        the bank at typical on the extracted core's operating level, in a scratch deck that was
        not kept, gave the same capacitance within 0.3 fF.
    * - Cvar(vtune)
      - 12 varactor copies driven by a sine of the running amplitude at 5.5 GHz around the
        running DC level, each capacitance from the fundamental of its current
-       (``model_varactor``). A small-signal run would miss the C-V curve's averaging over the
-       swing.
+       (``model_varactor``), run once at the amplitude of each transient code. A small-signal run
+       would miss the C-V curve's averaging over the swing. The model's table is the one at the
+       amplitude of the code nearest 5.5 GHz, interpolated between runs.
+   * - k(code)
+     - The swing of the varactor table at the band's own amplitude against the model's table,
+       times a ratio taken from transients at both tuning ends of codes 4, 10 and 13. The ratio
+       of the measured gain to the table's is held for codes 0 to 7 from code 4, and runs on the
+       line through codes 10 and 13 for codes 8 to 15. The table alone left the bands' range 3
+       to 9% short at typical, most with bit 3 on, so the varactor's own curve is not the whole tuning
+       gain of a band.
    * - tpd
      - The ``model_tank`` run at code 8, traced back edge by edge from ``div_out`` through the
        converter, the four latches and the buffer to the tank.
    * - A
      - Peak differential tank amplitude of the transients, at the code nearest 5.5 GHz.
    * - Rp and QL
-     - AC run of the coil, the bank at that code and the varactor at 0.75 V (``model_q``), with
-       the core's capacitance standing in as a lossless kit capacitor so that the tank peaks
-       within 0.5% of the model's frequency. At codes 8 to 15 the divider's share is part of that
-       stand-in, so its switch's loss (a Q of 10 to 15) is left out, which by hand makes the
-       estimate 0.5 to 2 dB optimistic at those codes.
+     - AC run of the coil, the bank at that code, the varactor at 0.75 V and the core's Colpitts
+       capacitors with the switched divider on the emitters through the loop's inductance, bit 3
+       as the code has it (``model_q``). The rest of the core's capacitance stands in as a
+       lossless kit capacitor so that the tank peaks within 0.5% of the model's frequency. The
+       core's transistors and resistors are left out, since their loss and their negative
+       resistance cannot be told apart at an operating point.
    * - F
      - ``.noise`` of the analog top level at its operating point (``model_noise``), the whole tank
        noise at the model's frequency against the share of the coil, bank and varactor. It leaves
@@ -76,8 +88,12 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
      - ``.noise`` of Q1's emitter current from 100 Hz to 1 GHz, less the sense resistor's own
        noise, at the frequency below which it is twice its level at 1 MHz.
 
-The transients run at codes 0, 4, 7, 8, 12 and 15, three at a time. Each transient starts with ``en`` high from its operating point and a kick that puts the tank
-near its running amplitude, and is timed from 10 to 20 ns. In scratch runs of the analog top level
+The transients run one at a time, at codes 0, 4, 7, 8, 12 and 15 with vtune at 0.75 V, and at
+codes 0, 4, 8, 10, 13 and 15 with vtune at 0.2 and 1.3 V. Each starts with ``en`` high from its
+operating point and a kick that puts the tank near its running amplitude. The runs at 0.75 V are
+timed from 10 to 20 ns and those at the tuning ends from 8 to 14 ns. Between those windows the
+frequency of a tuning end moved by about 100 ppm, alike at both ends of a band, so a band's range
+moves by well under 0.1%. In scratch runs of the analog top level
 at typical with the extracted core, which were not kept, the frequency after an ``en`` step still
 drifted by 0.4% at 40 ns while the bias block's filters charged, but from a settled operating
 point it stayed within 0.1% of its value at 80 ns.
@@ -85,11 +101,11 @@ point it stayed within 0.1% of its value at 80 ns.
 Rows
 ----
 
-The bench prints the specification's four model rows and one of the project's own. A second
+The bench prints the specification's four model rows and three of the project's own. A second
 bench, ``model_bands`` (``python3 -m scripts.model_bench bands``), fits the same tank from the
-three fit codes alone and prints the least band overlap of that fit for the project's row
-``band_overlap_fit``. It takes about a third of the model bench's time, so the planted bank fault
-is judged on it.
+three fit codes alone, with each band's tuning gain from the varactor tables alone, and prints the
+least band overlap of that fit for the project's row ``band_overlap_fit``. It takes about a fifth
+of the model bench's time, so the planted bank fault is judged on it.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +124,12 @@ is judged on it.
        vtune at 0.75 V, codes that the fit does not use
    * - ``model.pn_1mhz_dbc``
      - Leeson estimate at 1 MHz, from the model's monitor pin at the calibrated code
+   * - ``model.tuning_range_error_pct``
+     - Largest distance of the model's tuning range, f(code, 0.2 V) - f(code, 1.3 V), from the
+       transistors' at codes 0, 8 and 15, in % of the transistors' range
+   * - ``model.tuning_end_error_pct``
+     - Largest distance of the model from the transistors at codes 0, 8 and 15 with vtune at 0.2
+       and 1.3 V
    * - ``model.pn_total_1mhz_dbc``
      - The project's own row, the Leeson estimate plus the varactor bias network's FM term from
        the ``varactor_noise`` deck at the same corner, as uncorrelated powers

@@ -1,9 +1,4 @@
-"""Divider loop inductance tests
-
-The core's emitters reach the switched divider through the loop's series inductance. A drawn cell
-loses its wire loads and a capacitance-only extraction cannot see inductance, so the inductance
-must sit in every netlist that joins the two, outside both cells.
-"""
+"""Divider loop inductance tests"""
 import glob
 import os
 
@@ -45,6 +40,8 @@ def test_core_ports_are_where_the_test_looks():
 
 
 def test_every_joining_netlist_has_the_loop_inductance():
+    """A drawn cell loses its wire loads and Magic extracts no inductance, so the loop's series
+    inductance must sit in every netlist that joins the core and the divider, outside both."""
     scopes = joined_scopes()
     names = {(path, name) for path, name, _lines in scopes}
     print(f"divider loop: {len(scopes)} netlists join the core and the divider")

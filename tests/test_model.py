@@ -1,9 +1,4 @@
-"""VCO model and calibration reader tests
-
-Compiles model/vco.va with OpenVAF into the test's own folder and runs short ngspice decks on
-it, then checks the Python copy of its equations and the calibration run's reader. Run with
-pytest from the project's root. A missing openvaf or ngspice fails the tests.
-"""
+"""VCO model and calibration reader tests"""
 import math
 import os
 import shutil

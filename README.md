@@ -175,7 +175,7 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical (start-up, first search step, supply current with the code held) in about 6 minutes, reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
+| `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical with the core extracted and every other block as a schematic (start-up, first search step, supply current with the code held), about 10 minutes on an idle machine, reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
 | `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
 More targets run parts of the job alone, or work that CI leaves out:
@@ -223,11 +223,11 @@ with ngspice's blank line after the last point, which the benches do not write.
 | bias | the bias block into copies of its loads, enabled and disabled | under 5 s |
 | bank | sixteen copies of the bank at 5.5 GHz, one a code, and the divider off and on | under 5 s |
 | varactor | copies of the varactor at 5.5 GHz, vtune 0.2 to 1.3 V in 0.05 V steps | under 5 s |
-| varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz | under 10 s |
+| varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz, and its densities from 10 kHz to 10 MHz for the datasheet's curve | under 10 s |
 | varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
 | logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
-| model | six transients of the analog top level, one at a time, bank, varactor, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 7 min a corner with three at a time |
-| model_bands | the model's tank fitted from the three fit codes alone, and its least band overlap, the short bench of the bank fault | 3 min a corner with three at a time |
+| model | eighteen transients of the analog top level, one at a time (six codes at vtune 0.75 V, and six at both tuning ends), bank, varactor at each code's amplitude, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | MODEL_TIME |
+| model_bands | the model's tank fitted from the three fit codes alone, and its least band overlap, the short bench of the bank fault | BANDS_TIME |
 | flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 8 min, once |
 
 Each time is the wall time of one run in the CI run named under Results, taken from its run
