@@ -12,8 +12,8 @@ CORNER = "typical"
 CONFIG = "signoff/vco.toml"
 PENDING = "signoff/pending"
 OUT = "build/signoff/sim"
-# wall time of `make sim` on an idle machine, measured on a fresh clone
-MINUTES = 10
+# wall time of `make sim`, measured on a fresh clone while other runs shared the machine
+MINUTES = 13
 REPORT_EVERY = 30
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*:?\s*(.*)$")

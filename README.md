@@ -175,7 +175,7 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical with the core extracted and every other block as a schematic (start-up, first search step, supply current with the code held), about 10 minutes on an idle machine, reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
+| `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical with the core extracted and every other block as a schematic (start-up, first search step, supply current with the code held), about 13 minutes (13.0 on a fresh clone of commit e2b652b with an empty HOME while other simulations shared the machine), reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
 | `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
 More targets run parts of the job alone, or work that CI leaves out:
