@@ -4,7 +4,7 @@ PYTHON ?= python3
 CIRCUITS := $(wildcard circuits/*.sp)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff saves crossings sense-run clean
+.PHONY: all sim test pytest signoff saves crossings datasheet-runs sense-run clean
 
 all: logic saves model
 
@@ -27,6 +27,10 @@ sim: all
 # crossings outside CI, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) -m scripts.crossings
+
+# PLL figures of the datasheet outside CI, at typical
+datasheet-runs: all
+	$(PYTHON) -m scripts.datasheet_runs
 
 # band bench at slow_cold with the drawn sense-path resistance added to the schematic
 sense-run: all
