@@ -11,6 +11,9 @@ RAW = "settle.raw"
 WINDOW_CYCLES = 8
 TOLERANCE = 1e-3
 FINAL_STRETCH = 200e-9
+# The varactor's bias nodes recover over microseconds after an en-low start, so the final stretch
+# must drift by no more than a fiftieth of the band, or its mean sits well short of the final value.
+FLAT = 0.02 * TOLERANCE
 REFERENCE_PERIOD = 25e-9
 WAIT_CYCLES = 32
 
@@ -61,18 +64,18 @@ def final_value(times, frequencies, final_start, flat=0.1 * TOLERANCE):
     return final, drift
 
 
-def settling(times, frequencies, start, final_start, tolerance=TOLERANCE):
+def settling(times, frequencies, start, final_start, tolerance=TOLERANCE, flat=FLAT):
     """Settling of a frequency record into a band around its final value.
 
     The final value is the mean over the stretch from final_start to the record's end. Returns
     the time from start until the frequency last enters the band for good, the final value, and
     the drift between the stretch's two halves as a share of the final value. A record that
-    leaves the band inside the final stretch, or whose halves differ by more than a tenth of the
-    band, has not settled, and fails.
+    leaves the band inside the final stretch, or whose halves differ by more than flat, has not
+    settled, and fails.
     """
     if not tolerance > 0:
         raise MeasureError("the band must be wider than zero")
-    final, drift = final_value(times, frequencies, final_start, 0.1 * tolerance)
+    final, drift = final_value(times, frequencies, final_start, flat)
     times = np.asarray(times, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if not start < final_start:
@@ -85,6 +88,32 @@ def settling(times, frequencies, start, final_start, tolerance=TOLERANCE):
         return float(times[after][0] - start), final, drift
     last = outside.nonzero()[0][-1]
     return float(times[last + 1] - start), final, drift
+
+
+def entry_time(times, frequencies, start, reference, tolerance=TOLERANCE):
+    """Time from start until a frequency record last enters a band around a given reference.
+
+    A record that ends outside the band has not entered it, and fails.
+    """
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if times.ndim != 1 or times.shape != frequencies.shape or times.size < 2:
+        raise MeasureError("times and frequencies must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("the frequency record holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the frequency record's times do not rise")
+    if not (np.isfinite(reference) and reference > 0 and tolerance > 0):
+        raise MeasureError("the reference and the band must be positive")
+    after = times >= start
+    if not after.any():
+        raise MeasureError("no window ends after start")
+    outside = after & (np.abs(frequencies / reference - 1.0) > tolerance)
+    if outside[-1]:
+        raise MeasureError("the record ends outside the band around the reference")
+    if not outside.any():
+        return float(times[after][0] - start)
+    return float(times[outside.nonzero()[0][-1] + 1] - start)
 
 
 def least_wait_cycles(settle, period=REFERENCE_PERIOD):

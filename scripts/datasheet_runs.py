@@ -1,10 +1,21 @@
-"""Datasheet runs: pushing, drift and settling at the calibrated code"""
+"""Datasheet runs: pushing, drift and settling at the calibrated code
+
+Runs the benches through signoff sim on the datasheet configuration, or with --report reads the
+logs of the last run again, and prints each figure with its run.
+"""
+import glob
 import os
 import re
 import subprocess
 import sys
 import threading
 import time
+
+import numpy as np
+
+from measure import MeasureError, settle as settle_measure, wave
+from measure.bench import differential, load
+from measure.raw import vector
 
 CONFIG = "datasheet/vco.toml"
 OUT = "build/datasheet"
@@ -56,6 +67,75 @@ def figures(lines, bench):
             values[key] = float(value)
         found[tuple(sorted(settings.items()))] = values
     return found
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def folder_settings(name, corner=CORNER):
+    """A run folder's settings from its name, such as typical_temp_-40.0."""
+    if name != corner and not name.startswith(corner + "_"):
+        raise ValueError(f"the run folder {name} is not at {corner}")
+    words = name[len(corner):].strip("_").split("_") if name != corner else []
+    if len(words) % 2:
+        raise ValueError(f"cannot read the settings of the run folder {name}")
+    settings = {"corner": corner}
+    for key, value in zip(words[::2], words[1::2]):
+        settings[key] = float(value)
+    return tuple(sorted(settings.items()))
+
+
+def precise(found, folders):
+    """The printed figures at full precision from each run's post log.
+
+    signoff prints figures to five digits, too few for a pushing figure, so each figure is taken
+    from the run folder's post log, where the bench printed six, and must agree with signoff's.
+    """
+    result = {}
+    for folder in folders:
+        key = folder_settings(os.path.basename(folder.rstrip("/")))
+        if key not in found:
+            raise ValueError(f"signoff printed no figures for the run in {folder}")
+        path = os.path.join(folder, "post.log")
+        try:
+            lines = open(path).read().splitlines()
+        except OSError as error:
+            raise ValueError(f"cannot read {path}: {error}") from error
+        values = {}
+        for line in lines:
+            match = FIGURE.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        for name, printed in found[key].items():
+            if name not in values:
+                raise ValueError(f"{path} holds no {name}")
+            if abs(values[name] - printed) > 1e-4 * abs(printed) + 1e-9:
+                raise ValueError(f"{name} is {values[name]} in {path} but {printed} in signoff's output")
+        result[key] = values
+    if set(result) != set(found):
+        raise ValueError("a run that signoff printed has no run folder")
+    return result
+
+
+def run_figures(name, results):
+    bench = RUNS[name][0]
+    found = figures(results[name][1], bench)
+    return precise(found, sorted(glob.glob(os.path.join(OUT, name, "spec", bench, "*"))))
+
+
+def settle_against(raw_folder, reference_ghz, tolerance=settle_measure.TOLERANCE):
+    """Settling of the settle run against a reference frequency, with the run's last frequency."""
+    plot = load(raw_folder, settle_measure.RAW)
+    t = plot["time"]
+    en = np.real(vector(plot, "en"))
+    rises = wave.crossings(t, en, 0.5 * float(np.max(en)), rising=True)
+    if rises.size == 0:
+        raise MeasureError("en never rises")
+    times, frequencies = settle_measure.windowed_frequency(
+        t, differential(plot, "x1.tp", "x1.tn"))
+    entry = settle_measure.entry_time(times, frequencies, rises[0], reference_ghz * 1e9, tolerance)
+    last = float(frequencies[times >= t[-1] - 50e-9].mean()) / 1e9
+    return entry, last
 
 
 def pick(found, figure, **settings):
@@ -154,7 +234,7 @@ def main():
             print(f"datasheet: {error}")
             return 1
     else:
-        print("datasheet: six ngspice runs, at most three at once, about an hour", flush=True)
+        print("datasheet: six ngspice runs, at most three at once, about 40 minutes", flush=True)
         results = run_all()
     failed = False
     for name in RUNS:
@@ -167,31 +247,51 @@ def main():
             failed = True
     if failed:
         return 1
+    problems = []
     try:
-        drift = figures(results["drift"][1], "pll_tank")
-        push = figures(results["pushing"][1], "pll_tank")
-        settle = figures(results["settle"][1], "settle")
+        drift = run_figures("drift", results)
         f = {temp: pick(drift, "f_ghz", temp=temp) for temp in (-40.0, 27.0, 85.0)}
+        flat = max(abs(pick(drift, "final_drift_ppm", temp=temp)) for temp in f)
+        print(f"datasheet: drift {drift_ppm_per_k(f[-40.0], f[27.0], f[85.0]):.2f} ppm/K, "
+              f"{f[-40.0]:.5f}, {f[27.0]:.5f} and {f[85.0]:.5f} GHz at -40, 27 and 85 C, last "
+              f"100 ns flat to {flat:.0f} ppm (drift, {results['drift'][2]:.0f} min)")
+    except ValueError as error:
+        problems.append(f"drift: {error}")
+        f = None
+    try:
+        push = run_figures("pushing", results)
         f_low = pick(push, "f_ghz", vdd=1.425)
         f_high = pick(push, "f_ghz", vdd=1.575)
-        settle_ns = pick(settle, "settle_ns")
-        least = pick(settle, "least_wait_cycles")
-        final = pick(settle, "f_final_ghz")
-        flat = pick(settle, "final_drift_ppm")
+        flat = max(abs(pick(push, "final_drift_ppm", vdd=vdd)) for vdd in (1.425, 1.575))
+        print(f"datasheet: pushing {pushing_mhz_per_v(f_low, f_high, 1.425, 1.575):.1f} MHz/V, "
+              f"{f_low:.5f} GHz at 1.425 V and {f_high:.5f} GHz at 1.575 V, last 100 ns flat to "
+              f"{flat:.0f} ppm (pushing, {results['pushing'][2]:.0f} min)")
     except ValueError as error:
-        print(f"datasheet: a figure is missing or garbled: {error}")
-        return 1
-    print(f"datasheet: pushing {pushing_mhz_per_v(f_low, f_high, 1.425, 1.575):.1f} MHz/V, "
-          f"{f_low:.5f} GHz at 1.425 V and {f_high:.5f} GHz at 1.575 V "
-          f"(pushing, {results['pushing'][2]:.0f} min)")
-    print(f"datasheet: drift {drift_ppm_per_k(f[-40.0], f[27.0], f[85.0]):.1f} ppm/K, "
-          f"{f[-40.0]:.5f}, {f[27.0]:.5f} and {f[85.0]:.5f} GHz at -40, 27 and 85 C "
-          f"(drift, {results['drift'][2]:.0f} min)")
-    print(f"datasheet: settling to 0.1% {settle_ns:.0f} ns after en, final {final:.5f} GHz "
-          f"drifting {flat:+.0f} ppm over the final stretch; wait_cycles 32 leaves "
-          f"{WAIT_NS - settle_ns:.0f} ns, at least {least:.0f} cycles cover it "
-          f"(settle, {results['settle'][2]:.0f} min)")
-    return 0
+        problems.append(f"pushing: {error}")
+    try:
+        own = run_figures("settle", results)
+        print(f"datasheet: settling to 0.1% of the run's own last 200 ns "
+              f"{pick(own, 'settle_ns'):.0f} ns after en, that stretch drifting "
+              f"{pick(own, 'final_drift_ppm'):+.0f} ppm between its halves (settle, "
+              f"{results['settle'][2]:.0f} min)")
+    except ValueError as error:
+        problems.append(f"settle: {error}")
+    # The en-high start of the drift run at 27 C sets the reference, since the settle run's own
+    # last stretch may still drift.
+    if f is not None:
+        try:
+            entry, last = settle_against(os.path.join(OUT, "settle", "spec", "settle", CORNER),
+                                         f[27.0])
+            least = settle_measure.least_wait_cycles(entry)
+            print(f"datasheet: settling to 0.1% of {f[27.0]:.5f} GHz, the running frequency at "
+                  f"27 C, {entry * 1e9:.0f} ns after en, the settle run ending at {last:.5f} GHz; "
+                  f"wait_cycles 32 leaves {WAIT_NS - entry * 1e9:.0f} ns, at least {least} cycles "
+                  "cover it")
+        except (MeasureError, ValueError) as error:
+            problems.append(f"settling against the running frequency: {error}")
+    for problem in problems:
+        print(f"datasheet: a figure is missing or garbled: {problem}")
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

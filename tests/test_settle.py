@@ -89,8 +89,10 @@ def test_settling_from_the_first_window_when_never_outside():
 def test_drift_has_the_sign_of_the_trend():
     times = np.arange(1.0, 301.0) * 1e-9
     rising = 5.5e9 * (1.0 + 1e-6 * np.arange(times.size))
-    _time, _final, drift_up = settle.settling(times, rising, 0.0, 200e-9)
-    _time, _final, drift_down = settle.settling(times, rising[::-1], 0.0, 200e-9)
+    _time, _final, drift_up = settle.settling(times, rising, 0.0, 200e-9, flat=1e-4)
+    _time, _final, drift_down = settle.settling(times, rising[::-1], 0.0, 200e-9, flat=1e-4)
+    with pytest.raises(MeasureError):
+        settle.settling(times, rising, 0.0, 200e-9)
     assert drift_up > 0 > drift_down
     assert drift_up == pytest.approx(50e-6, rel=0.05)
 
@@ -140,3 +142,30 @@ def test_measure_fails_on_a_garbled_raw_file(tmp_path):
     (tmp_path / settle.RAW).write_bytes(b"Title: settle\nNo. Variables: 3\ngarbage\n")
     with pytest.raises(MeasureError):
         settle.measure(str(tmp_path))
+
+
+def test_entry_time_against_a_reference_above_the_record():
+    # the record creeps up to 5.5 GHz; against 5.5 GHz it enters the 0.1% band at 50 ns
+    times = np.arange(1.0, 101.0) * 1e-9
+    frequencies = 5.5e9 * (1.0 - 2e-3 + 2e-5 * np.arange(1.0, 101.0))
+    assert settle.entry_time(times, frequencies, 0.0, 5.5e9) == pytest.approx(51e-9)
+    assert settle.entry_time(times, frequencies, 0.0, 5.5e9, tolerance=2e-3) == pytest.approx(1e-9)
+
+
+def test_entry_time_is_the_same_from_above_and_below():
+    times = np.arange(1.0, 101.0) * 1e-9
+    rising = 5.5e9 * (1.0 - 2e-3 + 2e-5 * np.arange(1.0, 101.0))
+    falling = 5.5e9 * (1.0 + 2e-3 - 2e-5 * np.arange(1.0, 101.0))
+    assert settle.entry_time(times, rising, 0.0, 5.5e9) == pytest.approx(
+        settle.entry_time(times, falling, 0.0, 5.5e9))
+
+
+def test_entry_time_fails_when_the_record_ends_outside():
+    times = np.arange(1.0, 101.0) * 1e-9
+    frequencies = np.full(times.size, 5.5e9)
+    with pytest.raises(MeasureError):
+        settle.entry_time(times, frequencies, 0.0, 5.6e9)
+    with pytest.raises(MeasureError):
+        settle.entry_time(times, frequencies, 0.0, float("nan"))
+    with pytest.raises(MeasureError):
+        settle.entry_time(times, frequencies[:-1], 0.0, 5.5e9)
