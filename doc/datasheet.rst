@@ -167,6 +167,79 @@ term is the project's own row and the figure to use in a budget. Both are estima
 periodic noise analysis, the noise factor comes from the linearised circuit at rest and leaves
 out the core's switching, and a large-signal noise factor of 10 dB would cost 3 to 5 dB.
 
+PLL figures
+-----------
+
+These are the figures that you need first when you close a PLL around the VCO. All come from one
+run of ``make datasheet-runs`` (``python3 -m scripts.datasheet_runs``) at commit a99f8ca, which runs
+``signoff sim`` on ``datasheet/vco.toml``. That configuration includes the sign-off configuration,
+so the core runs as extracted from ``build/gds/core.gds`` and every other block is a schematic
+with estimated wire loads. The process is typical, the band code is 5 and vtune is 0.75 V,
+and each run is a transistor run of the analog top level with the code driven through the
+logic's output cells. Code 5 is the calibrated code at typical, since the ``model`` bench of the
+same revision (``signoff sim signoff/vco.toml model --corner typical``) ends its calibration on
+code 5 at 5.524 GHz (model), and the transistor run at 27 C puts code 5 at 5.531 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Conditions
+     - Run and wall time
+   * - Pushing by avdd
+     - 73.4 MHz/V
+     - 5.52498 GHz at 1.425 V and 5.53599 GHz at 1.575 V, dvdd 1.2 V, 27 C
+     - ``pll_tank``, ``--at vdd=1.425,1.575``, 11 min for both on two cores
+   * - Drift of the calibrated band, (f(85) - f(-40)) / (f(27) x 125 K)
+     - +8.4 ppm/K
+     - 5.52314, 5.53077 and 5.52897 GHz at -40, 27 and 85 C, 1.5 V
+     - ``pll_tank``, ``--at temp=-40,27,85``, 21 min for the three on two cores
+   * - Settling to 0.1 % of the running frequency after en rises
+     - 839 ns
+     - from en low, against 5.53077 GHz, the running frequency at 27 C
+     - ``settle`` and the 27 C run of ``pll_tank``, 37 min on one core
+   * - Margin that ``wait_cycles`` = 32 leaves (800 ns)
+     - -39 ns
+     - as above
+     - as above
+   * - Least ``wait_cycles`` that covers the settling
+     - 34 (850 ns)
+     - 40 MHz reference
+     - as above
+
+Each command is ``signoff sim datasheet/vco.toml BENCH --corner typical --samples 0`` with the
+settings named in the table. The run folders are under ``build/datasheet``.
+
+The ``pll_tank`` bench holds ``en`` high from the operating point on and kicks the tank by about
+0.4 V, runs 300 ns and takes the mean frequency of the last 100 ns. The two halves of that
+stretch differ by 7 to 14 ppm in four runs and by 42 ppm at 27 C and 1.5 V, where the 10 ns means
+scatter by up to 45 ppm. The frequency does not vary monotonically with temperature. It rises by
+0.14 % from -40 to 27 C and falls by 0.03 % from 27 to 85 C, so the drift figure is a chord
+of a curve whose slope is about +21 ppm/K below 27 C and -6 ppm/K above. The pushing of 73 MHz/V is 1.3 % of the carrier
+per volt, so 10 mV of avdd ripple moves the carrier by about 0.7 MHz.
+
+The ``settle`` bench starts from ``en`` low and raises it at 2 ns through the 100 ohm source of the
+whole-circuit benches, with a seeded kT/C kick, and runs 1 us. Its post script times the frequency
+over a sliding window of eight cycles, stamped at the window's end. Against the mean of its own
+last 200 ns it settles within 0.1 % in 221 ns, but that stretch is not flat: its halves differ by
+75 ppm, and the run ends at 5.52579 GHz, still rising by about 40 ppm every 50 ns. The varactor's
+first gate bias, which the ``en`` step pulls down, still sits at 141 mV over the last 200 ns
+against 199 mV before ``en``. It is the likely slow state, since its follower can only source
+current into its 8 pF. The settling time in the table is therefore
+taken against the running frequency of the ``pll_tank`` run at the same corner and temperature,
+which starts with those nodes at their operating point, and the window noise of about 40 ppm
+makes it uncertain by some tens of ns. The post script now refuses a final stretch whose halves
+differ by more than 20 ppm, so the settle bench's own figure would fail at this length. The bench
+was not run again after that change. The settling stays open in the pending list until a run of
+several microseconds sets the final value.
+
+The default ``wait_cycles`` of 32 does not cover the settling on its own. The first count window
+opens only after the two-stage synchroniser, the 32 wait cycles and the 8 ``settle_cycles``, about
+42 reference cycles or 1.05 us after ``en``, when the frequency lies within 0.1 % of its running
+value, but it still lies up to 0.09 % below that value while the 6.4 us window counts. If you
+lower ``settle_cycles``, keep ``wait_cycles`` at 34 or more.
+
 Logic
 -----
 

@@ -183,6 +183,7 @@ More targets run parts of the job alone, or work that CI leaves out:
 | Command | What it does |
 |---|---|
 | `make crossings` | runs each block's benches at the five crossing corners, one crossing a core at its own supply and temperature, about 35 minutes on 5 cores, and writes `doc/crossings_table.rst` |
+| `make datasheet-runs` | runs the datasheet's PLL figures outside CI through `signoff sim` on `datasheet/vco.toml` (pushing, drift and settling at typical and the calibrated code, core extracted), about 40 minutes on 3 cores, and prints each figure with its run |
 | `make sense-run` | adds the drawn sense-wire resistance to a copy of the core's schematic and runs the `band` bench at slow_cold on the copy and on the project |
 | `make layout-png`, `make layout-sense` | draw the core's picture, and print the sense wires' resistance from the drawn geometry |
 | `make model` | compiles `model/vco.va` into `build/model/vco.osdi` |
