@@ -28,9 +28,10 @@ Rb3 b3_src b3 100
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 
 * large kick across the tank, about 0.4 V
-* It puts the tank near its running amplitude at once, and the frequency settles within 0.1% by
-* 10 ns. The model script times the runs at 0.75 V from 10 to 20 ns and traces the divider's delay
-* in the code 8 run.
+* It puts the tank near its running amplitude at once. The frequency still rises slowly after 10 ns,
+* by 0.12% up to 119 ns at code 8 and typical in a 300 ns run of the pll_tank bench, so the runs
+* read about 0.1% low. The model script times the runs at 0.75 V from 10 to 20 ns and traces the
+* divider's delay in the code 8 run.
 Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 
 .save v(x1.tp) v(x1.tn) v(lo_p) v(lo_n) v(div_out)

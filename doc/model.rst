@@ -93,7 +93,10 @@ codes 0, 4, 8, 10, 13 and 15 with vtune at 0.2 and 1.3 V. Each starts with ``en`
 operating point and a kick that puts the tank near its running amplitude. The runs at 0.75 V are
 timed from 10 to 20 ns and those at the tuning ends from 8 to 14 ns. Between those windows the
 frequency of a tuning end moved by about 100 ppm, alike at both ends of a band, so a band's range
-moves by well under 0.1%. In scratch runs of the analog top level
+moves by well under 0.1%. A 300 ns run of the datasheet's ``pll_tank`` bench at code 8 and typical,
+started the same way, rose by 0.12% from 10 to 119 ns, so the transients, and the model fitted to
+them, read about 0.1% below the frequency that the tank reaches after some microseconds. The
+calibration error row holds that within its 1%. In scratch runs of the analog top level
 at typical with the extracted core, which were not kept, the frequency after an ``en`` step still
 drifted by 0.4% at 40 ns while the bias block's filters charged, but from a settled operating
 point it stayed within 0.1% of its value at 80 ns.
