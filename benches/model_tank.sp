@@ -30,7 +30,7 @@ X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 * large kick across the tank, about 0.4 V
 * It puts the tank near its running amplitude at once. The frequency still rises slowly after 10 ns,
 * by 0.12% up to 119 ns at code 8 and typical in a 300 ns run of the pll_tank bench, so the runs
-* read about 0.1% low. The model script times the runs at 0.75 V from 10 to 20 ns and traces the
+* read about 0.1% low. The model script times the runs at 0.75 V from 10 to 16 ns and traces the
 * divider's delay in the code 8 run.
 Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 
@@ -39,7 +39,7 @@ Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 .save v(x1.xpre.s3p) v(x1.xpre.s3n) v(x1.pp) v(x1.pn)
 
 .control
-tran 2p 20n 0 4p
+tran 2p 16n 0 4p
 write model_tank.raw
 .endc
 .end

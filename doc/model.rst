@@ -91,9 +91,9 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
 The transients run one at a time, at codes 0, 4, 7, 8, 12 and 15 with vtune at 0.75 V, and at
 codes 0, 4, 8, 10, 13 and 15 with vtune at 0.2 and 1.3 V. Each starts with ``en`` high from its
 operating point and a kick that puts the tank near its running amplitude. The runs at 0.75 V are
-timed from 10 to 20 ns and those at the tuning ends from 8 to 14 ns. Between those windows the
-frequency of a tuning end moved by about 100 ppm, alike at both ends of a band, so a band's range
-moves by well under 0.1%. A 300 ns run of the datasheet's ``pll_tank`` bench at code 8 and typical,
+timed from 10 to 16 ns and those at the tuning ends from 6 to 10 ns. Against a window from 10 to
+20 ns, the frequency of a tuning end read 30 to 190 ppm lower from 6 to 10 ns, within 45 ppm alike
+at both ends of a band, so a band's range moves by about 0.1%. A 300 ns run of the datasheet's ``pll_tank`` bench at code 8 and typical,
 started the same way, rose by 0.12% from 10 to 119 ns, so the transients, and the model fitted to
 them, read about 0.1% below the frequency that the tank reaches after some microseconds. The
 calibration error row holds that within its 1%. In scratch runs of the analog top level
@@ -106,7 +106,7 @@ Rows
 
 The bench prints the specification's four model rows and three of the project's own. A second
 bench, ``model_bands`` (``python3 -m scripts.model_bench bands``), fits the same tank from the
-three fit codes alone, with each band's tuning gain from the varactor tables alone, and prints the
+three fit codes alone, with one varactor table for every band, and prints the
 least band overlap of that fit for the project's row ``band_overlap_fit``. It takes about a fifth
 of the model bench's time, so the planted bank fault is judged on it.
 

@@ -24,8 +24,8 @@ END_VTUNE = (VTUNE_TABLE[0], VTUNE_TABLE[-1])
 GAIN_CODES = (4, 10, 13)
 
 # steady windows of the tank transients at mid tuning and at the tuning ends
-STEADY = (10e-9, 20e-9)
-STEADY_END = (8e-9, 14e-9)
+STEADY = (10e-9, 16e-9)
+STEADY_END = (6e-9, 10e-9)
 
 # noise runs
 OFFSET = 1e6

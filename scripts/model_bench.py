@@ -15,9 +15,10 @@ from measure.raw import read_raw, vector
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TANK_CODES = (0, 4, 7, 8, 12, 15)
-# The runs at the tuning ends stop at 14 ns. Their frequency drifts by about 100 ppm from 8 to
-# 14 ns, alike at both ends of a band, which moves a band's range by well under 0.1%.
-END_STOP = "14n"
+# The runs at the tuning ends stop at 10 ns. From 6 to 10 ns their frequency reads 30 to 190 ppm
+# below that of 10 to 20 ns, within 45 ppm alike at both ends of a band, which moves a band's
+# range by about 0.1%.
+END_STOP = "10n"
 TANK_RAW = "model_tank.raw"
 # One tank run at a time by default. The sign-off counts a command bench as one job, and three
 # runs at a time in each of the six model runs overloaded the cores until other benches timed out.
@@ -175,10 +176,10 @@ def tank_transients(env, codes=TANK_CODES, ends=()):
         spiceinit(folder, env)
         text = deck_text("model_tank", env, {"code": code, "vt": vtune})
         if abs(vtune - model.VT_MID) > 1e-9:
-            text, count = re.subn(r"^tran 2p 20n ", f"tran 2p {END_STOP} ", text,
+            text, count = re.subn(r"^tran 2p 16n ", f"tran 2p {END_STOP} ", text,
                                   flags=re.MULTILINE)
             if count != 1:
-                raise MeasureError("the tank deck has no single 'tran 2p 20n' line")
+                raise MeasureError("the tank deck has no single 'tran 2p 16n' line")
         with open(os.path.join(folder, "model_tank.sp"), "w") as out:
             out.write(text)
         runs.append((f"code {code} at {vtune:.2f} V", folder, "model_tank", [TANK_RAW]))
@@ -270,8 +271,11 @@ def varactor_table(env, vtank, amp):
     return table
 
 
-def tank_model(env, codes=TANK_CODES, ends=()):
-    """Tank transients, bank and varactor tables, and the model's tank parameters from them."""
+def tank_model(env, codes=TANK_CODES, ends=(), own_tables=True):
+    """Tank transients, bank and varactor tables, and the model's tank parameters from them.
+
+    Without own_tables every band takes the one varactor table at the reference amplitude.
+    """
     runs, at_ends, delay = tank_transients(env, codes, ends)
     vtank = float(np.mean([runs[code][2] for code in codes]))
     measured = {code: runs[code][0] for code in codes}
@@ -283,10 +287,12 @@ def tank_model(env, codes=TANK_CODES, ends=()):
     cbank = bank_table(env, vtank)
     print("model: bank " + " ".join(f"{c * 1e15:.1f}" for c in cbank) + " fF")
     amplitudes = [runs[code][1] for code in codes]
+    if not own_tables:
+        amplitudes = [interpolate_code(runs, 1, guess)]
     tables = []
-    for code, amplitude in zip(codes, amplitudes):
+    for amplitude in amplitudes:
         tables.append(varactor_table(env, vtank, amplitude))
-        print(f"model: varactor at {amplitude * 1e3:.0f} mV (code {code}) "
+        print(f"model: varactor at {amplitude * 1e3:.0f} mV "
               + " ".join(f"{c * 1e15:.1f}" for c in tables[-1]) + " fF")
     reference = model.table_at(amplitudes, tables, interpolate_code(runs, 1, guess))
     gains, middles = [], []
@@ -499,7 +505,7 @@ def run_bands():
     """The model's band overlap from the fitted codes alone, the short bench of the bank fault."""
     env = environment()
     spiceinit(env["SIGNOFF_DIR"], env)
-    tank = tank_model(env, model.FIT_CODES)
+    tank = tank_model(env, model.FIT_CODES, own_tables=False)
     frequency = lambda code, vtune: model_cal.frequency(tank["params"], code, vtune)
     overlap, below = model.overlaps(frequency)
     print(f"model: least overlap {overlap:.1f}% of a step, codes {below} and {below + 1}")

@@ -256,6 +256,7 @@ crossing rows on shorter benches, which `signoff/pending` lists.
 | `signoff/` | the sign-off configurations of the VCO and the drawn core, the locked limits and the pending list |
 | `layout/` | the core's layout script, its picture and its sense-path estimate |
 | `crossings/` | the configuration of the crossing runs outside CI |
-| `scripts/` | the main job, the model bench, the crossing runs and the patched sense run |
+| `scripts/` | the main job, the model bench, the crossing runs, the datasheet runs and the patched runs |
+| `datasheet/` | the configuration of the datasheet's PLL figure runs outside CI |
 | `tests/` | unit tests of the measurements and scripts, planted faults, and the sense-run patch in `tests/cases/` |
 | `doc/` | datasheet, design review table, design notes, plots and their generator |
