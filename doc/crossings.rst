@@ -53,7 +53,9 @@ The figures below come from ``make crossings`` on commit 0b81611 with the crossi
 commit that follows it, run on 2026-12-24. It called ``signoff sim crossings/vco.toml`` once a
 crossing, each at the crossing's own temperature and supplies and on one core, five crossings
 side by side. Part of the run shared the machine with the CI run named in the README. The core
-ran as its extracted netlist and every other block as its schematic.
+ran as its extracted netlist and every other block as its schematic. It was not run again on
+commit 3356009, whose circuits differ only in where the divider's loop inductance is written, which
+moves 5 fF of estimated wire load to the divider's side of the loop.
 
 The benches run are ``bias``, ``bank``, ``varactor``, ``varactor_noise``, ``varactor_stress``,
 ``noise``, ``loop``, ``margin``, ``prescaler``, ``band`` and ``toggle``, each once at every

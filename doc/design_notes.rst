@@ -438,6 +438,15 @@ Tuning range short with one varactor table
    codes 4, 10 and 13, held for codes 0 to 7 and on a line for codes 8 to 15, and the model's
    range meets the transistors' within 0.8% at codes 0, 8 and 15 at typical.
 
+CI over its budget after the tuning-gain runs
+   The twelve tuning-end transients took the model bench from about 7 to 13 minutes a corner,
+   and ``.ci/run`` on a clean clone of commit 93c6eeb took 35 minutes, with a spec check of 30. The
+   sign-off starts its jobs in the order of the rows, so the crossing run of the ``band`` bench at
+   fast_hot with -40 C, 11 minutes long, started 19 minutes in and ended last. The crossing rows
+   now stand ahead of the other own rows, the longest first, the model's transients stop at 16 ns
+   at mid tuning and 10 ns at the tuning ends, and the bank fault's short bench fits one varactor
+   table.
+
 Logic
 -----
 

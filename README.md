@@ -13,8 +13,9 @@ reference. The analog blocks run from 1.5 V and the logic from 1.2 V, over -40 t
 Every analog block exists as a schematic, and the core is drawn. The whole circuit oscillates,
 calibrates and divides in ngspice at all three corners, and the sign-off runs the core's rows on
 its extracted netlist. A Verilog-A model of the oscillator and prescaler (`model/vco.va`) takes its
-parameters at each corner from transistor runs of the blocks, and the real calibration logic
-calibrates it in ngspice at every corner. The logic goes through the kit's stock OpenROAD flow to
+parameters at each corner from transistor runs of the blocks, each band's frequency and tuning
+gain among them, and the real calibration logic calibrates it in ngspice at every corner. Its
+frequency at both tuning ends of codes 0, 8 and 15 is judged against the transistors. The logic goes through the kit's stock OpenROAD flow to
 a routed layout with no violation and no negative slack. What is still open stands in
 `signoff/pending` (see Results).
 
@@ -32,68 +33,61 @@ a routed layout with no violation and no negative slack. What is still open stan
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 0b81611 with
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 3356009 with
 an empty HOME, `signoff run signoff/vco.toml`, with the core's extracted netlist and every other
 block as a schematic. Figures marked model come from the Verilog-A model in the same run, with its
-parameters taken from that run's transistor benches. The schematic figures of earlier revisions
-were not rerun for this one. The sign-off's own row lines say "on the schematic" for this
-configuration, although each run folder's netlist holds the core as extracted by Magic.
-
-That run did not end green. The `startup` bench at typical and the `compare` bench stopped at the
-sign-off's 30-minute time-out, because the model benches then ran three tank transients each
-beside the eight jobs that the sign-off counts, and a crossing run shared the machine for its last
-20 minutes. Their rows were not measured in that run, and the run's spec check took 59 minutes.
-The model benches now run one transient at a time, the four long benches allow 60 minutes, and
-the out-of-reach records that the run refused as text are now files in `signoff/attempts/`. These
-changes were not run through the whole CI again. Run alone afterwards with `signoff sim` at typical on this
-revision, the `startup` bench gave t90 3.8 ns, 12.4 mA, a count error of 0.91, 1.34 V on an npn
-and 1.23 V on an own sg13_lv device, and the `compare` bench a count error of 0.09 with both
-decisions right and 3.9 counts of margin. The count error of 0.91 against 1 is the closest of
-these to its limit.
+parameters taken from that run's transistor benches. The sign-off's own row lines say "on the
+schematic" for this configuration, although each run folder's netlist holds the core as
+extracted by Magic. That run ended with SIGNOFF OPEN on `signoff/vco.toml`, whose only failing row
+is the out-of-reach start-up margin at the slow-hot-low crossing, and SIGNOFF PASS on
+`signoff/vco_core.toml`. `.ci/run` took 28.9 minutes: the spec check 25.1, the fault check
+3.6, which caught all three planted faults, and the core's configuration under a minute.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.748 | 4.531 | 5.004 | met |
 | band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.132 | 5.891 | 6.414 | met |
-| swing into the prescaler, least band edge | at least 400 mVpp | 633 | 442 | 847 | met |
-| startup, t90 after en | at most 50 ns |  |  |  | not measured in that run (time-out) |
-| supply_current, avdd and dvdd, code held | at most 15 mA |  |  |  | not measured in that run (time-out) |
-| vce_max of any npn13G2, start-up | at most 1.5 V |  |  |  | not measured in that run (time-out) |
-| function, count against tank cycles | at most 1 count |  |  |  | not measured in that run (time-out) |
-| compare_count, two single search steps | at most 1 count |  |  |  | not measured in that run (time-out) |
-| compare_decision | 1 |  |  |  | not measured in that run (time-out) |
-| noise_suppression at 10 kHz | at least 6 dB | 9.4 | 9.8 | 9.1 | met |
-| loop_margin of the CCNF loop | at least 45 deg | 106 | 104 | 106 | met |
+| swing into the prescaler, least band edge | at least 400 mVpp | 632.8 | 441.6 | 847.4 | met |
+| startup, t90 after en | at most 50 ns | 3.768 | 4.943 | 3.218 | met |
+| supply_current, avdd and dvdd, code held | at most 15 mA | 12.4 |  |  | met |
+| vce_max of any npn13G2, start-up | at most 1.5 V | 1.336 | 1.331 | 1.303 | met |
+| function, count against tank cycles | at most 1 count | 0.092 | 0.437 | 0.499 | met |
+| compare_count, two single search steps | at most 1 count | 0.092 |  |  | met |
+| compare_decision | 1 | 1 |  |  | met |
+| noise_suppression at 10 kHz | at least 6 dB | 9.445 | 9.784 | 9.085 | met |
+| loop_margin of the CCNF loop | at least 45 deg | 105.8 | 104.0 | 106.2 | met |
 | prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 |  |  | met |
 | logic_bench failures | 0 | 0 |  |  | met |
 | logic_reset unknown outputs | 0 | 0 |  |  | met |
-| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 54.3 | 65.5 | 32.0 | met |
-| calibration_error after a whole calibration (model) | at most 1 % | 0.43 | 0.46 | 0.36 | met |
-| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.09 | 0.08 | 0.15 | met |
-| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -110.0 | -110.3 | -109.7 | met |
-| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -110.0 | -110.3 | -109.7 | met |
+| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 64.8 | 72.7 | 39.9 | met |
+| calibration_error after a whole calibration (model) | at most 1 % | 0.424 | 0.460 | 0.332 | met |
+| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.106 | 0.091 | 0.150 | met |
+| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -109.9 | -110.2 | -109.6 | met |
+| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -109.9 | -110.2 | -109.6 | met (stretch) |
 | logic_setup, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.040 |  |  | met |
 | logic_hold, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.063 |  |  | met |
 | logic_route, detailed-route violations | 0 | 0 |  |  | met |
 | *own rows below* | | | | | |
-| startup_margin, small-signal, least band edge | at least 1.3 | 1.67 | 1.81 | 1.63 | met |
-| inphase_margin, greatest in-phase resonance | at most 1 | -0.80 | -0.88 | -0.71 | met |
+| startup_margin, small-signal, least band edge | at least 1.3 | 1.669 | 1.811 | 1.630 | met |
+| inphase_margin, greatest in-phase resonance | at most 1 | -0.801 | -0.880 | -0.708 | met |
 | held_reference, held core's I_E1 error | at most 1 % | 0.0015 | 0.0011 | 0.0007 | met |
-| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 4.9 | 6.5 | 3.3 | met |
-| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.30 | 1.30 | 1.31 | met |
-| lv_stress_startup, own sg13_lv devices | at most 1.32 V |  |  |  | not measured in that run (time-out) |
-| lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.30 | 1.30 | 1.31 | met |
-| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.35 | 1.36 | 1.35 | met |
-| vce_toggle, en dropped and raised | at most 1.5 V | 1.35 | 1.36 | 1.35 | met |
-| band_low_margin below 5.20 GHz | at least 1 % | 8.7 | 12.9 | 3.8 | met |
-| band_high_margin above 5.80 GHz | at least 1 % | 5.7 | 1.6 | 10.6 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 4.929 | 6.496 | 3.294 | met |
+| lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.300 | 1.300 | 1.305 | met |
+| lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.232 | 1.176 | 1.288 | met |
+| lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.301 | 1.300 | 1.305 | met |
+| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.354 | 1.360 | 1.353 | met |
+| vce_toggle, en dropped and raised | at most 1.5 V | 1.354 | 1.360 | 1.353 | met |
+| band_low_margin below 5.20 GHz | at least 1 % | 8.689 | 12.9 | 3.763 | met |
+| band_high_margin above 5.80 GHz | at least 1 % | 5.726 | 1.562 | 10.6 | met |
 | noise_mismatch, 10 samples at typical | at least 6 dB | 9.26 to 9.71 |  |  | met |
 | varactor_fm at 1 MHz | at most -115 dBc/Hz | -120.2 | -118.3 | -119.8 | met |
 | prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.010 | 0.008 | met |
 | bank_switch_q at code 15 | at least 40 | 57.1 | 49.8 | 59.7 | met |
 | bank_step, mean step at typical | at least 23.5 fF | 31.0 |  |  | met |
-| band_overlap_fit, the short fit of the bank fault (model) | at least 20 % of a step | 54.3 | 65.9 | 31.0 | met |
-| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.6 | -109.7 | -109.3 | met |
+| band_overlap_fit, the short fit of the bank fault (model) | at least 20 % of a step | 53.1 | 65.9 | 30.3 | met |
+| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.5 | -109.6 | -109.2 | met |
+| model_tuning_range, codes 0, 8 and 15 from vtune 0.2 to 1.3 V (model against extracted) | at most 3 % | 0.824 | 0.247 | 1.081 | met |
+| model_tuning_ends, codes 0, 8 and 15 at vtune 0.2 and 1.3 V (model against extracted) | at most 0.5 % | 0.124 | 0.119 | 0.082 | met |
 
 Rows at the crossings, each on the bench that shows the case, in the same run:
 
@@ -130,7 +124,8 @@ as the specification names it. The phase_noise_total row adds the varactor bias 
 from the same corner, and it is the figure to use for a link budget. The calibration at every
 corner stands in for a whole-circuit run of a whole search, which is too long for CI, and the
 `compare` bench runs one search step twice on transistors at typical, once keeping and once
-dropping bit 3.
+dropping bit 3. The rows model_tuning_range and model_tuning_ends set the model against transistor
+runs at both tuning ends of codes 0, 8 and 15, which the model's fit does not use.
 
 The plots, the block summary and the layout are in `doc/datasheet.rst`, the model in
 `doc/model.rst`, the logic's flow in `doc/flow.rst`, and the crossings outside CI in
@@ -213,10 +208,10 @@ with ngspice's blank line after the last point, which the benches do not write.
 
 | Bench | Contents | Wall time a run in CI |
 |---|---|---|
-| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | over 30 min (time-out) |
-| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 14 to 29 min |
-| toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 10 to 12 min |
-| compare | whole circuit, one search step from en low, run twice side by side with targets that keep and drop bit 3, 390 ns each | over 30 min at typical (time-out) |
+| startup | whole circuit with the logic in Icarus, en step, seeded kT/C kick, code 8 held in manual mode, 370 ns | 13 to 15 min |
+| band | analog top level, codes 0 and 15 at both tuning ends, 60 ns each, disabled and DC operating points | 7 to 12 min |
+| toggle | analog top level oscillating at codes 15 and 0, en dropped and raised again | 4.5 to 6.5 min |
+| compare | whole circuit, one search step from en low, run twice side by side with targets that keep and drop bit 3, 390 ns each | 15 min at typical |
 | noise | .noise of the CCNF core against a held copy, each fed by its own bias block, and 10 mismatch samples at typical | under 5 s |
 | loop | low-frequency CCNF loop gain at the centre tap | under 5 s |
 | margin | small-signal start-up margin at both band edges with the real bank and varactor, in-phase loop gain | under 10 s |
@@ -227,20 +222,14 @@ with ngspice's blank line after the last point, which the benches do not write.
 | varactor_noise | .noise of the varactor's gate bias on the analog top level, FM noise at 1 MHz, and its densities from 10 kHz to 10 MHz for the datasheet's curve | under 10 s |
 | varactor_stress | the varactor's transient stress at en, in the crossing runs only | 4 to 7 min in the crossing run |
 | logic | self-checking Icarus bench and reset test of `band_cal` | under 5 s |
-| model | eighteen transients of the analog top level, one at a time (six codes at vtune 0.75 V, and six at both tuning ends), bank, varactor at each code's amplitude, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | MODEL_TIME |
-| model_bands | the model's tank fitted from the three fit codes alone, and its least band overlap, the short bench of the bank fault | BANDS_TIME |
-| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 8 min, once |
+| model | eighteen transients of the analog top level, one at a time (six codes at vtune 0.75 V, and six at both tuning ends), bank, varactor at each code's amplitude, Q and noise runs, the `varactor_noise` deck, and a whole calibration of the logic against the Verilog-A model | 10 to 11 min a corner |
+| model_bands | the model's tank fitted from the three fit codes alone, and its least band overlap, the short bench of the bank fault | under 2 min a corner |
+| flow | `band_cal` through the stock OpenROAD flow, then timing at the slow and fast Liberty corners and power at typical, on two cores | 4 min, once |
 
 Each time is the wall time of one run in the CI run named under Results, taken from its run
-folders. In that run the model benches ran three tank transients each beside the sign-off's eight
-jobs, about 20 processes on eight cores, so every run took two to three times as long as in the
-run of commit 8699420 before it. The spec check took 59 minutes and the `startup` and `compare`
-benches hit the 30-minute time-out, so `.ci/run` failed after 64 minutes. Its fault check caught
-all three planted faults in 5 minutes, the bank fault on the `model_bands` bench. The core's
-configuration did not run, since `make signoff` stops at the first failure. The model benches now run one transient
-at a time, which keeps the load at about nine processes, and the long benches allow 60 minutes.
-A CI run of the specification's aim of 30 minutes needs the load back at eight processes and the
-crossing rows on shorter benches, which `signoff/pending` lists.
+folders, with the sign-off's eight jobs on eight cores. The sign-off starts its jobs in the order
+of the rows, so the crossing rows of the `band` and `toggle` benches, the longest of the project's
+own, stand first among them.
 
 ## Files
 
