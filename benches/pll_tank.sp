@@ -1,8 +1,4 @@
 Running frequency at one band code
-* The analog top level at one band code with vtune held, en high from the operating point and a
-* kick of about 0.4 V across the tank, so that the run starts near its running state. The code is
-* driven through the logic's own output cells. The post script times the tank over the run's
-* last stretch and checks that the stretch is flat.
 .include circuits/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -33,6 +29,8 @@ XD3 b3 b3_in dvdd 0 sg13g2_buf_1
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 
 * large kick across the tank, about 0.4 V
+* With en high from the operating point, the run starts near its running state. The post script
+* times the tank over the run's last stretch and checks that the stretch is flat.
 Ikick x1.tn x1.tp pwl(0 0 1n 0 1.005n 10m 1.045n 10m 1.05n 0)
 
 .save v(x1.tp) v(x1.tn)

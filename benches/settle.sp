@@ -1,8 +1,4 @@
 Frequency settling after en rises
-* The analog top level from en low at one band code with vtune held, the code driven through the
-* logic's own output cells. en rises through its source resistance at ten. The post script times
-* the tank's frequency over a sliding window of whole cycles and finds the last time it leaves
-* the band around its final value.
 .include circuits/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -33,6 +29,9 @@ XD3 b3 b3_in dvdd 0 sg13g2_buf_1
 X1 avdd dvdd 0 en vtune b0 b1 b2 b3 lo_p lo_n div_out vco_analog
 
 * start-up kick across the tank
+* en rises through its source resistance at ten. The post script times the tank's frequency over
+* a sliding window of whole cycles and finds the last time it leaves the band around its final
+* value.
 Ikick x1.tn x1.tp pwl(0 0 {ten + 0.5n} 0 {ten + 0.505n} {ikick} {ten + 0.515n} {ikick} {ten + 0.52n} 0)
 
 .save v(x1.tp) v(x1.tn) v(en) v(x1.xvar.vb1) v(x1.xvar.vb2) v(x1.xvar.vb3)

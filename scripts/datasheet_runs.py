@@ -1,8 +1,4 @@
-"""Datasheet runs: pushing, drift and settling at the calibrated code
-
-Runs the benches through signoff sim on the datasheet configuration, or with --report reads the
-logs of the last run again, and prints each figure with its run.
-"""
+"""Datasheet runs"""
 import glob
 import os
 import re
@@ -220,6 +216,12 @@ def read_logs():
 
 
 def main():
+    """Pushing, drift and settling at the calibrated code through signoff sim on the datasheet
+    configuration, or with --report from the logs of the last run, each figure with its run."""
+    unknown = [word for word in sys.argv[1:] if word != "--report"]
+    if unknown:
+        print(f"datasheet: unknown arguments {' '.join(unknown)}; give none or --report")
+        return 2
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
