@@ -146,7 +146,7 @@ def test_the_bench_prepares_a_run_folder(tmp_path, monkeypatch):
     from scripts import compare_bench
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if not os.path.isfile(os.path.join(root, compare_bench.LOGIC)):
-        pytest.skip("the logic is not built")
+        pytest.fail("the logic is not built; run make first")
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")

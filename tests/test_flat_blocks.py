@@ -42,7 +42,6 @@ def test_bank_units_per_bit_and_equal():
     assert sorted(roles) == ["cn", "cp", "mdn", "mdp", "ms", "rn", "rp"]
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not installed")
 def test_extra_unit_fault_adds_a_fourth_msb_unit(tmp_path):
     os.makedirs(tmp_path / "circuits")
     shutil.copy(os.path.join(ROOT, FLAT_BLOCKS["bank"]), tmp_path / "circuits" / "bank.sp")
