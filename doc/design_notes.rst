@@ -445,7 +445,9 @@ CI over its budget after the tuning-gain runs
    fast_hot with -40 C, 11 minutes long, started 19 minutes in and ended last. The crossing rows
    now stand ahead of the other own rows, the longest first, the model's transients stop at 16 ns
    at mid tuning and 10 ns at the tuning ends, and the bank fault's short bench fits one varactor
-   table.
+   table. A clean clone of 3356009 then took 28.9 minutes, but one of 1aa9120, with the same
+   benches, took 35.1 minutes with every job about 25% slower, so the budget still needs less
+   simulation.
 
 Logic
 -----

@@ -41,7 +41,10 @@ schematic" for this configuration, although each run folder's netlist holds the 
 extracted by Magic. That run ended with SIGNOFF OPEN on `signoff/vco.toml`, whose only failing row
 is the out-of-reach start-up margin at the slow-hot-low crossing, and SIGNOFF PASS on
 `signoff/vco_core.toml`. `.ci/run` took 28.9 minutes: the spec check 25.1, the fault check
-3.6, which caught all three planted faults, and the core's configuration under a minute.
+3.6, which caught all three planted faults, and the core's configuration under a minute. A later
+clean-clone run of commit 1aa9120, whose benches are the same, gave the same verdicts in 35.1
+minutes, with every job about 25% slower on the same machine, so the aim of 30 minutes is not
+held reliably (`signoff/pending`).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
