@@ -35,12 +35,8 @@ def windowed_frequency(t, v, cycles=WINDOW_CYCLES):
     return edges[cycles:], cycles / spans
 
 
-def final_value(times, frequencies, final_start, flat=0.1 * TOLERANCE):
-    """Mean frequency from final_start to the record's end, and the drift between its halves.
-
-    The drift is a share of the mean, positive when the frequency rises. A stretch that drifts by
-    more than flat has not settled, and fails, since its mean would be biased by the tail.
-    """
+def record(times, frequencies):
+    """A frequency record as two arrays, with rising times and finite values, or MeasureError."""
     times = np.asarray(times, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if times.ndim != 1 or times.shape != frequencies.shape or times.size < 2:
@@ -49,6 +45,16 @@ def final_value(times, frequencies, final_start, flat=0.1 * TOLERANCE):
         raise MeasureError("the frequency record holds a value that is not finite")
     if np.any(np.diff(times) <= 0):
         raise MeasureError("the frequency record's times do not rise")
+    return times, frequencies
+
+
+def final_value(times, frequencies, final_start, flat=0.1 * TOLERANCE):
+    """Mean frequency from final_start to the record's end, and the drift between its halves.
+
+    The drift is a share of the mean, positive when the frequency rises. A stretch that drifts by
+    more than flat has not settled, and fails, since its mean would be biased by the tail.
+    """
+    times, frequencies = record(times, frequencies)
     if np.any(frequencies <= 0):
         raise MeasureError("the frequency record holds a frequency that is not positive")
     if not times[0] < final_start < times[-1]:
@@ -95,14 +101,7 @@ def entry_time(times, frequencies, start, reference, tolerance=TOLERANCE):
 
     A record that ends outside the band has not entered it, and fails.
     """
-    times = np.asarray(times, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if times.ndim != 1 or times.shape != frequencies.shape or times.size < 2:
-        raise MeasureError("times and frequencies must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies))):
-        raise MeasureError("the frequency record holds a value that is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError("the frequency record's times do not rise")
+    times, frequencies = record(times, frequencies)
     if not (np.isfinite(reference) and reference > 0 and tolerance > 0):
         raise MeasureError("the reference and the band must be positive")
     after = times >= start

@@ -11,6 +11,7 @@ import numpy as np
 
 from measure import MeasureError, settle as settle_measure, wave
 from measure.bench import differential, load
+from measure.printed import read_printed
 from measure.raw import vector
 
 CONFIG = "datasheet/vco.toml"
@@ -65,9 +66,6 @@ def figures(lines, bench):
     return found
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
 def folder_settings(name, corner=CORNER):
     """A run folder's settings from its name, such as typical_temp_-40.0."""
     if name != corner and not name.startswith(corner + "_"):
@@ -94,17 +92,10 @@ def precise(found, folders):
             raise ValueError(f"signoff printed no figures for the run in {folder}")
         path = os.path.join(folder, "post.log")
         try:
-            lines = open(path).read().splitlines()
-        except OSError as error:
-            raise ValueError(f"cannot read {path}: {error}") from error
-        values = {}
-        for line in lines:
-            match = FIGURE.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+            values = read_printed(path, list(found[key]))
+        except MeasureError as error:
+            raise ValueError(str(error)) from error
         for name, printed in found[key].items():
-            if name not in values:
-                raise ValueError(f"{path} holds no {name}")
             if abs(values[name] - printed) > 1e-4 * abs(printed) + 1e-9:
                 raise ValueError(f"{name} is {values[name]} in {path} but {printed} in signoff's output")
         result[key] = values
