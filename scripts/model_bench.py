@@ -295,12 +295,13 @@ def tank_model(env, codes=TANK_CODES, ends=(), own_tables=True):
         print(f"model: varactor at {amplitude * 1e3:.0f} mV "
               + " ".join(f"{c * 1e15:.1f}" for c in tables[-1]) + " fF")
     reference = model.table_at(amplitudes, tables, interpolate_code(runs, 1, guess))
-    gains, middles = [], []
+    gains, shifts = [], []
     for code in range(16):
         table = model.table_at(amplitudes, tables, interpolate_code(runs, 1, code))
         gain, shift = model.band_tuning(table, reference)
         gains.append(gain)
-        middles.append(model.table_middle(reference) + shift)
+        shifts.append(shift)
+    middles = [model.table_middle(reference) + shift for shift in shifts]
     print("model: table tuning gains " + " ".join(f"{gain:.3f}" for gain in gains))
 
     # inductance and fixed capacitance through codes 4 and 7, the divider's share through 12
@@ -328,7 +329,6 @@ def tank_model(env, codes=TANK_CODES, ends=(), own_tables=True):
             f"code {code} {ratio:.3f}" for code, ratio in sorted(ratios.items())))
         gains = model.band_gains(gains, ratios)
         print("model: band tuning gains " + " ".join(f"{gain:.3f}" for gain in gains))
-    shifts = [middle - model.table_middle(reference) for middle in middles]
     band = [value + shift for value, shift in zip(model.with_divider(cbank, cdiv), shifts)]
     params = parameters(inductance, cfix, band, reference, gains)
     return {"runs": runs, "ends": at_ends, "delay": delay, "vtank": vtank, "cbank": cbank,
