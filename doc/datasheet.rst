@@ -301,7 +301,9 @@ The small-signal start-up margin at code 15 is 1.11 at the slow-hot-low crossing
 transistors, wcs passives, 85 C and 1.425 V) against the project's 1.3, although code 15 starts
 there and swings 555 mVpp in the ``band`` bench. With the emitter's 66 ohm load and the divider
 switch's loss, the Colpitts bound there is 1.46 at 1.73 times today's core current, which would
-take the supply current at typical to about 17.5 mA. More core current from D's feed reaches 1.3
+take the supply current at typical to about 17.5 mA. The bound comes by hand from the ``margin``,
+``noise`` and ``bank`` benches at that crossing on the extracted core, and the attempts ran on the
+schematic, as their records in ``signoff/attempts/`` say. More core current from D's feed reaches 1.3
 but costs the noise suppression and the CCNF loop's crossing at the fast-hot-low crossing, so the
 row stands out of reach with three recorded attempts. The core's current, and so its swing,
 nearly doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit

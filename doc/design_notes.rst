@@ -438,6 +438,22 @@ Tuning range short with one varactor table
    codes 4, 10 and 13, held for codes 0 to 7 and on a line for codes 8 to 15, and the model's
    range meets the transistors' within 0.8% at codes 0, 8 and 15 at typical.
 
+Q deck with no room for its stand-in at fast_hot
+   With the core's C1, Cf and the switched divider in the ``model_q`` deck, the first stand-in
+   came out at -11 fF at fast_hot with code 8 (``model`` bench, extracted core), because the
+   passive Colpitts network holds more capacitance than the running core shows, and the bench
+   stopped. A series tap that gave the divider the fitted share alone put only 0.18 of the tank's
+   voltage on it, against C1 over C1 and C2, about 0.34, in the core, and so understated its loss.
+   The deck keeps the passive network, the stand-in has a 1 fF floor, and a peak below the
+   model's frequency may then lie 2% off. The fast_hot run gave Q 6.96 at code 8 with the
+   divider, against 7.32 without it.
+
+Noise shares read under cut names
+   The raw reader took a variable's name up to its first space, so a resistor's "_body 1/f noise"
+   and "_body thermal noise" shares came in under one name and the later one overwrote the first.
+   Device totals were not affected, since each total is its own vector. The reader now takes the
+   whole name between the tabs, and a name repeated with data in both copies is an error.
+
 CI over its budget after the tuning-gain runs
    The twelve tuning-end transients took the model bench from about 7 to 13 minutes a corner,
    and ``.ci/run`` on a clean clone of commit 93c6eeb took 35 minutes, with a spec check of 30. The

@@ -66,7 +66,8 @@ corner's parameters into ``model_params.inc`` in its run folder and takes them f
        times a ratio taken from transients at both tuning ends of codes 4, 10 and 13. The ratio
        of the measured gain to the table's is held for codes 0 to 7 from code 4, and runs on the
        line through codes 10 and 13 for codes 8 to 15. The table alone left the bands' range 3
-       to 9% short at typical, most with bit 3 on, so the varactor's own curve is not the whole tuning
+       to 9% short at typical in ``signoff sim`` runs of the model bench on the extracted core,
+       most with bit 3 on, so the varactor's own curve is not the whole tuning
        gain of a band.
    * - tpd
      - The ``model_tank`` run at code 8, traced back edge by edge from ``div_out`` through the
