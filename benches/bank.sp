@@ -1,6 +1,5 @@
-Bank and divider capacitance and Q
+Bank capacitance and Q
 .include circuits/bank.sp
-.include circuits/divider.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdvdd dvdd 0 {vlogic}
@@ -59,15 +58,6 @@ Vp15 p15 0 dc 1.2 ac 0.5
 Vn15 n15 0 dc 1.2 ac -0.5
 X15 p15 n15 hi hi hi hi dvdd 0 bank
 
-* divider copies, bit 3 off and on, at the emitters' level of about 0.45 V
-* Each copy is driven across the emitters.
-Vep0 ep0 0 dc 0.45 ac 0.5
-Ven0 en0 0 dc 0.45 ac -0.5
-XD0 ep0 en0 lo dvdd 0 divider
-Vep1 ep1 0 dc 0.45 ac 0.5
-Ven1 en1 0 dc 0.45 ac -0.5
-XD1 ep1 en1 hi dvdd 0 divider
-
 .control
 * each copy's admittance, from which the post script takes its capacitance and Q
 ac lin 1 5.5g 5.5g
@@ -87,8 +77,6 @@ let y12 = -i(vp12)
 let y13 = -i(vp13)
 let y14 = -i(vp14)
 let y15 = -i(vp15)
-let d0 = -i(vep0)
-let d1 = -i(vep1)
-write bank.raw y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 d0 d1
+write bank.raw y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15
 .endc
 .end

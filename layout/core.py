@@ -640,18 +640,24 @@ def draw_centre(cv, labels):
     cv.metal(1, xm, ymf - 4.1, xm + 10.5, ymf - 1.0)
 
 
+def load_kit():
+    """Load the kit's PCell library SG13_dev; returns the pya module."""
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "klayout", "python")
+    if kit not in sys.path:
+        sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+    import pya  # noqa: E402  (the kit's PCells need the pya name)
+    import sg13g2_pycell_lib  # noqa: F401,E402  (registers SG13_dev)
+    return pya
+
+
 def build(out=None):
     """Draw the core; returns (layout, sense, labels). Writes GDS when out is given.
 
     The core is the subcircuit core of circuits/core.sp. Its devices are the kit's KLayout PCells
     (library SG13_dev), and every wire, via and label is drawn here.
     """
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "klayout", "python")
-    sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-    import pya  # noqa: E402  (the kit's PCells need the pya name)
-    import sg13g2_pycell_lib  # noqa: F401,E402  (registers SG13_dev)
-
+    pya = load_kit()
     plan(drawn_sizes(read_schematic()))
     print(f"core: Rt drawn {RT['w']} by {RT['l']} as in the schematic")
     layout = pya.Layout()

@@ -120,12 +120,17 @@ def varactor_tuning(vtune, values):
 def measure_bank(folder):
     values = sweep(folder, "bank", 16)
     print(f"bank: {len(values)} codes")
-    figures = bank_figures(values)
-    plot = read_raw(os.path.join(folder, "bank.raw"))[0]
-    frequency = vector(plot, "frequency")[0]
-    divider = [capacitance_q(frequency, vector(plot, name)[0]) for name in ("d0", "d1")]
-    figures.update(divider_figures(*divider))
-    report("bank", figures)
+    report("bank", bank_figures(values))
+
+
+def measure_divider(folder):
+    plot = read_raw(os.path.join(folder, "divider.raw"))[0]
+    frequency = vector(plot, "frequency")
+    if frequency.size != 1:
+        raise MeasureError("divider.raw must hold one frequency point")
+    print("divider: bit 3 off and on")
+    off, on = (capacitance_q(frequency[0], vector(plot, name)[0]) for name in ("d0", "d1"))
+    report("divider", divider_figures(off, on))
 
 
 def measure_varactor(folder):
@@ -136,8 +141,10 @@ def measure_varactor(folder):
     report("varactor", figures)
 
 
+MEASURES = {"bank": measure_bank, "divider": measure_divider, "varactor": measure_varactor}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("bank", "varactor"):
-        print("usage: python3 -m measure.passive bank|varactor", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in MEASURES:
+        print("usage: python3 -m measure.passive bank|divider|varactor", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(measure_bank if sys.argv[1] == "bank" else measure_varactor))
+    sys.exit(main(MEASURES[sys.argv[1]]))

@@ -1,17 +1,19 @@
-# Core layout: GDS, picture and sense-path table
+# Drawn blocks: GDS, pictures and the core's sense-path table
 
 PYTHON_EXE ?= python3
+DRAWN := core bank varactor divider
 
 .PHONY: layout layout-png layout-sense
 
-# The sign-off configuration of the core reads the GDS, so the default target builds it.
+# The sign-off configurations read the GDS, so the default target builds them.
 all: layout
 
-layout: build/gds/core.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py circuits/core.sp
+# Each block's script draws the subcircuit of its schematic and checks the sizes against it.
+build/gds/%.gds: layout/%.py layout/core.py circuits/%.sp
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/core.py --out $@
+	$(PYTHON_EXE) layout/$*.py --out $@
 
 layout-png: build/gds/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/img/core_layout.png
