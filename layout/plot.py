@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Core layout picture"""
+"""Layout picture"""
 
 import argparse
 import os

@@ -3,7 +3,7 @@
 PYTHON_EXE ?= python3
 DRAWN := core bank varactor divider
 
-.PHONY: layout layout-png layout-sense
+.PHONY: layout layout-png layout-sense tank-png
 
 # The sign-off configurations read the GDS, so the default target builds them.
 all: layout
@@ -20,3 +20,10 @@ layout-png: build/gds/core.gds layout/plot.py
 
 layout-sense: layout/core.py layout/sense.py
 	$(PYTHON_EXE) layout/sense.py
+
+# core and tank in their floorplan, for the picture only
+build/gds/tank.gds: $(DRAWN:%=build/gds/%.gds) layout/floorplan.py
+	$(PYTHON_EXE) layout/floorplan.py --gds build/gds --out $@
+
+tank-png: build/gds/tank.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/tank.gds doc/img/tank_layout.png --width 1000
