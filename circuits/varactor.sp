@@ -85,9 +85,4 @@ XMR3 vb3 vb3 y3 y3 sg13_lv_pmos w=1u l=2u ng=1 as=0.24p ad=0.24p ps=2.5u pd=2.5u
 XRB3 vb3 gnd gnd rhigh w=0.5u l=1657u b=0         ; 4.9 Mohm, about 0.5 V at typical
 XCF3 vb3 gnd cap_cmim w=41u l=41u                 ; 2.5 pF, matched share of about 0.6
 XMF3 avdd vtune vb3 gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* wire loads
-XCWP tp gnd cparasitic c=4f
-XCWN tn gnd cparasitic c=4f
-XCWT vtune gnd cparasitic c=10f
 .ends varactor
