@@ -532,10 +532,10 @@ def draw_centre(cv, labels):
     lab("gnd", 3, -130.0, (Y_GNDB[0] + Y_GNDB[1]) / 2)
 
 
-def build(out=None):
+def build(out=None, schematic=SCHEMATIC):
     """Draw the varactor; returns (layout, wires, labels). Writes GDS when out is given."""
     pya = core.load_kit()
-    check_sizes(read_schematic())
+    check_sizes(read_schematic(schematic))
     print("varactor: the schematic's sizes match the drawing")
     layout = pya.Layout()
     layout.dbu = 0.001

@@ -8,12 +8,18 @@ DRAWN := core bank varactor divider
 # The sign-off configurations read the GDS, so the default target builds them.
 all: layout
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/extracted/varactor_rf.spice
 
 # Each block's script draws the subcircuit of its schematic and checks the sizes against it.
 build/gds/%.gds: layout/%.py layout/core.py circuits/%.sp
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/$*.py --out $@
+
+# The varactor is judged on Magic's netlist with the fingers of each RF device joined into the
+# one device that is drawn; Magic's own extraction goes to build/extracted/magic.
+build/extracted/varactor_rf.spice: build/gds/varactor.gds circuits/varactor.sp layout/varactor_netlist.py
+	signoff extract signoff/vco_varactor.toml varactor -D rf= --to build/extracted/magic --out build/signoff/varactor_magic
+	$(PYTHON_EXE) layout/varactor_netlist.py --extracted build/extracted/magic/varactor.spice --out $@
 
 layout-png: build/gds/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/img/core_layout.png
