@@ -9,14 +9,17 @@
 # long. The inner unit's 18-finger switch lies on the axis at the row's centre line, and the
 # outer unit's switch is split into two 9-finger halves above and below it, mirrored about the
 # same line, so that both units of a row have their capacitors and switches centred on it.
-# Rows hold the units in a common-centroid order by bit (see place()): with the schematic's
-# counts 1, 2, 4 and 3 on five rows, every bit's centroid is (0, 0) relative to the middle row.
+# Rows hold the units in a common-centroid order by bit, as place() sets it. Bits with an odd count
+# share the middle row, and every other unit comes in a crossed pair, an inner unit on one row
+# and an outer unit on the mirrored row. With the schematic's counts 1, 2, 4 and 3 on five rows,
+# every bit's centroid is (0, 0) relative to the middle row, and bits 1 and 2 hold as many inner
+# units as outer ones.
 #
 #   row +2:  inner bit 2   outer bit 1
 #   row +1:  inner bit 2   outer bit 3
 #   row  0:  inner bit 0   outer bit 3
-#   row -1:  inner bit 2   outer bit 3
-#   row -2:  inner bit 2   outer bit 1
+#   row -1:  inner bit 3   outer bit 2
+#   row -2:  inner bit 1   outer bit 2
 #
 # The tank reaches the capacitors through a TopMetal2 plane over the rows, fed by the 2 um
 # rails at x = -111.6 and +111.6, and a TopMetal1 band over each row's capacitors. Below the
@@ -79,33 +82,34 @@ PITCH = 25.0        # row pitch
 TOP = -1.0          # upper boundary of the top row
 XRAIL = -111.6      # tank rail centre, tp side
 WRAIL = 2.0
-XBAND = -45.0       # outer end of the TopMetal1 band over a row's capacitors
-XPLANE = -24.0      # inner edge of the TopMetal2 plane, clear of the outer switch nodes
-HCAP = 4.375        # half height of a unit capacitor's Metal5 plate
+XPLANE = -27.0      # inner edge of the TopMetal2 plane, clear of the outer switch nodes
+HMIM = 3.775        # half height of a unit capacitor's MIM
 
 # inner unit: 18-finger switch on the axis, capacitor beside it
 NG_IN = 18
-XC_IN = -11.8       # MIM of the inner capacitor, left edge
+XC_IN = -14.8       # MIM of the inner capacitor, left edge
 # outer unit: two 9-finger halves, capacitor outside the inner one
 NG_OUT = 9
-XC_OUT = -22.4      # MIM of the outer capacitor, left edge
+XC_OUT = -25.4      # MIM of the outer capacitor, left edge
 GAP_SW = 1.2        # between the inner switch and an outer half
-XBUS = (-3.1, -2.1)  # switch-node bus beside the switches
+XBUS = (-6.1, -2.1)  # switch-node bus beside the switches, wide for many vias
 
 # vertical buses on Metal3, tp side
-XGATE = [-30.0 - 1.2 * k for k in range(BITS)]     # b0 to b3
-XGND = -34.8
-XMID = [-79.0 - 1.2 * k for k in range(BITS)]      # b0m to b3m
+XGATE = [-33.0 - 1.2 * k for k in range(BITS)]     # b0 to b3
+XGND = -37.8
+XMID = [-82.0 - 1.2 * k for k in range(BITS)]      # b0m to b3m
 WBUS = 0.6
 
 # bias resistors of the units (rhigh), horizontal, switch-node head at XR
-XR = -37.0
+XR = -40.0
 # bias network resistors (rppd), axis-side heads at x = -XRB and +XRB
 XRB = 4.0
 XSPINE = (4.6, 5.2)
 # pull-downs
-XPD = -28.0
+XPD = -31.0
 YPD = -3.3
+
+STACKS = {}        # via counts of the switch-node stacks, filled while drawing
 
 UNIT = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
 
@@ -202,8 +206,8 @@ def place(counts):
     """Slots (row, column) of each bit's units; column 0 is inner, 1 outer.
 
     Rows run from +h to -h on an odd count. Bits with an odd count take the middle row's two
-    slots, and every other unit goes in a pair of mirrored slots (r, c) and (-r, c), so that each
-    bit's centroid lies on the middle row. Pairs go to the bit that still needs the most, the
+    slots, and every other unit goes in a pair of slots (r, c) and (-r, 1 - c) on mirrored rows,
+    so that each bit's centroid lies on the middle row and on the axis. Pairs go to the bit that still needs the most, the
     higher bit on a tie. Whatever cannot be paired is placed in the slots left, and said so.
     """
     total = sum(counts)
@@ -218,6 +222,9 @@ def place(counts):
         if left[k] % 2 and free_mid:
             slots[k].append(free_mid.pop(0))
             left[k] -= 1
+    # A pair is crossed, an inner unit on one side of the middle row and an outer one on the
+    # other, so that every pair holds one unit of each column and the steps between codes do
+    # not alternate with the columns' small difference in wiring.
     pairs = [(r, c) for r in range(1, h + 1) for c in (0, 1)]
     free_pairs = []
     for r, c in pairs:
@@ -226,9 +233,9 @@ def place(counts):
         if need[best] == 0:
             free_pairs.append((r, c))
             continue
-        slots[best] += [(r, c), (-r, c)]
+        slots[best] += [(r, c), (-r, 1 - c)]
         left[best] -= 2
-    spare = free_mid + [s for r, c in free_pairs for s in ((r, c), (-r, c))]
+    spare = free_mid + [s for r, c in free_pairs for s in ((r, c), (-r, 1 - c))]
     for k in range(BITS):
         while left[k] > 0:
             if not spare:
@@ -270,8 +277,9 @@ def switch(cv, ng):
             cv.metal(1, xs, 3.0, xs + 0.16, 3.6)
         else:
             cv.metal(1, xs, -0.6, xs + 0.16, 0.0)
-    cv.metal(1, 0.07, 3.6, wd - 0.07, 4.6)
-    cv.metal(1, 0.07, -1.6, wd - 0.07, -0.6)
+    wb = XBUS[1] - XBUS[0]
+    cv.metal(1, 0.07, 3.6, wd - 0.07, 3.6 + wb)
+    cv.metal(1, 0.07, -0.6 - wb, wd - 0.07, -0.6)
     cv.box(GATPOLY, 0.34, 3.18, wd + 0.8, 3.48)
     cv.box(GATPOLY, 0.34, -0.48, wd + 0.8, -0.18)
     cv.box(GATPOLY, wd + 0.2, -0.48, wd + 0.8, 3.48)
@@ -361,7 +369,7 @@ def draw_slot(cv, y, col, k, labels):
         # capacitor beside the switch, its plate on the node bus
         cv.pcell("cmim", {"w": "7.55u", "l": "7.55u"}, XC_IN, y - 3.775)
         top, bot = y + w_in / 2 - 0.07, y - w_in / 2 + 0.07
-        cv.stack(1, 5, XBUS[0], bot, XBUS[1], top)
+        STACKS["inner"] = cv.stack(1, 5, XBUS[0], bot, XBUS[1], top)
         cv.metal(5, XC_IN - 0.6, bot, XBUS[1], top)
         lane = (y - 1.25, y - 0.75)
         cv.metal(2, XR, lane[0], XBUS[1], lane[1])
@@ -377,7 +385,7 @@ def draw_slot(cv, y, col, k, labels):
         plate = (XC_OUT - 0.6, XC_OUT + 8.15)
         for s in (1, -1):
             a, b = y + s * (y0 + 0.07), y + s * (y0 + w_out - 0.07)
-            cv.stack(1, 5, XBUS[0], a, XBUS[1], b)
+            STACKS["outer half"] = cv.stack(1, 5, XBUS[0], a, XBUS[1], b)
             cv.stack(4, 5, plate[1] - 0.5, a, XBUS[0], b)
             gl = (y + s * (y0 + w_out + 0.3), y + s * (y0 + w_out + 0.7))
             cv.metal(2, XGATE[k] - WBUS / 2, gl[0], 0.0, gl[1])
@@ -431,9 +439,11 @@ def draw_tank(cv, h, ytop, ybot):
     cv.cell.shapes(cv.layout.layer(*METAL[7])).insert(plane)
     for r in range(-h, h + 1):
         y = yrow(h, r)
-        cv.metal(6, XBAND, y - HCAP, XC_IN + 7.55, y + HCAP)
-        cv.metal(7, XPLANE - 1.0, y - HCAP, XC_IN + 7.55, y + HCAP)
-        counts.append(cv.vias(6, XBAND, y - HCAP, XC_IN + 7.55, y + HCAP))
+        # TopMetal1 only over the two capacitors and between them, so that no switch-node
+        # wire of the unit lies under the tank plate
+        cv.metal(6, XC_OUT, y - HMIM, XC_IN + 7.55, y + HMIM)
+        cv.metal(7, XPLANE - 1.0, y - HMIM, XC_IN + 7.55, y + HMIM)
+        counts.append(cv.vias(6, XC_OUT, y - HMIM, XC_IN + 7.55, y + HMIM))
     return counts
 
 
@@ -533,7 +543,7 @@ def draw_centre(pya, root, layout, h, slots, ytop, ybot, labels):
     lab("gnd", 2, -50.0, ybot + 0.7)
 
     # bias capacitors on the tn side, top plate to b<k>m on its bus, bottom plates to gnd
-    xcb = 86.0
+    xcb = 89.0
     for k in range(BITS):
         yc = snap(ytop - 14.0 - 8.0 * k)
         root.pcell("cmim", {"w": "6u", "l": "6u"}, xcb, yc)
@@ -596,25 +606,30 @@ def build(out=None, path=SCHEMATIC, wires=False):
 
 
 def tank_table(h, ytop, vias):
-    """Drawn tank wiring of one side and its estimated series resistance."""
+    """Drawn tank and switch-node wiring of one side and its estimated series resistance."""
     rows = 2 * h + 1
     height = -ytop
     width = XPLANE - (XRAIL - WRAIL / 2)
+    run = XC_IN + 7.55 - XPLANE
     lines = ["tank wiring of one side (tp; tn mirrors it), typical sheet and via resistance"]
     plane = RSH[7] * width / height
-    lines.append(f"TopMetal2 plane, {width:.1f} um from the rail to the capacitors by "
-                 f"{height:.1f} um: {plane * 1000:.1f} mohm across, shared by all units")
-    finger = RSH[7] * (XC_IN + 7.55 - XPLANE) / (2 * HCAP)
-    band = RSH[6] * (XC_IN + 7.55 - XPLANE) / (2 * HCAP)
-    lines.append(f"TopMetal2 over a row's capacitors, {XC_IN + 7.55 - XPLANE:.1f} by "
-                 f"{2 * HCAP:.2f} um, doubled by TopMetal1: "
-                 f"{1000 / (1 / finger + 1 / band):.1f} mohm a row")
+    lines.append(f"TopMetal2 plane, {width:.1f} um from the rail to the capacitors by {height:.1f} um, "
+                 f"slotted between rows: {plane * 1000:.1f} mohm across, shared by all units")
+    finger = RSH[7] * run / (2 * HMIM)
+    band = RSH[6] * (XC_IN + 7.55 - XC_OUT) / 2 / (2 * HMIM)
+    lines.append(f"TopMetal2 over a row's capacitors, {run:.1f} by {2 * HMIM:.2f} um: "
+                 f"{finger * 1000:.1f} mohm a row; TopMetal1 over them, half run "
+                 f"{band * 1000:.1f} mohm")
     tv = min(vias)
     lines.append(f"TopVia2 a row: {tv} cuts, {1000 * RVIA[6] / tv:.1f} mohm a row")
-    per_row = 1 / (1 / finger + 1 / band) + RVIA[6] / tv
-    per_unit = 2 * per_row + rows * 2 * plane / 2
-    lines.append(f"series resistance a unit and side, two units a row and the plane's share: "
-                 f"about {per_unit * 1000:.0f} mohm")
+    shared = plane + (finger + band + RVIA[6] / tv) / rows
+    lines.append(f"tank side in series with the whole bank: about {shared * 1000:.0f} mohm")
+    for name, counts in sorted(STACKS.items()):
+        n = 2 if name == "outer half" else 1
+        ohms = sum(RVIA[k] / (n * c) for k, c in counts.items())
+        cuts = ", ".join(f"{n * c} {core.VNAME[k]}" for k, c in sorted(counts.items()))
+        lines.append(f"switch-node stack of an {name.split()[0]} unit, Metal1 to Metal5: {cuts}, "
+                     f"{ohms * 1000:.0f} mohm a side")
     return lines
 
 
