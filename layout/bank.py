@@ -207,8 +207,9 @@ def place(counts):
 
     Rows run from +h to -h on an odd count. Bits with an odd count take the middle row's two
     slots, and every other unit goes in a pair of slots (r, c) and (-r, 1 - c) on mirrored rows,
-    so that each bit's centroid lies on the middle row and on the axis. Pairs go to the bit that still needs the most, the
-    higher bit on a tie. Whatever cannot be paired is placed in the slots left, and said so.
+    so that each bit's centroid lies on the middle row and on the axis. Pairs go to the bit that
+    still needs the most, the higher bit on a tie. Whatever cannot be paired is placed in the
+    slots left, and said so.
     """
     total = sum(counts)
     rows = math.ceil(total / 2)
@@ -377,7 +378,6 @@ def draw_slot(cv, y, col, k, labels):
         gl = (y + w_in / 2 + 0.3, y + w_in / 2 + 0.7)
         cv.metal(2, XGATE[k] - WBUS / 2, gl[0], 0.0, gl[1])
         bus_via(cv, XGATE[k], *gl)
-        pd = cv
         py = y + YPD
         sign = 1
     else:
@@ -398,7 +398,6 @@ def draw_slot(cv, y, col, k, labels):
         cv.vias(4, XC_OUT - 1.6, y + 0.55, XC_OUT - 0.8, y + 1.45)
         lane = (y + 0.75, y + 1.25)
         cv.metal(2, XR, lane[0], XC_OUT - 0.8, lane[1])
-        pd = None
         py = y - YPD
         sign = -1
     # bias resistor to b<k>m
@@ -611,10 +610,11 @@ def tank_table(h, ytop, vias):
     height = -ytop
     width = XPLANE - (XRAIL - WRAIL / 2)
     run = XC_IN + 7.55 - XPLANE
-    lines = ["tank wiring of one side (tp; tn mirrors it), typical sheet and via resistance"]
+    lines = ["tank wiring of the tp side, mirrored for tn, at typical sheet and via resistance"]
     plane = RSH[7] * width / height
-    lines.append(f"TopMetal2 plane, {width:.1f} um from the rail to the capacitors by {height:.1f} um, "
-                 f"slotted between rows: {plane * 1000:.1f} mohm across, shared by all units")
+    lines.append(f"TopMetal2 plane, {width:.1f} um from the rail to the capacitors by "
+                 f"{height:.1f} um, slotted between rows: {plane * 1000:.1f} mohm across, "
+                 f"shared by all units")
     finger = RSH[7] * run / (2 * HMIM)
     band = RSH[6] * (XC_IN + 7.55 - XC_OUT) / 2 / (2 * HMIM)
     lines.append(f"TopMetal2 over a row's capacitors, {run:.1f} by {2 * HMIM:.2f} um: "

@@ -120,8 +120,8 @@ def test_gap_or_stray_device_fails(tmp_path):
     path = copy(tmp_path, lambda t: re.sub(r"^XRP2_3 .*\n", "", t, flags=re.M))
     with pytest.raises(SystemExit):
         bank.drawn_units(bank.read_bank(path))
-    path = copy(tmp_path, lambda t: t.replace(".ends bank", "XCW tp gnd cparasitic c=5f\n.ends bank"),
-                "stray.sp")
+    stray = "XCW tp gnd cparasitic c=5f\n.ends bank"
+    path = copy(tmp_path, lambda t: t.replace(".ends bank", stray), "stray.sp")
     with pytest.raises(SystemExit):
         bank.drawn_units(bank.read_bank(path))
 
@@ -135,7 +135,8 @@ def test_missing_or_garbled_schematic_fails(tmp_path):
     with pytest.raises(SystemExit):
         bank.read_bank(str(garbled))
     unended = tmp_path / "unended.sp"
-    unended.write_text(".subckt bank tp tn b0 b1 b2 b3 dvdd gnd\nXI0 b0n b0 dvdd gnd sg13g2_inv_1\n")
+    unended.write_text(".subckt bank tp tn b0 b1 b2 b3 dvdd gnd\n"
+                       "XI0 b0n b0 dvdd gnd sg13g2_inv_1\n")
     with pytest.raises(SystemExit):
         bank.read_bank(str(unended))
 
