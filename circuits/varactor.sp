@@ -30,8 +30,8 @@ XRGN1 vb1 gn1 gnd rhigh w=0.5u l=10.6u b=0
 * mode, whose channel and well resistances give them a Q of 4 to 9 at 5.5 GHz. The quasi-static
 * mode shows no channel loss and overstates the tank's Q. The channel is 0.25 um long, because at
 * 0.5 um the Q is only 2 to 3, and shorter channels lose range to the fixed overlap capacitance.
-XMVP1 vtune gp1 vtune vtune sg13_lv_pmos w=19.1u l=0.25u ng=19 as=3.77p ad=3.77p ps=27.6u pd=27.6u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
-XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=19.1u l=0.25u ng=19 as=3.77p ad=3.77p ps=27.6u pd=27.6u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVP1 vtune gp1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN1 vtune gn1 vtune vtune sg13_lv_pmos w=16.1u l=0.25u ng=16 as=3.36p ad=3.06p ps=24.8u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 * The shunt's channel opens as vtune rises, where the devices' capacitance is large and the Q has
 * room, and brings the gates back to their bias after the en kick faster than the resistors alone.
 * Its inversion charge also adds a few fF at the top of the range.
@@ -59,8 +59,8 @@ XCCP2 tp gp2 cap_cmim w=37.7u l=37.7u
 XCCN2 tn gn2 cap_cmim w=37.7u l=37.7u
 XRGP2 vb2 gp2 gnd rhigh w=0.5u l=10.6u b=0
 XRGN2 vb2 gn2 gnd rhigh w=0.5u l=10.6u b=0
-XMVP2 vtune gp2 vtune vtune sg13_lv_pmos w=18.0u l=0.25u ng=18 as=3.75p ad=3.38p ps=27.5u pd=24.8u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
-XMVN2 vtune gn2 vtune vtune sg13_lv_pmos w=18.0u l=0.25u ng=18 as=3.75p ad=3.38p ps=27.5u pd=24.8u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVP2 vtune gp2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p ps=22.0u pd=22.0u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN2 vtune gn2 vtune vtune sg13_lv_pmos w=15.0u l=0.25u ng=15 as=3.00p ad=3.00p ps=22.0u pd=22.0u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMSP2 gp2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMSN2 gn2 vts vb2 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMCP2 gp2 vb2 vb2 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; start-up clamp, 8 um for the mA that the dip needs, gate node on the middle diffusion
@@ -76,8 +76,8 @@ XCCP3 tp gp3 cap_cmim w=37.7u l=37.7u
 XCCN3 tn gn3 cap_cmim w=37.7u l=37.7u
 XRGP3 vb3 gp3 gnd rhigh w=0.5u l=10.6u b=0
 XRGN3 vb3 gn3 gnd rhigh w=0.5u l=10.6u b=0
-XMVP3 vtune gp3 vtune vtune sg13_lv_pmos w=16.2u l=0.25u ng=16 as=3.42p ad=3.04p ps=25.0u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
-XMVN3 vtune gn3 vtune vtune sg13_lv_pmos w=16.2u l=0.25u ng=16 as=3.42p ad=3.04p ps=25.0u pd=22.2u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVP3 vtune gp3 vtune vtune sg13_lv_pmos w=13.2u l=0.25u ng=13 as=2.66p ad=2.66p ps=19.5u pd=19.5u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
+XMVN3 vtune gn3 vtune vtune sg13_lv_pmos w=13.2u l=0.25u ng=13 as=2.66p ad=2.66p ps=19.5u pd=19.5u rfmode=1    ; 1 um fingers, tapered with the other sections for a flat tuning gain
 XMSP3 gp3 vts vb3 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XMSN3 gn3 vts vb3 gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.12p ad=0.12p ps=1.5u pd=1.5u
 XRA3 vcm y3 gnd rhigh w=0.5u l=744u b=0           ; 2.2 Mohm

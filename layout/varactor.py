@@ -43,7 +43,7 @@ SECTION = {
     "XMC": ("sg13_lv_nmos", {"w": 8.0, "l": 0.13, "ng": 2}),
 }
 # varactor devices: width and fingers of each section
-VARACTOR = {1: (19.1, 19), 2: (18.0, 18), 3: (16.2, 16)}
+VARACTOR = {1: (16.1, 16), 2: (15.0, 15), 3: (13.2, 13)}
 for _k, (_w, _ng) in VARACTOR.items():
     SECTION_ROW = ("sg13_lv_pmos", {"w": _w, "l": 0.25, "ng": _ng})
     DRAWN[f"XMVP{_k}"] = SECTION_ROW
