@@ -28,9 +28,4 @@ XRN xn b3m gnd rhigh w=0.5u l=6.66u b=0
 XMDP xp b3d gnd gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=5.8p ad=4.6p ps=50u pd=40u     ; on-state pull-down
 XMDN xn b3d gnd gnd sg13_lv_nmos w=36u l=0.13u ng=12 as=5.8p ad=4.6p ps=50u pd=40u
 
-* wire loads
-* The loop's series inductance is not here. It sits at the level that joins the core and this
-* cell, so that it stays in the netlist once the cell is drawn and extracted.
-XCWP e1p gnd cparasitic c=5f                   ; about 100 um of top metal from each emitter plate
-XCWN e1n gnd cparasitic c=5f
 .ends divider
