@@ -115,22 +115,25 @@ def check_sizes(devices):
 
 
 class Wires:
-    """Series resistance of the tank wiring, built up while drawing."""
+    """Series resistance of the emitter-to-emitter wiring, side by side, built up while drawing."""
 
     def __init__(self):
-        self.rows = []
+        self.rows = {"p": [], "n": []}
 
-    def wire(self, what, m, length, width):
-        self.rows.append((f"{what}: {MNAME[m]} {length:.1f} by {width:.1f} um",
-                          RSH[m] * length / width))
+    def wire(self, side, what, m, length, width, spread=False):
+        """A strip; a plate that takes its current evenly along its length counts a third."""
+        ohms = RSH[m] * length / width / (3.0 if spread else 1.0)
+        note = ", spread" if spread else ""
+        self.rows[side].append((f"{what}: {MNAME[m]} {length:.1f} by {width:.1f} um{note}", ohms))
 
-    def vias(self, what, n, count):
+    def vias(self, side, what, n, count):
         if count <= 0:
             raise ValueError(f"divider: no {VNAME[n]} drawn at {what}")
-        self.rows.append((f"{what}: {count} x {VNAME[n]}", RVIA[n] / count))
+        self.rows[side].append((f"{what}: {count} x {VNAME[n]}", RVIA[n] / count))
 
-    def total(self):
-        return sum(r for _, r in self.rows)
+    def total(self, side=None):
+        sides = (side,) if side else ("p", "n")
+        return sum(r for sd in sides for _, r in self.rows[sd])
 
 
 def place_std(pya, layout, cv, name, x, y):
@@ -167,7 +170,6 @@ def gate_pad(cv, xg, yb):
 def draw_half(cv, s, wires, labels):
     """CP, its lead, the xp plate, the pull-down and the bias resistor; s is 'p' or 'n'."""
     lab = lambda t, m, x, y: labels.append(cv.label(t, m, x, y))
-    rec = wires if s == "p" else None
 
     # lead from the core's Cf top plate to CP's top plate, under the avdd rail
     cv.metal(6, LAND[0], LAND[1], LAND[2], YCAP + 0.5)
@@ -207,13 +209,15 @@ def draw_half(cv, s, wires, labels):
     stack_vias(cv, XR + 0.25, YR + 6.94, 1, 2)
     cv.metal(2, XR - 0.1, YR + 6.74, XR + 0.6, YB3M[1])
 
-    if rec is not None:
-        yc = YCAP + CAP / 2
-        rec.wire("e1p lead", 6, YCAP - (LAND[1] + LAND[3]) / 2, LAND[2] - LAND[0])
-        rec.wire("CP top plate, lead to its middle", 6, yc - YCAP, CAP)
-        rec.wire("CP bottom plate and xp plate to the switch's half", 5,
-                 -SW_W / 4 - (XCAP + CAP / 2), CAP)
-        rec.vias("xp plate to the xp buses", 4, nv4)
+    # wiring table of this side, from the lead's landing to the switch's buses
+    x = "x" + s
+    wires.wire(s, f"e1{s} lead", 6, YCAP - (LAND[1] + LAND[3]) / 2, LAND[2] - LAND[0])
+    wires.wire(s, f"C{s.upper()} top plate, fed at its edge", 6, CAP, CAP, spread=True)
+    wires.wire(s, f"C{s.upper()} bottom plate, drained at its inner edge", 5, CAP, CAP + 1.2,
+               spread=True)
+    wires.wire(s, f"{x} plate, MIM edge to the middle of the switch's half", 5,
+               -(XCAP + CAP) - SW_W / 4, CAP + 1.2)
+    wires.vias(s, f"{x} plate to the {x} buses", 4, nv4)
 
 
 def draw_switch(cv, wires, labels):
@@ -251,12 +255,9 @@ def draw_switch(cv, wires, labels):
     cv.metal(3, xt, SW_Y0, xt + 0.78, YGND[1])
     # b3d spine on Metal2 past the gate pads
     cv.metal(2, x0 - 2.0, SW_Y0 + BUS + 0.4 + 3.2, x0 - 0.65, YB3D[1])
-    wires.vias("xp buses, Metal1 to Metal2", 1, counts[1][0])
-    wires.vias("xp buses, Metal2 to Metal3", 2, counts[2][0])
-    wires.vias("xp buses, Metal3 to Metal4", 3, counts[3][0])
-    wires.vias("xn buses, Metal3 to Metal4", 3, counts[3][1])
-    wires.vias("xn buses, Metal2 to Metal3", 2, counts[2][1])
-    wires.vias("xn buses, Metal1 to Metal2", 1, counts[1][1])
+    for side, net in (("p", 0), ("n", 1)):
+        for n in (3, 2, 1):
+            wires.vias(side, f"x{side} buses, {MNAME[n + 1]} to {MNAME[n]}", n, counts[n][net])
 
 
 def draw_centre(pya, layout, cv, wires, labels):
@@ -329,16 +330,21 @@ def draw_centre(pya, layout, cv, wires, labels):
 
 
 def segment_l(length, width, thick):
-    """Partial self-inductance of a straight strip, H; lengths in um."""
+    """Partial self-inductance of a straight bar, H; lengths in um.
+
+    Grover's bar formula with its (w + t) / l term, which keeps the plates' short and wide runs
+    positive; without it a run shorter than its width reads negative.
+    """
     l, w, t = length * 1e-6, width * 1e-6, thick * 1e-6
-    return 2e-7 * l * (math.log(2 * l / (w + t)) + 0.5)
+    return 2e-7 * l * (math.log(2 * l / (w + t)) + 0.5 + 0.2235 * (w + t) / l)
 
 
-def mutual(a, b):
+def mutual(a, b, gmd=0.0):
     """Partial mutual inductance of two parallel filaments a and b, H (Grover's formula).
 
     Each is (x1, y1, x2, y2) in um along x or along y. Current flows from the first point to the
-    second; the sign follows the directions.
+    second; the sign follows the directions. Bars closer than gmd, the geometric mean distance of
+    their cross-sections, are taken at gmd, since filaments on one line would overstate it.
     """
     def axis(s):
         return "x" if abs(s[1] - s[3]) < 1e-9 else "y"
@@ -352,7 +358,7 @@ def mutual(a, b):
     sign = 1.0 if (a2 - a1) * (b2 - b1) > 0 else -1.0
     a1, a2 = sorted((a1, a2))
     b1, b2 = sorted((b1, b2))
-    d = max(d, 1e-3) * 1e-6
+    d = max(d, gmd, 1e-3) * 1e-6
 
     def f(x):
         x *= 1e-6
@@ -405,7 +411,8 @@ def loop_inductance(segs=None):
         total += ls
     for i in range(len(segs)):
         for j in range(i + 1, len(segs)):
-            total += 2 * mutual(segs[i][1], segs[j][1])
+            gmd = 0.2235 * (segs[i][2] + segs[i][3] + segs[j][2] + segs[j][3]) / 2
+            total += 2 * mutual(segs[i][1], segs[j][1], gmd)
     return rows, total
 
 
@@ -437,17 +444,19 @@ def build(out=None, schematic=SCHEMATIC):
 
 
 def report(wires, loop):
-    print("divider: xp wiring, e1p lead to the switch's channel (xn mirrors it)")
-    for what, ohms in wires.rows:
-        print(f"  {what:62s} {ohms * 1e3:7.1f} mohm")
-    print(f"  {'total, one side':62s} {wires.total() * 1e3:7.1f} mohm")
+    print("divider: emitter-to-emitter wiring, each side from its lead's landing to the channel")
+    for side in ("p", "n"):
+        for what, ohms in wires.rows[side]:
+            print(f"  {what:66s} {ohms * 1e3:6.1f} mohm")
+        print(f"  {'e1' + side + ' side':66s} {wires.total(side) * 1e3:6.1f} mohm")
+    print(f"  {'both sides, in series with the switch':66s} {wires.total() * 1e3:6.1f} mohm")
     rows, total = loop
     print("divider: loop from the e1p landing through the unit to the e1n landing")
     print(f"  {'segment':46s} {'length':>8s} {'width':>7s} {'self':>8s}")
     for name, length, width, ls in rows:
         print(f"  {name:46s} {length:6.1f}um {width:5.1f}um {ls * 1e12:6.2f}pH")
-    print(f"  total with mutual terms {total * 1e12:.1f} pH, LDP and LDN {total / 2 * 1e12:.1f} pH "
-          "each")
+    print(f"  total with the mutual terms {total * 1e12:.1f} pH, so LDP and LDN "
+          f"{total / 2 * 1e12:.1f} pH each")
 
 
 def main():
