@@ -39,19 +39,30 @@ THICK = {1: 0.42, 2: 0.49, 3: 0.49, 4: 0.49, 5: 0.49, 6: 2.0, 7: 3.0}
 LAND = (-44.0, 50.0, -26.0, 57.5)   # e1p lead's landing on the core's Cf top plate
 XCAP, YCAP = -44.0, 64.5            # CP origin
 CAP = 34.0
-# switch: rows of 25 fingers between Metal1 to Metal4 buses, xp buses on the even rows' tops
-SW_NG = 25                          # fingers a row
-SW_ROWS = 4
-SW_X0 = -6.57                       # left edge of each row's active area
-BUS = 2.5                           # bus height, five via rows a layer
-PITCH = BUS + 4.3                   # row pitch: bus, gap, active, gate bar, gap
-SW_H = SW_ROWS * PITCH + BUS
+# switch: two rows of 50 fingers between three tall Metal1 to Metal4 buses, xn, xp and xn, so
+# that each bus holds many cuts of every via; the buses reach the plates through Via4 right
+# under them
+SW_NG = 50                          # fingers a row
+SW_ROWS = 2
+SW_X0 = -12.945                     # left edge of each row's active area
+# Bus heights from the bottom: the middle xp bus carries both rows' current and the outer xn
+# buses one row's each, so the middle one is the tallest.
+BUSES = (7.2, 12.0, 7.2)
+ROW = 4.3                           # gap, active, gate bar and gap between two buses
+SW_H = sum(BUSES) + SW_ROWS * ROW
 SW_Y0 = snap(YCAP + CAP / 2 - SW_H / 2)
+
+
+def bus_y(r):
+    """Bottom and top of the switch's bus r, counted from the bottom."""
+    y = SW_Y0 + sum(BUSES[:r]) + r * ROW
+    return y, y + BUSES[r]
+
 SW_W = snap(0.51 * SW_NG + 0.39)    # 13.14
 REACH = 3.0                         # Metal4 bus ends past the rows, for more Via4
 # pull-down and bias resistor of the half, above CP
-XMD, YMD = -17.5, 101.6
-XR, YR = -20.5, 101.6
+XMD, YMD = -26.0, 101.6
+XR, YR = -29.0, 101.6
 # centre: inverters, bias divider and its capacitor
 YINV = 108.5
 YSEG = 114.5                        # bias resistor segments, bottom of the body
@@ -183,9 +194,9 @@ def draw_half(cv, s, wires, labels):
     # Metal4 ends of the switch's xp buses (xn in the n half), under the plate, clear of the MIM
     nv4 = 0
     for r in range(1 if s == "p" else 0, SW_ROWS + 1, 2):
-        yb = SW_Y0 + r * PITCH
-        cv.metal(4, SW_X0 - REACH, yb, SW_X0, yb + BUS)
-        nv4 += cv.vias(4, SW_X0 - REACH, yb, -0.3, yb + BUS)
+        yb, yt = bus_y(r)
+        cv.metal(4, SW_X0 - REACH, yb, SW_X0, yt)
+        nv4 += cv.vias(4, SW_X0 - REACH, yb, -0.3, yt)
 
     # pull-down: drains down to an xp bar, sources up to a gnd bar, gate pad on the inner end
     cv.pcell("nmos", MD, XMD, YMD)
@@ -221,27 +232,34 @@ def draw_half(cv, s, wires, labels):
 
 
 def draw_switch(cv, wires, labels):
-    """The switch XMS on the axis: four rows of 25 fingers, xp buses on the left's Metal5."""
+    """The switch XMS on the axis, its xp bus reaching CP's plate on the left, xn CN's on the right."""
     x0, x1 = SW_X0, SW_X0 + SW_W
     counts = {1: [0, 0], 2: [0, 0], 3: [0, 0]}
+    strips = ([], [])                           # widened lengths of each net's strips
     for r in range(SW_ROWS + 1):
-        yb = SW_Y0 + r * PITCH
+        yb, yt = bus_y(r)
         net = 0 if r % 2 else 1                 # 0 xp, 1 xn
         for m in (1, 2, 3, 4):
-            cv.metal(m, x0, yb, x1, yb + BUS)
+            cv.metal(m, x0, yb, x1, yt)
         for n in (1, 2, 3):
-            counts[n][net] += cv.vias(n, x0, yb, x1, yb + BUS)
+            counts[n][net] += cv.vias(n, x0, yb, x1, yt)
     for r in range(SW_ROWS):
-        yb = SW_Y0 + r * PITCH
-        ya = yb + BUS + 0.4
+        yb = bus_y(r)[1]
+        ya = yb + 0.4
         cv.pcell("nmos", MS_ROW, x0, ya)
-        # even strips up to the xp bus above, odd strips down to the xn bus below
+        # Even strips go up to the bus above and odd strips down to the bus below, widened to
+        # 0.5 um outside the active area, where only every other strip runs.
+        up = 0 if r % 2 else 1                  # net of the bus above: 0 xp, 1 xn
         for k in range(SW_NG + 1):
             xs = x0 + 0.07 + 0.51 * k
             if k % 2 == 0:
-                cv.metal(1, xs, ya + 2.8, xs + 0.16, yb + PITCH + 0.2)
+                cv.metal(1, xs, ya + 2.8, xs + 0.16, yb + ROW + 0.2)
+                cv.metal(1, xs - 0.17, ya + 3.0, xs + 0.33, yb + ROW + 0.2)
+                strips[up].append(ROW - 3.4)
             else:
-                cv.metal(1, xs, yb + BUS - 0.2, xs + 0.16, ya + 0.2)
+                cv.metal(1, xs, yb - 0.2, xs + 0.16, ya + 0.2)
+                cv.metal(1, xs - 0.17, yb - 0.2, xs + 0.33, ya)
+                strips[1 - up].append(0.4)
         top = (SW_NG - 1) * 0.51 + 0.47
         cv.box(GATPOLY, x0 - 1.35, ya + 3.18, x0 + top, ya + 3.68)
         gate_pad(cv, x0 - 1.35, ya + 3.18)
@@ -254,10 +272,14 @@ def draw_switch(cv, wires, labels):
     cv.metal(2, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
     cv.metal(3, xt, SW_Y0, xt + 0.78, YGND[1])
     # b3d spine on Metal2 past the gate pads
-    cv.metal(2, x0 - 2.0, SW_Y0 + BUS + 0.4 + 3.2, x0 - 0.65, YB3D[1])
+    cv.metal(2, x0 - 2.0, bus_y(0)[1] + 3.6, x0 - 0.65, YB3D[1])
     for side, net in (("p", 0), ("n", 1)):
         for n in (3, 2, 1):
             wires.vias(side, f"x{side} buses, {MNAME[n + 1]} to {MNAME[n]}", n, counts[n][net])
+        # Each strip takes its current evenly along the 3 um finger: a third of it counts.
+        g = sum(1.0 / (RSH[1] * (ext / 0.5 + 1.0 / 0.16)) for ext in strips[net])
+        wires.rows[side].append((f"x{side} finger strips: {len(strips[net])} x Metal1, 0.16 um "
+                                 "on the finger", 1.0 / g))
 
 
 def draw_centre(pya, layout, cv, wires, labels):
@@ -268,8 +290,8 @@ def draw_centre(pya, layout, cv, wires, labels):
     # buses between the halves
     cv.metal(3, -45.0, YGND[0], 45.0, YGND[1])
     lab("gnd", 3, -44.5, (YGND[0] + YGND[1]) / 2)
-    cv.metal(2, -10.5, YB3D[0], 10.5, YB3D[1])
-    cv.metal(2, -20.6, YB3M[0], 20.6, YB3M[1])
+    cv.metal(2, XMD + 7.07, YB3D[0], -XMD - 7.07, YB3D[1])
+    cv.metal(2, XR - 0.1, YB3M[0], -XR + 0.1, YB3M[1])
 
     # inverters: inv_1 then inv_4, abutted on the axis
     xi1, xi4 = -2.16, -0.72
