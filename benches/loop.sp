@@ -22,8 +22,8 @@ XRena enin ena 0 rppd w=1u l=3u b=0
 XBa avdd dvdd 0 ena idpa idna ibufa iprea icva bias
 Xa avdd 0 ena tpa tna cta cpa cna idpa idna e1pa e1na core
 XDa e1pad e1nad 0 dvdd 0 divider
-LDaP e1pa e1pad 50p
-LDaN e1na e1nad 50p
+LDaP e1pa e1pad 21.4p
+LDaN e1na e1nad 21.4p
 Xcoila tpa tna cta coil k=0
 XCta tpa tna cap_cmim w=13.1u l=13.1u
 XCpa cpa 0 cap_cmim w=4u l=4u
@@ -35,8 +35,8 @@ XRenb enin enb 0 rppd w=1u l=3u b=0
 XBb avdd dvdd 0 enb idpb idnb ibufb ipreb icvb bias
 Xb avdd 0 enb tpb tnb ctb cpb cnb idpb idnb e1pb e1nb core
 XDb e1pbd e1nbd 0 dvdd 0 divider
-LDbP e1pb e1pbd 50p
-LDbN e1nb e1nbd 50p
+LDbP e1pb e1pbd 21.4p
+LDbN e1nb e1nbd 21.4p
 Xcoilb tpb tnb ctb coil k=0
 XCtb tpb tnb cap_cmim w=13.1u l=13.1u
 XCpb cpb 0 cap_cmim w=4u l=4u

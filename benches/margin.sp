@@ -53,8 +53,8 @@ Vpre0 ipre0 0 0.8
 Vcv0 icv0 0 0.6
 X0 avdd0 0 en0 tp0 tn0 ct0 cp0 cn0 idp0 idn0 e1p0 e1n0 core
 XD0 e1p0d e1n0d 0 dvdd0 0 divider
-LD0P e1p0 e1p0d 50p
-LD0N e1n0 e1n0d 50p
+LD0P e1p0 e1p0d 21.4p
+LD0N e1n0 e1n0d 21.4p
 Xcoil0 tp0 tn0 ct0 coil k={kmin}
 Xtank0 tp0 tn0 dvdd0 avddt tank0
 XCp0 cp0 0 cap_cmim w=4u l=4u
@@ -75,8 +75,8 @@ Vcv15 icv15 0 0.6
 X15 avdd15 0 en15 tp15 tn15 ct15 cp15 cn15 idp15 idn15 e1p15 e1n15 core
 XR3 dvdd15 b3x 0 rppd w=1u l=3u b=0
 XD15 e1p15d e1n15d b3x dvdd15 0 divider
-LD15P e1p15 e1p15d 50p
-LD15N e1n15 e1n15d 50p
+LD15P e1p15 e1p15d 21.4p
+LD15N e1n15 e1n15d 21.4p
 Xcoil15 tp15 tn15 ct15 coil k={kmin}
 Xtank15 tp15 tn15 dvdd15 avddt tank15
 XCp15 cp15 0 cap_cmim w=4u l=4u

@@ -46,8 +46,8 @@ XCFN en cj cap_cmim w=35u l=35u
 XRJ cj 0 0 rhigh w=0.5u l=6.66u b=0
 REP ep 0 1g
 REN en 0 1g
-LDP ep epd 50p
-LDN en end 50p
+LDP ep epd 21.4p
+LDN en end 21.4p
 XDIV epd end b3 dvdd 0 divider
 
 * differential test current

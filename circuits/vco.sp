@@ -25,11 +25,12 @@ XBIAS avdd dvdd gnd en idp idn ibuf ipre icv bias
 * tank and core
 XCORE avdd gnd en tp tn ct cp cn idp idn e1p e1n core
 XDIV e1pd e1nd b3 dvdd gnd divider
-* The loop from one emitter plate through the divider's unit to the other is about 200 um long.
-* Its inductance raises the unit's capacitance by about a tenth at 5 GHz, and a capacitance-only
-* extraction cannot see it, so it is kept here, outside both drawn cells.
-LDP e1p e1pd 50p                              ; half the estimated loop inductance
-LDN e1n e1nd 50p
+* The drawn loop from one emitter plate through the divider's unit to the other has 42.8 pH,
+* summed from its segments' partial inductances by the divider's layout script. It raises the
+* unit's capacitance by about 5% at 5.5 GHz, and the extraction cannot see it, so it is kept
+* here, outside both drawn cells.
+LDP e1p e1pd 21.4p                            ; half the drawn loop's inductance
+LDN e1n e1nd 21.4p
 XCOIL tp tn ct coil
 XBANK tp tn b0 b1 b2 b3 dvdd gnd bank
 XVAR tp tn vtune avdd gnd varactor

@@ -9,12 +9,22 @@ from measure import MeasureError, netlist
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE_EMITTERS = (10, 11)
 DIVIDER_EMITTERS = (0, 1)
-LOOP_HALF = 50e-12
 
 
 def read(path):
     with open(os.path.join(ROOT, path)) as handle:
         return handle.read()
+
+
+def top_loop_half():
+    """LDP's value in vco_analog, which the divider's layout test ties to the drawn loop."""
+    lines = netlist.scopes(read("circuits/vco.sp"))["vco_analog"]
+    found = netlist.feeds(lines, "core", CORE_EMITTERS, "divider", DIVIDER_EMITTERS)
+    assert len(found) == 1, "vco_analog: no single divider found"
+    values = found[0][1]
+    assert None not in values and values[0] == pytest.approx(values[1]), \
+        f"vco_analog: the two loop halves differ or are missing: {values}"
+    return values[0]
 
 
 def joined_scopes():
@@ -44,6 +54,8 @@ def test_every_joining_netlist_has_the_loop_inductance():
     inductance must sit in every netlist that joins the core and the divider, outside both."""
     scopes = joined_scopes()
     names = {(path, name) for path, name, _lines in scopes}
+    half = top_loop_half()
+    print(f"divider loop: {half * 1e12:.1f} pH a side at the top level")
     print(f"divider loop: {len(scopes)} netlists join the core and the divider")
     assert ("circuits/vco.sp", "vco_analog") in names
     assert ("benches/margin.sp", None) in names
@@ -51,7 +63,7 @@ def test_every_joining_netlist_has_the_loop_inductance():
         found = netlist.feeds(lines, "core", CORE_EMITTERS, "divider", DIVIDER_EMITTERS)
         assert found, f"{path} {name}: no divider found"
         for instance, values in found:
-            assert values == [pytest.approx(LOOP_HALF)] * 2, \
+            assert values == [pytest.approx(half)] * 2, \
                 f"{path} {name or 'top level'}: {instance} has no series loop inductance"
 
 
