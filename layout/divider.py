@@ -59,7 +59,7 @@ def bus_y(r):
     return y, y + BUSES[r]
 
 SW_W = snap(0.51 * SW_NG + 0.39)    # 13.14
-REACH = 3.0                         # Metal4 bus ends past the rows, for more Via4
+REACH = 10.0                        # Metal3 and Metal4 bus ends past the rows, under the plate
 # pull-down and bias resistor of the half, above CP
 XMD, YMD = -26.0, 101.6
 XR, YR = -29.0, 101.6
@@ -191,11 +191,14 @@ def draw_half(cv, s, wires, labels):
     cv.metal(5, XCAP - 0.6, YCAP - 0.6, -0.2, YCAP + CAP + 0.6)
     cv.metal(5, XR - 0.5, YCAP + CAP, XMD + 6.42, YR + 0.04)
 
-    # Metal4 ends of the switch's xp buses (xn in the n half), under the plate, clear of the MIM
+    # The switch's xp buses (xn in the n half) run on under the plate on Metal3 and Metal4, so
+    # that the plate's current meets them through Via4 before it reaches the rows.
     nv4 = 0
     for r in range(1 if s == "p" else 0, SW_ROWS + 1, 2):
         yb, yt = bus_y(r)
-        cv.metal(4, SW_X0 - REACH, yb, SW_X0, yt)
+        for m in (3, 4):
+            cv.metal(m, SW_X0 - REACH, yb, SW_X0, yt)
+        cv.vias(3, SW_X0 - REACH, yb, SW_X0 - 0.3, yt)
         nv4 += cv.vias(4, SW_X0 - REACH, yb, -0.3, yt)
 
     # pull-down: drains down to an xp bar, sources up to a gnd bar, gate pad on the inner end
@@ -268,9 +271,8 @@ def draw_switch(cv, wires, labels):
     cv.pcell("ptap1", {"w": "0.78u", "l": f"{SW_H:g}u"}, xt, SW_Y0)
     cv.metal(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
     cv.vias(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
-    cv.vias(2, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
-    cv.metal(2, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
-    cv.metal(3, xt, SW_Y0, xt + 0.78, YGND[1])
+    cv.metal(2, xt, SW_Y0, xt + 0.78, YGND[1])
+    cv.vias(2, xt, YGND[0], xt + 0.78, YGND[1])
     # b3d spine on Metal2 past the gate pads
     cv.metal(2, x0 - 2.0, bus_y(0)[1] + 3.6, x0 - 0.65, YB3D[1])
     for side, net in (("p", 0), ("n", 1)):
