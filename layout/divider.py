@@ -38,27 +38,20 @@ THICK = {1: 0.42, 2: 0.49, 3: 0.49, 4: 0.49, 5: 0.49, 6: 2.0, 7: 3.0}
 # floorplan of the p half (x < 0) in the core's frame
 LAND = (-44.0, 50.0, -26.0, 57.5)   # e1p lead's landing on the core's Cf top plate
 XCAP, YCAP = -44.0, 64.5            # CP origin
-CAP = 34.0
+CAP = DRAWN["XCP"][1]["w"]
 # switch: two rows of 50 fingers between three tall Metal1 to Metal4 buses, xn, xp and xn, so
 # that each bus holds many cuts of every via; the buses reach the plates through Via4 right
 # under them
-SW_NG = 50                          # fingers a row
 SW_ROWS = 2
-SW_X0 = -12.945                     # left edge of each row's active area
+SW_NG = DRAWN["XMS"][1]["ng"] // SW_ROWS    # fingers a row
+SW_W = snap(0.51 * SW_NG + 0.39)    # width of a row's active area
+SW_X0 = -SW_W / 2                   # left edge of each row's active area
 # Bus heights from the bottom: the middle xp bus carries both rows' current and the outer xn
 # buses one row's each, so the middle one is the tallest.
 BUSES = (7.2, 12.0, 7.2)
 ROW = 4.3                           # gap, active, gate bar and gap between two buses
 SW_H = sum(BUSES) + SW_ROWS * ROW
 SW_Y0 = snap(YCAP + CAP / 2 - SW_H / 2)
-
-
-def bus_y(r):
-    """Bottom and top of the switch's bus r, counted from the bottom."""
-    y = SW_Y0 + sum(BUSES[:r]) + r * ROW
-    return y, y + BUSES[r]
-
-SW_W = snap(0.51 * SW_NG + 0.39)    # 13.14
 REACH = 10.0                        # Metal3 and Metal4 bus ends past the rows, under the plate
 # pull-down and bias resistor of the half, above CP
 XMD, YMD = -26.0, 101.6
@@ -66,19 +59,28 @@ XR, YR = -29.0, 101.6
 # centre: inverters, bias divider and its capacitor
 YINV = 108.5
 YSEG = 114.5                        # bias resistor segments, bottom of the body
-SEG_L = 15.0
 SEG_N = 10                          # five segments a resistor
+SEG_L = DRAWN["XRBH3"][1]["l"] / (SEG_N // 2)
 SEG_PITCH = 1.5
 XCB, YCB = -9.0, 133.5              # CB3 origin
-CB = 18.0
+CB = DRAWN["XCB3"][1]["w"]
 YGND = (105.5, 106.5)               # gnd bus on Metal3
 YB3D = (107.0, 107.8)               # b3d bus on Metal2
 YB3M = (130.5, 131.5)               # b3m bus on Metal2
 
-MS_ROW = {"w": f"{3 * SW_NG:g}u", "l": "0.13u", "ng": str(SW_NG)}
+MS_ROW = {"w": f"{DRAWN['XMS'][1]['w'] / SW_ROWS:g}u", "l": "0.13u", "ng": str(SW_NG)}
 MD = {"w": "36u", "l": "0.13u", "ng": "12"}
-RH = {"w": "0.5u", "l": "6.66u", "b": "0"}
+RH = {"w": "0.5u", "l": f"{DRAWN['XRP'][1]['l']:g}u", "b": "0"}
 SEG = {"w": "0.5u", "l": f"{SEG_L:g}u", "b": "0"}
+# The rows and strips below are drawn for 3 um fingers and equal bias resistors.
+assert DRAWN["XMS"][1]["w"] == 3.0 * DRAWN["XMS"][1]["ng"]
+assert DRAWN["XRBH3"][1] == DRAWN["XRBL3"][1]
+
+
+def bus_y(r):
+    """Bottom and top of the switch's bus r, counted from the bottom."""
+    y = SW_Y0 + sum(BUSES[:r]) + r * ROW
+    return y, y + BUSES[r]
 
 
 def read_schematic(path=SCHEMATIC):
@@ -234,8 +236,8 @@ def draw_half(cv, s, wires, labels):
     wires.vias(s, f"{x} plate to the {x} buses", 4, nv4)
 
 
-def draw_switch(cv, wires, labels):
-    """The switch XMS on the axis, its xp bus reaching CP's plate on the left, xn CN's on the right."""
+def draw_switch(cv, wires):
+    """The switch XMS on the axis: its xp bus reaches CP's plate, its xn buses CN's."""
     x0, x1 = SW_X0, SW_X0 + SW_W
     counts = {1: [0, 0], 2: [0, 0], 3: [0, 0]}
     strips = ([], [])                           # widened lengths of each net's strips
@@ -252,7 +254,7 @@ def draw_switch(cv, wires, labels):
         cv.pcell("nmos", MS_ROW, x0, ya)
         # Even strips go up to the bus above and odd strips down to the bus below, widened to
         # 0.5 um outside the active area, where only every other strip runs.
-        up = 0 if r % 2 else 1                  # net of the bus above: 0 xp, 1 xn
+        up = 0 if (r + 1) % 2 else 1            # net of the bus above: 0 xp, 1 xn
         for k in range(SW_NG + 1):
             xs = x0 + 0.07 + 0.51 * k
             if k % 2 == 0:
@@ -287,7 +289,7 @@ def draw_switch(cv, wires, labels):
 def draw_centre(pya, layout, cv, wires, labels):
     """Inverters, the bias divider's segments, CB3 and the gnd, b3d and b3m buses."""
     lab = lambda t, m, x, y: labels.append(cv.label(t, m, x, y))
-    draw_switch(cv, wires, labels)
+    draw_switch(cv, wires)
 
     # buses between the halves
     cv.metal(3, -45.0, YGND[0], 45.0, YGND[1])
@@ -479,8 +481,9 @@ def report(wires, loop):
     print(f"  {'segment':46s} {'length':>8s} {'width':>7s} {'self':>8s}")
     for name, length, width, ls in rows:
         print(f"  {name:46s} {length:6.1f}um {width:5.1f}um {ls * 1e12:6.2f}pH")
-    print(f"  total with the mutual terms {total * 1e12:.1f} pH, so LDP and LDN "
-          f"{total / 2 * 1e12:.1f} pH each")
+    own = sum(ls for *_, ls in rows)
+    print(f"  self terms {own * 1e12:.1f} pH, mutual terms {(total - own) * 1e12:.1f} pH")
+    print(f"  total {total * 1e12:.1f} pH, so LDP and LDN {total / 2 * 1e12:.1f} pH each")
 
 
 def main():
