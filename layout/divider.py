@@ -189,8 +189,12 @@ def draw_half(cv, s, wires, labels):
     lab("e1" + s, 6, (LAND[0] + LAND[2]) / 2, (LAND[1] + LAND[3]) / 2)
     cv.pcell("cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"}, XCAP, YCAP)
 
-    # xp plate: CP's bottom plate on Metal5, carried over the switch's half
-    cv.metal(5, XCAP - 0.6, YCAP - 0.6, -0.2, YCAP + CAP + 0.6)
+    # xp plate: CP's bottom plate on Metal5, carried over the switch's half along the xp bus
+    # alone, so that it does not lie over the xn buses and bridge the open switch
+    cv.metal(5, XCAP - 0.6, YCAP - 0.6, XCAP + CAP + 0.6, YCAP + CAP + 0.6)
+    for r in range(1 if s == "p" else 0, SW_ROWS + 1, 2):
+        yb, yt = bus_y(r)
+        cv.metal(5, XCAP + CAP, yb - 1.0, -0.2, yt + 1.0)
     cv.metal(5, XR - 0.5, YCAP + CAP, XMD + 6.42, YR + 0.04)
 
     # The switch's xp buses (xn in the n half) run on under the plate on Metal3 and Metal4, so
