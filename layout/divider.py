@@ -302,13 +302,15 @@ def draw_centre(pya, layout, cv, wires, labels):
     cv.metal(2, XR - 0.1, YB3M[0], -XR + 0.1, YB3M[1])
 
     # inverters: inv_1 then inv_4, abutted on the axis
+    # The pin points below lie on the A and Y pins of the kit's cells, read from their layout.
     xi1, xi4 = -2.16, -0.72
+    xs0 = -SEG_PITCH * (SEG_N - 1) / 2 - 0.25       # first and last bias segment
+    xs9 = xs0 + (SEG_N - 1) * SEG_PITCH
     place_std(pya, layout, cv, "sg13g2_inv_1", xi1, YINV)
     place_std(pya, layout, cv, "sg13g2_inv_4", xi4, YINV)
     # gnd: VSS rail down to the gnd bus, and on to the divider's bottom end
     cv.metal(1, -0.4, YGND[0], 0.4, YINV)
     cv.stack(1, 3, -0.4, YGND[0], 0.4, YGND[1])
-    xs9 = -SEG_PITCH * (SEG_N - 1) / 2 + SEG_PITCH * (SEG_N - 1) - 0.25
     cv.metal(1, 2.0, YINV - 0.22, xs9 + 0.5, YINV + 0.22)
     cv.metal(1, xs9, YINV - 0.22, xs9 + 0.5, YSEG - 0.13)
     # dvdd: VDD rail carried to the left side
@@ -326,7 +328,6 @@ def draw_centre(pya, layout, cv, wires, labels):
     stack_vias(cv, yx, yy, 1, 2)
     a4x, a4y = 0.3, YINV + 1.71
     stack_vias(cv, a4x, a4y, 1, 2)
-    xs0 = -SEG_PITCH * (SEG_N - 1) / 2 - 0.25
     cv.metal(2, xs0, yy - 0.25, a4x + 0.25, yy + 0.25)
     cv.metal(2, a4x - 0.25, a4y - 0.2, a4x + 0.25, yy + 0.25)
     cv.metal(2, xs0, yy - 0.25, xs0 + 0.5, YSEG - 0.1)
