@@ -96,7 +96,8 @@ Sizes are design values.
    * - divider
      - Two 1.73 pF cap_cmim across the Q1 emitters with a 300 um sg13_lv switch between them,
        36 um pull-downs and its own gate inverter, switched by bit 3, reached from the emitters
-       through an estimated 50 pH a side of loop inductance that ``vco_analog`` holds
+       through 21.4 pH a side of loop inductance, computed from the drawn loop, that ``vco_analog``
+       holds
      - 87 fF off, 967 fF on, Q of 14 at 5.5 GHz (``bank``)
    * - coil
      - 0.930 nH differential, Q of 10 at 5.5 GHz and 27 C, coupling 0.5 by default and 0 at the
@@ -307,7 +308,9 @@ schematic, as their records in ``signoff/attempts/`` say. More core current from
 but costs the noise suppression and the CCNF loop's crossing at the fast-hot-low crossing, so the
 row stands out of reach with three recorded attempts. The core's current, and so its swing,
 nearly doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit
-over the corners. The bank, the varactor and the divider are still schematics with estimated wire
-loads, and the divider's estimated 50 pH a side of loop inductance must hold when it is drawn.
+over the corners. The bank, the varactor and the divider are drawn and signed off on their own
+configurations, but the whole-circuit rows still run them as schematics, because the drawn tank
+does not hold the band yet (README, Drawn blocks). The divider's loop inductance, 21.4 pH a side,
+comes from its drawing.
 The crossings are recorded in
 ``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

@@ -497,3 +497,33 @@ Gating check lost behind a generated clock
    A combinational generated clock on the AND gate's output gave the same count paths, but
    OpenSTA then dropped the clock gating check of the enable. The constraints create no clock
    there, and OpenSTA times the count flops through the gate and checks the enable at it.
+
+Tank capacitance added by the drawn bank
+   The drawn bank's off capacitance is 219 fF differential at typical against 123 fF on its
+   schematic, and its step 26.0 fF against 31.0 fF (``signoff sim signoff/vco_bank.toml bank``
+   on the extraction and on the schematic). About 58 fF a side comes from the TopMetal2 plane
+   that joins the tank rails at x = -111.6 and +111.6 um to the capacitors near the axis, and
+   each switch node carries 20 to 28 fF of bus, bias lane and gate lane. A finger a row in place
+   of the plane would take about two thirds of the plane's share off but puts about 0.39 ohm in
+   series with the bank through the 2 um rail, against 26 mohm now, so it was not kept. The fix
+   is a floorplan with the unit capacitors at the tank rails, which the band's budget needs
+   (below).
+
+Varactor range lost to the post-layout device mode
+   Sign-off simulates every extracted MOS with the kit's post-layout mode, which takes about a
+   fifth of the swing off the varactor devices as drawn. The extracted varactor's range is 46.4,
+   47.4 and 44.3 fF at typical, slow_cold and fast_hot against 58.0, 59.0 and 55.8 fF on the
+   schematic. Widening the sections to 19, 18 and 16 fingers gave 55.3, 56.4 and 53.0 fF on the
+   extraction, but it also raises the schematic's fixed capacitance, which the band's high edge at
+   the slow-hot-low crossing cannot take, so the sections stay at 16, 15 and 13 fingers until the
+   tank is budgeted again. The extracted varactor also carries 80 to 83 fF at its least against
+   43 to 45 fF on the schematic, mostly the bottom plates of the coupling capacitors on the gate
+   nodes, about 22 fF each.
+
+Whole circuit not run on the drawn tank in CI
+   With the bank, the varactor and the divider extracted together with the core, the drawn tank
+   adds about 100 fF differential at code 0 and less at code 15, since the bank's step falls. The
+   band moves down by several percent and narrows, so one coil no longer reaches 1% beyond both
+   edges at every corner and crossing. ``signoff/vco.toml`` therefore still simulates the three
+   blocks as schematics, while each is signed off on its own configuration, and the tank is to be
+   budgeted again on its extraction (``signoff/pending``).

@@ -291,9 +291,11 @@ yet is listed in ``signoff/pending``.
      - The loop's inductance sits at the level that joins the core and the divider, in
        ``vco_analog`` and in the ``margin``, ``noise`` and ``loop`` benches, which join them
        themselves, and in the model's Q deck. The divider's cell holds no inductor. Once the
-       divider is drawn, its layout script gives the value from the drawn loop.
+       divider is drawn, its layout script gives the value from the drawn loop. The drawn loop
+       gives 42.8 pH, self and mutual terms of its segments, so 21.4 pH a side.
      - ``tests/test_divider_loop.py``, which fails when a netlist that joins the core and the
-       divider has no series inductance between them, and the band overlap rows
+       divider has no series inductance between them, ``tests/test_divider_layout.py``, which
+       fails when the netlist's value differs from the drawing's, and the band overlap rows
    * - 25
      - ``startup_margin_slow_hot_low`` (1.11 against 1.3) listed five attempts, four of them at
        fast_hot on the circuit before the divider and the fifth the design that was kept. Its

@@ -111,15 +111,7 @@ YPD = -3.3
 
 STACKS = {}        # via counts of the switch-node stacks, filled while drawing
 
-UNIT = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-
-
-def um(text):
-    """A SPICE length in um."""
-    t = text.strip().lower()
-    if t and t[-1] in UNIT:
-        return float(t[:-1]) * UNIT[t[-1]]
-    return float(t) * 1e6
+um = core._um
 
 
 def fail(msg):

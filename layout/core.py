@@ -90,16 +90,16 @@ def _um(text):
     return float(t) * 1e6
 
 
-def read_schematic(path=SCHEMATIC):
-    """Instance lines of the core: name -> (model, {param: value})."""
+def read_schematic(path=SCHEMATIC, cell="core"):
+    """Instance lines of a subcircuit: name -> (model, {param: value})."""
     if not os.path.isfile(path):
-        raise SystemExit(f"core: there is no schematic {path}")
+        raise SystemExit(f"{cell}: there is no schematic {path}")
     devices = {}
     inside = False
     for raw in open(path):
-        line = raw.split("$")[0].strip()
+        line = raw.split(";")[0].split("$")[0].strip()
         low = line.lower()
-        if low.startswith(".subckt core "):
+        if low.startswith(f".subckt {cell} "):
             inside = True
             continue
         if low.startswith(".ends"):
@@ -117,7 +117,7 @@ def read_schematic(path=SCHEMATIC):
                 nodes.append(t)
         devices[toks[0]] = (nodes[-1], params)
     if not devices:
-        raise SystemExit(f"core: no instances of core found in {path}")
+        raise SystemExit(f"{cell}: no instances of {cell} found in {path}")
     return devices
 
 

@@ -85,25 +85,7 @@ def bus_y(r):
 
 def read_schematic(path=SCHEMATIC):
     """Instance lines of the divider: name -> (model, {param: value})."""
-    if not os.path.isfile(path):
-        raise SystemExit(f"divider: there is no schematic {path}")
-    devices = {}
-    inside = False
-    for raw in open(path):
-        line = raw.split(";")[0].split("$")[0].strip()
-        low = line.lower()
-        if low.startswith(".subckt divider "):
-            inside = True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and low.startswith("x"):
-            words = line.split()
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-            devices[words[0]] = (nodes[-1], params)
-    if not devices:
-        raise SystemExit(f"divider: no instances of divider found in {path}")
-    return devices
+    return core.read_schematic(path, "divider")
 
 
 def check_sizes(devices):

@@ -12,7 +12,7 @@ import core  # noqa: E402
 # own frames, with their top edges at y = 0 and their tank rails at x = -111.6 and +111.6, and
 # stack below the core in that order.
 RAIL_X = 111.6
-RAIL_W = 2.0
+RAIL_W = 2.0                # as the rails of the bank and the varactor
 CORE_RAIL_END = -40.97      # bottom of the core's TopMetal2 tank wires
 GAP = 6.0                   # between stacked cells
 BLOCKS = ("core", "divider", "bank", "varactor")

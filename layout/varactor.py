@@ -96,26 +96,7 @@ UNIT = core.UNIT
 
 def read_schematic(path=SCHEMATIC):
     """Instance lines of the varactor: name -> (model, {param: value})."""
-    if not os.path.isfile(path):
-        raise SystemExit(f"varactor: there is no schematic {path}")
-    devices, inside = {}, False
-    for raw in open(path):
-        line = raw.split(";")[0].split("$")[0].strip()
-        low = line.lower()
-        if low.startswith(".subckt varactor "):
-            inside = True
-            continue
-        if low.startswith(".ends"):
-            inside = False
-        if not inside or not low.startswith("x"):
-            continue
-        toks = line.split()
-        params = {k.lower(): v for k, v in (t.split("=", 1) for t in toks[1:] if "=" in t)}
-        nodes = [t for t in toks[1:] if "=" not in t]
-        devices[toks[0]] = (nodes[-1], params)
-    if not devices:
-        raise SystemExit(f"varactor: no instances of varactor found in {path}")
-    return devices
+    return core.read_schematic(path, "varactor")
 
 
 def check_sizes(devices):

@@ -32,4 +32,4 @@ build/gds/tank.gds: $(DRAWN:%=build/gds/%.gds) layout/floorplan.py
 	$(PYTHON_EXE) layout/floorplan.py --gds build/gds --out $@
 
 tank-png: build/gds/tank.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/gds/tank.gds doc/img/tank_layout.png --width 1000
+	$(PYTHON_EXE) layout/plot.py build/gds/tank.gds doc/img/tank_layout.png --width 560

@@ -134,6 +134,44 @@ The plots, the block summary and the layout are in `doc/datasheet.rst`, the mode
 `doc/model.rst`, the logic's flow in `doc/flow.rst`, and the crossings outside CI in
 `doc/crossings.rst`.
 
+## Drawn blocks
+
+The core, the bank, the varactor and the divider are drawn by their klayout.db scripts in
+`layout/` and signed off on their own configurations, `signoff/vco_core.toml`,
+`signoff/vco_bank.toml`, `signoff/vco_varactor.toml` and `signoff/vco_divider.toml`, each with
+zero DRC errors, an LVS match and its rows on its extraction. The bank and the divider are
+extracted with wire resistance. The varactor is judged on Magic's netlist with each device's
+fingers joined back into the one drawn device (`layout/varactor_netlist.py`), which keeps the
+kit's RF mode from treating each finger as a short device. The divider's loop inductance, 21.4 pH
+a side in `circuits/vco.sp`, comes from its drawn loop (`layout/divider.py` prints the segments).
+`make tank-png` places the four cells in their floorplan for `doc/img/tank_layout.png`.
+
+`signoff/vco.toml` runs the core extracted but the bank, the varactor and the divider still as
+schematics, because the drawn tank adds far more capacitance than the tank's budget holds, and
+the band then misses its own 1% margins (`signoff/pending`, row tank-extracted). The table sets
+each block's figures on its schematic beside its extraction at the three corners (typical,
+slow_cold, fast_hot), from `signoff sim` runs of the bench on the block alone at commit
+fe8a3d4 and its successors, with the drawings as committed.
+
+| Block and figure | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| bank, Q at code 15 | at least 40 | 57.1, 49.8, 59.7 | 52.1, 45.5, 55.1 | met |
+| bank, Q at code 15, slow-hot-low crossing | at least 40 | 41.1 | 38.4 | open |
+| bank, mean step at typical | at least 23.5 fF | 31.0 | 26.0 | met |
+| bank, off capacitance | none | 123, 127, 118 fF | 219, 227, 210 fF | |
+| varactor, range | at least 50 fF | 58.0, 59.0, 55.8 | 46.4, 47.4, 44.3 | open |
+| varactor, least Q | at least 4 | 5.26, 5.67, 4.59 | 11.2, 12.3, 9.75 | met |
+| varactor, least capacitance | none | 42.8, 42.1, 45.5 fF | 75.4, 74.6, 77.7 fF | |
+| divider, capacitance with bit 3 on | at least 750 fF | 866, 951, 780 | 873, 957, 787 | met |
+| divider, Q with bit 3 on | at least 12 | 15.6, 13.7, 16.4 | 14.1, 12.3, 14.9 | met |
+| divider, capacitance with bit 3 off | none | 84, 85, 82 fF | 150, 153, 147 fF | |
+
+The varactor's schematic figures include its former estimated wire loads of 4 fF a side. Its
+extracted Q is higher than the schematic's because the extraction gives the gate nodes' wiring
+capacitance no loss, and its range is lower because sign-off simulates every extracted MOS in
+the kit's post-layout mode. The block sizes are 225 by 168 um (bank), 268 by 226 um (varactor)
+and 90 by 102 um (divider).
+
 ## Release
 
 `signoff run --release` was last tried at commit 9750ddc, where `signoff/vco_core.toml` ended with
@@ -245,8 +283,8 @@ own, stand first among them.
 | `tb/`, `mk/` | the logic's Icarus benches, and the make fragments of the logic, model, layout and flow |
 | `model/` | `vco.va`, the Verilog-A model of the oscillator and the prescaler |
 | `flow/` | the logic's OpenROAD flow configuration, constraints and run script |
-| `signoff/` | the sign-off configurations of the VCO and the drawn core, the locked limits and the pending list |
-| `layout/` | the core's layout script, its picture and its sense-path estimate |
+| `signoff/` | the sign-off configurations of the VCO and of each drawn block, the locked limits, the pending list and the out-of-reach records |
+| `layout/` | the layout scripts of the core, bank, varactor and divider, the varactor's netlist joiner, the floorplan and picture scripts, and the core's sense-path estimate |
 | `crossings/` | the configuration of the crossing runs outside CI |
 | `scripts/` | the main job, the model bench, the crossing runs, the datasheet runs and the patched runs |
 | `datasheet/` | the configuration of the datasheet's PLL figure runs outside CI |
