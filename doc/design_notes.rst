@@ -521,9 +521,11 @@ Varactor range lost to the post-layout device mode
    nodes, about 22 fF each.
 
 Whole circuit not run on the drawn tank in CI
-   With the bank, the varactor and the divider extracted together with the core, the drawn tank
-   adds about 100 fF differential at code 0 and less at code 15, since the bank's step falls. The
-   band moves down by several percent and narrows, so one coil no longer reaches 1% beyond both
-   edges at every corner and crossing. ``signoff/vco.toml`` therefore still simulates the three
+   With the bank, the varactor and the divider extracted together with the core, the band bench
+   at the slow-hot-low crossing gives 5.407 GHz for code 0 at 0.2 V and 4.448 GHz for code 15 at
+   1.3 V, against 5.87 GHz at the top on the schematics. The band is about 8% lower and spans
+   1.216 to 1, less than the about 1.24 that the corners need with 1% margins, so no coil
+   re-centres it. The run took 34 minutes against 8, and its post script stopped on the bank's
+   switch nodes, whose saved names the extraction does not keep. ``signoff/vco.toml`` therefore still simulates the three
    blocks as schematics, while each is signed off on its own configuration, and the tank is to be
    budgeted again on its extraction (``signoff/pending``).

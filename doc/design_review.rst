@@ -7,7 +7,7 @@ plan added three cases (R2-1 to R2-3). The first cut on transistors was then rea
 whole, which added cases 11 to 17, and the drawn core's sign-off added R3-1 and R3-2. The plan for
 the whole legal range and the drawn tank added cases 18 to 23, and the switched divider, which
 changed the core's architecture, was reviewed on its own and added R4-1 to R4-6. A review of the
-whole-range work, with the core extracted, added cases 24 to 28. The table keeps each finding with its failing case, its
+whole-range work, with the core extracted, added cases 24 to 28, and drawing the tank added 29. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or run that covers it. A finding whose bench does not exist
 yet is listed in ``signoff/pending``.
 
@@ -337,3 +337,14 @@ yet is listed in ``signoff/pending``.
        vtune 0.2 and 1.3 V: 1.466 V largest npn collector-emitter voltage, 1.306 V on an
        sg13_lv pair, amplitude 0.97 of its value before. Keep the case when the tank is drawn.
      - the review's runs, not repeated here
+   * - 29
+     - The tank's budget leaves out the drawn tank. Drawn and extracted, the bank adds about
+       96 fF differential off and loses a sixth of its step, the varactor's coupling plates add
+       about 32 fF at its least, and the divider's open switch 66 fF across the emitters. With
+       all three extracted the band at the slow-hot-low crossing is about 8% low and spans 1.216
+       to 1, short of the about 1.24 that the corners need.
+     - serious
+     - Open. Each block is signed off on its own configuration, and ``signoff/vco.toml`` runs
+       them as schematics until the tank is budgeted again: unit capacitors at the bank's rails,
+       the varactor's coupling plates and the coil sized on the extraction.
+     - the band bench with the three layout keys set, pending row ``tank-extracted``
