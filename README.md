@@ -150,8 +150,9 @@ a side in `circuits/vco.sp`, comes from its drawn loop (`layout/divider.py` prin
 schematics, because the drawn tank adds far more capacitance than the tank's budget holds, and
 the band then misses its own 1% margins (`signoff/pending`, row tank-extracted). The table sets
 each block's figures on its schematic beside its extraction at the three corners (typical,
-slow_cold, fast_hot), from `signoff sim` runs of the bench on the block alone at commit
-fe8a3d4 and its successors, with the drawings as committed.
+slow_cold, fast_hot). The extracted figures come from `signoff run signoff/vco_NAME.toml` on each
+block at commit 8356d56, the schematic figures from `signoff sim` of the same bench with the
+block as a schematic at commit 4f179d3.
 
 | Block and figure | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
