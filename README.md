@@ -33,81 +33,83 @@ a routed layout with no violation and no negative slack. What is still open stan
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 3356009 with
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit d11c312 with
 an empty HOME, `signoff run signoff/vco.toml`, with the core's extracted netlist and every other
-block as a schematic. Figures marked model come from the Verilog-A model in the same run, with its
-parameters taken from that run's transistor benches. The sign-off's own row lines say "on the
-schematic" for this configuration, although each run folder's netlist holds the core as
-extracted by Magic. That run ended with SIGNOFF OPEN on `signoff/vco.toml`, whose only failing row
-is the out-of-reach start-up margin at the slow-hot-low crossing, and SIGNOFF PASS on
-`signoff/vco_core.toml`. `.ci/run` took 28.9 minutes: the spec check 25.1, the fault check
-3.6, which caught all three planted faults, and the core's configuration under a minute. A later
-clean-clone run of commit 1aa9120, whose benches are the same, gave the same verdicts in 35.1
-minutes, with every job about 25% slower on the same machine, so the aim of 30 minutes is not
-held reliably (`signoff/pending`).
+block as a schematic (README, Drawn blocks, says why the drawn tank is not in it yet). Figures
+marked model come from the Verilog-A model in the same run, with its parameters taken from that
+run's transistor benches. The sign-off's own row lines say "on the schematic" for this
+configuration, although each run folder's netlist holds the core as extracted by Magic. That run
+ended with SIGNOFF OPEN on `signoff/vco.toml`, whose only failing row is the out-of-reach
+start-up margin at the slow-hot-low crossing, SIGNOFF PASS on `signoff/vco_core.toml` and
+`signoff/vco_divider.toml`, and SIGNOFF OPEN on `signoff/vco_bank.toml` and
+`signoff/vco_varactor.toml` with their pending rows. `.ci/run` took 41.0 minutes: the spec
+check 35.2, the fault check 4.3, which caught all three planted faults, and the four block
+configurations about a minute together, so the aim of 30 minutes is not met (`signoff/pending`).
+The divider's loop inductance fell from the estimated 50 pH a side to the drawn 21.4 pH since the
+run before, which raised the least overlap at fast_hot from 39.9 to 62.3% of a step.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.748 | 4.531 | 5.004 | met |
-| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.132 | 5.891 | 6.414 | met |
-| swing into the prescaler, least band edge | at least 400 mVpp | 632.8 | 441.6 | 847.4 | met |
-| startup, t90 after en | at most 50 ns | 3.768 | 4.943 | 3.218 | met |
+| band_low, code 15 at the low tuning end | at most 5.20 GHz | 4.762 | 4.544 | 5.020 | met |
+| band_high, code 0 at the high tuning end | at least 5.80 GHz | 6.142 | 5.901 | 6.424 | met |
+| swing into the prescaler, least band edge | at least 400 mVpp | 630.6 | 440.4 | 844.3 | met |
+| startup, t90 after en | at most 50 ns | 3.753 | 4.922 | 3.206 | met |
 | supply_current, avdd and dvdd, code held | at most 15 mA | 12.4 |  |  | met |
-| vce_max of any npn13G2, start-up | at most 1.5 V | 1.336 | 1.331 | 1.303 | met |
-| function, count against tank cycles | at most 1 count | 0.092 | 0.437 | 0.499 | met |
-| compare_count, two single search steps | at most 1 count | 0.092 |  |  | met |
+| vce_max of any npn13G2, start-up | at most 1.5 V | 1.336 | 1.332 | 1.307 | met |
+| function, count against tank cycles | at most 1 count | 0.047 | 0.301 | 0.647 | met |
+| compare_count, two single search steps | at most 1 count | 0.047 |  |  | met |
 | compare_decision | 1 | 1 |  |  | met |
 | noise_suppression at 10 kHz | at least 6 dB | 9.445 | 9.784 | 9.085 | met |
 | loop_margin of the CCNF loop | at least 45 deg | 105.8 | 104.0 | 106.2 | met |
 | prescaler_mismatch at 7 GHz, 10 samples | at most 0.1 % | 0.009 to 0.015 |  |  | met |
 | logic_bench failures | 0 | 0 |  |  | met |
 | logic_reset unknown outputs | 0 | 0 |  |  | met |
-| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 64.8 | 72.7 | 39.9 | met |
-| calibration_error after a whole calibration (model) | at most 1 % | 0.424 | 0.460 | 0.332 | met |
-| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.106 | 0.091 | 0.150 | met |
-| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -109.9 | -110.2 | -109.6 | met |
-| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -109.9 | -110.2 | -109.6 | met (stretch) |
+| band_overlap, least overlap of adjacent bands (model) | at least 20 % of a step | 86.5 | 73.2 | 62.3 | met |
+| calibration_error after a whole calibration (model) | at most 1 % | 0.545 | 0.323 | 0.714 | met |
+| model_agreement at codes 0, 8 and 15 (model against extracted) | at most 0.5 % | 0.153 | 0.147 | 0.168 | met |
+| phase_noise at 1 MHz, Leeson estimate (model) | at most -100 dBc/Hz | -109.9 | -110.2 | -109.5 | met |
+| phase_noise_stretch, the same estimate | at most -108 dBc/Hz, stretch | -109.9 | -110.2 | -109.5 | met (stretch) |
 | logic_setup, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.040 |  |  | met |
 | logic_hold, worst of slow and fast Liberty, 5 % derate | at least 0 ns | 0.063 |  |  | met |
 | logic_route, detailed-route violations | 0 | 0 |  |  | met |
 | *own rows below* | | | | | |
-| startup_margin, small-signal, least band edge | at least 1.3 | 1.669 | 1.811 | 1.630 | met |
-| inphase_margin, greatest in-phase resonance | at most 1 | -0.801 | -0.880 | -0.708 | met |
+| startup_margin, small-signal, least band edge | at least 1.3 | 1.684 | 1.829 | 1.642 | met |
+| inphase_margin, greatest in-phase resonance | at most 1 | -0.723 | -0.801 | -0.635 | met |
 | held_reference, held core's I_E1 error | at most 1 % | 0.0015 | 0.0011 | 0.0007 | met |
-| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 4.929 | 6.496 | 3.294 | met |
+| carrier_free_loop, I_E1 shift while oscillating | at most 10 % | 5.024 | 6.444 | 3.332 | met |
 | lv_stress_band, own sg13_lv devices | at most 1.32 V | 1.300 | 1.300 | 1.305 | met |
 | lv_stress_startup, own sg13_lv devices | at most 1.32 V | 1.232 | 1.176 | 1.288 | met |
 | lv_stress_toggle, en dropped and raised | at most 1.32 V | 1.301 | 1.300 | 1.305 | met |
-| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.354 | 1.360 | 1.353 | met |
-| vce_toggle, en dropped and raised | at most 1.5 V | 1.354 | 1.360 | 1.353 | met |
-| band_low_margin below 5.20 GHz | at least 1 % | 8.689 | 12.9 | 3.763 | met |
-| band_high_margin above 5.80 GHz | at least 1 % | 5.726 | 1.562 | 10.6 | met |
+| vce_band, any npn13G2 at the band edges | at most 1.5 V | 1.353 | 1.359 | 1.354 | met |
+| vce_toggle, en dropped and raised | at most 1.5 V | 1.352 | 1.359 | 1.354 | met |
+| band_low_margin below 5.20 GHz | at least 1 % | 8.419 | 12.6 | 3.471 | met |
+| band_high_margin above 5.80 GHz | at least 1 % | 5.902 | 1.750 | 10.8 | met |
 | noise_mismatch, 10 samples at typical | at least 6 dB | 9.26 to 9.71 |  |  | met |
 | varactor_fm at 1 MHz | at most -115 dBc/Hz | -120.2 | -118.3 | -119.8 | met |
 | prescaler_low_end at 4.5 GHz | at most 0.1 % | 0.003 | 0.010 | 0.008 | met |
 | bank_switch_q at code 15 | at least 40 | 57.1 | 49.8 | 59.7 | met |
 | bank_step, mean step at typical | at least 23.5 fF | 31.0 |  |  | met |
-| band_overlap_fit, the short fit of the bank fault (model) | at least 20 % of a step | 53.1 | 65.9 | 30.3 | met |
-| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.5 | -109.6 | -109.2 | met |
-| model_tuning_range, codes 0, 8 and 15 from vtune 0.2 to 1.3 V (model against extracted) | at most 3 % | 0.824 | 0.247 | 1.081 | met |
-| model_tuning_ends, codes 0, 8 and 15 at vtune 0.2 and 1.3 V (model against extracted) | at most 0.5 % | 0.124 | 0.119 | 0.082 | met |
+| band_overlap_fit, the short fit of the bank fault (model) | at least 20 % of a step | 78.2 | 65.9 | 49.9 | met |
+| phase_noise_total, Leeson estimate plus the varactor's FM term (model) | at most -100 dBc/Hz | -109.5 | -109.6 | -109.1 | met |
+| model_tuning_range, codes 0, 8 and 15 from vtune 0.2 to 1.3 V (model against extracted) | at most 3 % | 0.280 | 0.518 | 0.945 | met |
+| model_tuning_ends, codes 0, 8 and 15 at vtune 0.2 and 1.3 V (model against extracted) | at most 0.5 % | 0.159 | 0.180 | 0.108 | met |
 
 Rows at the crossings, each on the bench that shows the case, in the same run:
 
 | Row | Judges | Crossing | Limit | Figure | Status |
 |---|---|---|---|---|---|
-| band_low_slow_hot_low | band_low | slow_cold temp=85 | at most 5.20 GHz | 4.538 | met |
-| band_high_slow_hot_low | band_high | slow_cold temp=85 | at least 5.80 GHz | 5.870 | met |
-| band_high_margin_slow_hot_low | band_high_margin | slow_cold temp=85 | at least 1 % | 1.20 | met |
-| swing_slow_hot_low | swing | slow_cold temp=85 | at least 400 mVpp | 555 | met |
-| startup_margin_slow_hot_low | startup_margin | slow_cold temp=85 | at least 1.3 | 1.11 | open, out of reach |
+| band_low_slow_hot_low | band_low | slow_cold temp=85 | at most 5.20 GHz | 4.553 | met |
+| band_high_slow_hot_low | band_high | slow_cold temp=85 | at least 5.80 GHz | 5.879 | met |
+| band_high_margin_slow_hot_low | band_high_margin | slow_cold temp=85 | at least 1 % | 1.357 | met |
+| swing_slow_hot_low | swing | slow_cold temp=85 | at least 400 mVpp | 554.3 | met |
+| startup_margin_slow_hot_low | startup_margin | slow_cold temp=85 | at least 1.3 | 1.122 | open, out of reach |
 | bank_switch_q_slow_hot_low | bank_switch_q | slow_cold temp=85 | at least 40 | 41.1 | met |
-| startup_margin_fast_hot_low | startup_margin | fast_hot vdd=1.425 vlogic=1.14 | at least 1.3 | 1.57 | met |
+| startup_margin_fast_hot_low | startup_margin | fast_hot vdd=1.425 vlogic=1.14 | at least 1.3 | 1.577 | met |
 | vce_band_fast_cold_high | vce_band | fast_hot temp=-40 | at most 1.5 V | 1.474 | met |
 | lv_stress_band_fast_cold_high | lv_stress_band | fast_hot temp=-40 | at most 1.32 V | 1.308 | met |
 | vce_toggle_fast_cold_high | vce_toggle | fast_hot temp=-40 | at most 1.5 V | 1.474 | met |
 | lv_stress_toggle_fast_cold_high | lv_stress_toggle | fast_hot temp=-40 | at most 1.32 V | 1.307 | met |
-| inphase_margin_fast_cold_high | inphase_margin | fast_hot temp=-40 | at most 1 | -0.58 | met |
+| inphase_margin_fast_cold_high | inphase_margin | fast_hot temp=-40 | at most 1 | -0.488 | met |
 
 
 The startup_margin and inphase_margin rows come from the `margin` bench, which loads the core and
