@@ -36,7 +36,7 @@ DRAWN = {
 THICK = {1: 0.42, 2: 0.49, 3: 0.49, 4: 0.49, 5: 0.49, 6: 2.0, 7: 3.0}
 
 # floorplan of the p half (x < 0) in the core's frame
-LAND = (-44.0, 50.0, -26.0, 57.5)   # e1p lead's landing on the core's Cf top plate
+LAND = (-44.0, 50.0, -26.0, 57.5)   # e1p feed's landing on the core's Cf top plate
 XCAP, YCAP = -44.0, 64.5            # CP origin
 CAP = DRAWN["XCP"][1]["w"]
 # switch: two rows of 50 fingers between three tall Metal1 to Metal4 buses, xn, xp and xn, so
@@ -163,10 +163,10 @@ def gate_pad(cv, xg, yb):
 
 
 def draw_half(cv, s, wires, labels):
-    """CP, its lead, the xp plate, the pull-down and the bias resistor; s is 'p' or 'n'."""
+    """CP, its feed, the xp plate, the pull-down and the bias resistor; s is 'p' or 'n'."""
     lab = lambda t, m, x, y: labels.append(cv.label(t, m, x, y))
 
-    # lead from the core's Cf top plate to CP's top plate, under the avdd rail
+    # feed from the core's Cf top plate to CP's top plate, under the avdd rail
     cv.metal(6, LAND[0], LAND[1], LAND[2], YCAP + 0.5)
     lab("e1" + s, 6, (LAND[0] + LAND[2]) / 2, (LAND[1] + LAND[3]) / 2)
     cv.pcell("cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"}, XCAP, YCAP)
@@ -211,9 +211,9 @@ def draw_half(cv, s, wires, labels):
     stack_vias(cv, XR + 0.25, YR + 6.94, 1, 2)
     cv.metal(2, XR - 0.1, YR + 6.74, XR + 0.6, YB3M[1])
 
-    # wiring table of this side, from the lead's landing to the switch's buses
+    # wiring table of this side, from the feed's landing to the switch's buses
     x = "x" + s
-    wires.wire(s, f"e1{s} lead", 6, YCAP - (LAND[1] + LAND[3]) / 2, LAND[2] - LAND[0])
+    wires.wire(s, f"e1{s} feed", 6, YCAP - (LAND[1] + LAND[3]) / 2, LAND[2] - LAND[0])
     wires.wire(s, f"C{s.upper()} top plate, fed at its edge", 6, CAP, CAP, spread=True)
     wires.wire(s, f"C{s.upper()} bottom plate, drained at its inner edge", 5, CAP, CAP + 1.2,
                spread=True)
@@ -392,7 +392,7 @@ def loop_segments():
     xc = XCAP + CAP / 2
     xs = -SW_W / 4
     half = [
-        ("e1p lead", (xl, yl, xl, YCAP), LAND[2] - LAND[0], THICK[6]),
+        ("e1p feed", (xl, yl, xl, YCAP), LAND[2] - LAND[0], THICK[6]),
         ("CP top plate, up to its middle", (xl, YCAP, xl, yc), CAP, THICK[6]),
         ("CP top plate, across to its middle", (xl, yc, xc, yc), CAP, THICK[6]),
         ("CP bottom plate and xp plate to the switch", (xc, yc, xs, yc), CAP, THICK[5]),
@@ -411,7 +411,7 @@ def loop_inductance(segs=None):
     The path is open: it closes through the core's Cf plates and Q1, which are drawn and counted
     apart. A closed-loop formula would count the core's side too, so the path is summed from
     each straight segment's partial self-inductance and the partial mutual inductance of every
-    parallel pair (the two leads carry opposite currents, the collinear plate runs add).
+    parallel pair (the two feeds carry opposite currents, the collinear plate runs add).
     Returns (rows of (name, length um, width um, self H), total H).
     """
     segs = segs if segs is not None else loop_segments()
@@ -457,7 +457,7 @@ def build(out=None, schematic=SCHEMATIC):
 
 
 def report(wires, loop):
-    print("divider: emitter-to-emitter wiring, each side from its lead's landing to the channel")
+    print("divider: emitter-to-emitter wiring, each side from its feed's landing to the channel")
     for side in ("p", "n"):
         for what, ohms in wires.rows[side]:
             print(f"  {what:66s} {ohms * 1e3:6.1f} mohm")
