@@ -8,6 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import varactor  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.netlist import spice_number as number  # noqa: E402
+
 # Magic writes each finger of a drawn multi-finger MOS as a device of its own with ng=1. In the
 # kit's RF mode the model shortens the channel of devices with fewer than three fingers, which
 # cuts a 0.25 um varactor's capacitance swing by about a tenth. Each varactor device is one PCell
@@ -15,15 +18,6 @@ import varactor  # noqa: E402
 # and the finger count. Every other line of Magic's netlist, the wiring capacitance too, is kept.
 
 SUMMED = ("w", "as", "ad", "ps", "pd")
-
-
-def number(text):
-    """A SPICE number ('1.005u' is 1.005e-6)."""
-    t = text.strip().lower()
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    if t and t[-1] in scale:
-        return float(t[:-1]) * scale[t[-1]]
-    return float(t)
 
 
 def radio_devices(schematic):

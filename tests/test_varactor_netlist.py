@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+from measure import MeasureError
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 import varactor_netlist as vn  # noqa: E402
 
@@ -65,5 +67,5 @@ def test_numbers():
     assert vn.number("1.005u") == pytest.approx(1.005e-6)
     assert vn.number("0.13428n") == pytest.approx(1.3428e-10)
     assert vn.number("2e-6") == pytest.approx(2e-6)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         vn.number("wide")
