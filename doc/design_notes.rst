@@ -513,8 +513,9 @@ Varactor range lost to the post-layout device mode
    Sign-off simulates every extracted MOS with the kit's post-layout mode, which takes about a
    fifth of the swing off the varactor devices as drawn. The extracted varactor's range is 46.4,
    47.4 and 44.3 fF at typical, slow_cold and fast_hot against 58.0, 59.0 and 55.8 fF on the
-   schematic. Widening the sections to 19, 18 and 16 fingers gave 55.3, 56.4 and 53.0 fF on the
-   extraction, but it also raises the schematic's fixed capacitance, which the band's high edge at
+   schematic (``signoff run signoff/vco_varactor.toml`` at commit 8356d56, and ``signoff sim`` of
+   the same bench on the schematic at 4f179d3). Widening the sections to 19, 18 and 16 fingers
+   gave 55.3, 56.4 and 53.0 fF on the extraction (the same run at commit 4d3b02d), but it also raises the schematic's fixed capacitance, which the band's high edge at
    the slow-hot-low crossing cannot take, so the sections stay at 16, 15 and 13 fingers until the
    tank is budgeted again. The extracted varactor also carries 80 to 83 fF at its least against
    43 to 45 fF on the schematic, mostly the bottom plates of the coupling capacitors on the gate
@@ -522,10 +523,26 @@ Varactor range lost to the post-layout device mode
 
 Whole circuit not run on the drawn tank in CI
    With the bank, the varactor and the divider extracted together with the core, the band bench
-   at the slow-hot-low crossing gives 5.407 GHz for code 0 at 0.2 V and 4.448 GHz for code 15 at
+   at the slow-hot-low crossing (commit fe8a3d4 with the three layout keys in a scratch copy of
+   ``signoff/vco.toml``) gives 5.407 GHz for code 0 at 0.2 V and 4.448 GHz for code 15 at
    1.3 V, against 5.87 GHz at the top on the schematics. The band is about 8% lower and spans
    1.216 to 1, less than the about 1.24 that the corners need with 1% margins, so no coil
    re-centres it. The run took 34 minutes against 8, and its post script stopped on the bank's
    switch nodes, whose saved names the extraction does not keep. ``signoff/vco.toml`` therefore still simulates the three
    blocks as schematics, while each is signed off on its own configuration, and the tank is to be
    budgeted again on its extraction (``signoff/pending``).
+
+Varactor fingers extracted as short devices
+   Magic writes each finger of the drawn varactor devices as a device of its own, and the kit's
+   RF mode shortens the channel of a device with fewer than three fingers. On that netlist the
+   varactor read about a tenth more range and Q than drawn (51.5, 53.4 and 48.6 fF against 46.4,
+   47.4 and 44.3 fF on the varactor bench of ``signoff/vco_varactor.toml``). The varactor is
+   therefore judged on Magic's netlist with each device's fingers joined back into the one drawn
+   device (``layout/varactor_netlist.py``), which keeps all of Magic's wiring capacitance.
+
+Divider switch Q lost to its wiring
+   The first drawing of the divider carried the capacitor plates across to a switch in four rows,
+   and its Q with bit 3 on read 11.06 at slow_cold against 12 with wire resistance extracted
+   (``signoff run signoff/vco_divider.toml``). The switch is now folded into two rows between
+   three tall buses, each reached through Via4 right under its plate, which gives 12.30.
+
