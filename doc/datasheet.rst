@@ -14,6 +14,10 @@ from the Verilog-A model with its parameters taken from transistor runs at the s
 Operation
 ---------
 
+Hold ``en`` low while avdd and dvdd ramp up, and raise it once they have settled. The start-up
+time and the device-voltage figures are for ``en`` raised from the operating point with ``en``
+low.
+
 You raise ``en`` with ``vtune`` held at 0.75 V. The bias block starts the core, and the logic waits
 ``wait_cycles`` reference cycles, then searches the band code from the MSB down. Each step counts
 ``div_out`` edges over 2^``window_log2`` reference cycles and keeps the bit when the count reaches
@@ -69,7 +73,9 @@ Tuning gain
 
 Each band's tuning gain at vtune 0.75 V, from the model at each corner, in MHz/V. The gain of a
 PLL's VCO is negative here, since the frequency falls as vtune rises, and the table gives its
-magnitude.
+magnitude. The table holds for the bank, the varactor and the divider as schematics. The drawn
+tank's extra fixed capacitance and the varactor's smaller extracted range lower every band's gain
+markedly (``signoff/pending``, row tank-extracted).
 
 .. include:: gain_table.rst
 
@@ -310,7 +316,9 @@ row stands out of reach with three recorded attempts. The core's current, and so
 nearly doubles from slow_cold to fast_hot, and the bias reference spreads from 34 to 63 uA a unit
 over the corners. The bank, the varactor and the divider are drawn and signed off on their own
 configurations, but the whole-circuit rows still run them as schematics, because the drawn tank
-does not hold the band yet (README, Drawn blocks). The divider's loop inductance, 21.4 pH a side,
+does not hold the band yet (README, Drawn blocks). On the drawn tank the calibration fails at
+slow_cold, because 5.50 GHz then lies above the highest band, and bands 7 and 8 overlap by less
+than 20% of a step at fast_hot. The divider's loop inductance, 21.4 pH a side,
 comes from its drawing.
 The crossings are recorded in
 ``doc/crossings.rst``, and every open item stands in ``signoff/pending``.

@@ -150,7 +150,7 @@ a side in `circuits/vco.sp`, comes from its drawn loop (`layout/divider.py` prin
 
 `signoff/vco.toml` runs the core extracted but the bank, the varactor and the divider still as
 schematics, because the drawn tank adds far more capacitance than the tank's budget holds, and
-the band then misses its own 1% margins (`signoff/pending`, row tank-extracted). The table sets
+the band row itself then fails (`signoff/pending`, row tank-extracted). The table sets
 each block's figures on its schematic beside its extraction at the three corners (typical,
 slow_cold, fast_hot). The extracted figures come from `signoff run signoff/vco_NAME.toml` on each
 block at commit 8356d56, the schematic figures from `signoff sim` of the same bench with the
