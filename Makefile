@@ -36,8 +36,8 @@ datasheet-runs: all
 sense-run: all
 	$(PYTHON) -m scripts.patched_run tests/cases/sense_wires.patch band --corner slow_cold
 
-# build, unit tests, then sign-off on every configuration
-test: all pytest signoff
+# build, unit tests, the drawn blocks' tie distance, then sign-off on every configuration
+test: all pytest latchup signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

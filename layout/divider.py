@@ -254,13 +254,16 @@ def draw_switch(cv, wires):
         top = (SW_NG - 1) * 0.51 + 0.47
         cv.box(GATPOLY, x0 - 1.35, ya + 3.18, x0 + top, ya + 3.68)
         gate_pad(cv, x0 - 1.35, ya + 3.18)
-    # substrate tie beside the rows, within the latch-up distance of every finger, up to gnd
-    xt = x1 + 0.83
-    cv.pcell("ptap1", {"w": "0.78u", "l": f"{SW_H:g}u"}, xt, SW_Y0)
-    cv.metal(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
-    cv.vias(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
-    cv.metal(2, xt, SW_Y0, xt + 0.78, YGND[1])
-    cv.vias(2, xt, YGND[0], xt + 0.78, YGND[1])
+    # substrate ties on both sides of the rows, up to gnd
+    # A row is 25.9 um long, so one tie leaves its far end beyond the 20 um of LU.b. The left
+    # tie stands clear of the gate pads and the b3d spine, and it also covers the p half's
+    # pull-down.
+    for xt in (x1 + 0.83, x0 - 3.28):
+        cv.pcell("ptap1", {"w": "0.78u", "l": f"{SW_H:g}u"}, xt, SW_Y0)
+        cv.metal(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
+        cv.vias(1, xt, SW_Y0, xt + 0.78, SW_Y0 + SW_H)
+        cv.metal(2, xt, SW_Y0, xt + 0.78, YGND[1])
+        cv.vias(2, xt, YGND[0], xt + 0.78, YGND[1])
     # b3d spine on Metal2 past the gate pads
     cv.metal(2, x0 - 2.0, bus_y(0)[1] + 3.6, x0 - 0.65, YB3D[1])
     for side, net in (("p", 0), ("n", 1)):

@@ -476,11 +476,13 @@ def draw_centre(cv, labels):
     lab("y3", 1, ends["XRA3"][1][0] + 0.25, yr + 2.4)
 
     # substrate ties of the followers, up to the centre gnd bus
-    for xt in (-20.0, 16.0):
-        cv.pcell("ptap1", {}, xt, -116.0)
-        cv.metal(1, xt, -116.0, xt + 0.78, -115.0)
-        cv.vias(1, xt, -115.6, xt + 0.78, -115.0)
-        cv.metal(2, xt, Y_GNDC[1], xt + 0.78, -115.6)
+    # The tie beside the middle follower keeps the top of its 10 um finger within the 20 um of
+    # LU.b, which the two lower ties miss.
+    for xt, yt in ((-20.0, -116.0), (16.0, -116.0), (4.0, -104.0)):
+        cv.pcell("ptap1", {}, xt, yt)
+        cv.metal(1, xt, yt, xt + 0.78, yt + 1.0)
+        cv.vias(1, xt, yt + 0.4, xt + 0.78, yt + 1.0)
+        cv.metal(2, xt, Y_GNDC[1], xt + 0.78, yt + 0.4)
         cv.vias(2, xt, Y_GNDC[0], xt + 0.78, Y_GNDC[1])
 
     # filter capacitors along the bottom, top plates up to their bias nodes

@@ -3,7 +3,7 @@
 PYTHON_EXE ?= python3
 DRAWN := core bank varactor divider
 
-.PHONY: layout layout-png layout-sense tank-png
+.PHONY: layout latchup layout-png layout-sense tank-png
 
 # The sign-off configurations read the GDS, so the default target builds them.
 all: layout
@@ -20,6 +20,10 @@ build/gds/%.gds: layout/%.py layout/core.py circuits/%.sp
 build/extracted/varactor_rf.spice: build/gds/varactor.gds circuits/varactor.sp layout/varactor_netlist.py
 	signoff extract signoff/vco_varactor.toml varactor -D rf= --to build/extracted/magic --out build/signoff/varactor_magic
 	$(PYTHON_EXE) layout/varactor_netlist.py --extracted build/extracted/magic/varactor.spice --out $@
+
+# LU.b on each part of N+Activ, since the kit's deck in sign-off judges a whole shape at a time
+latchup: $(DRAWN:%=build/gds/%.gds) layout/latchup.py
+	$(PYTHON_EXE) layout/latchup.py $(DRAWN:%=build/gds/%.gds)
 
 layout-png: build/gds/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/img/core_layout.png
