@@ -546,3 +546,11 @@ Divider switch Q lost to its wiring
    (``signoff run signoff/vco_divider.toml``). The switch is now folded into two rows between
    three tall buses, each reached through Via4 right under its plate, which gives 12.30.
 
+Substrate ties out of reach on long devices
+   The divider's switch rows are 25.9 um long with one tie at their right end, and the varactor's
+   middle follower has a 10 um finger whose top lies 22 to 25 um from the two ties below it. Parts
+   of both lay beyond the 20 um of LU.b, which the kit's deck in the sign-off passed, since it
+   flags a shape only when all of it lies beyond. The switch now has a tie at each end of its
+   rows and the varactor a third tie beside its middle follower, and ``make latchup`` measures
+   each part of the N+Activ on the four drawn blocks.
+

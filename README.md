@@ -147,14 +147,18 @@ fingers joined back into the one drawn device (`layout/varactor_netlist.py`), wh
 kit's RF mode from treating each finger as a short device. The divider's loop inductance, 21.4 pH
 a side in `circuits/vco.sp`, comes from its drawn loop (`layout/divider.py` prints the segments).
 `make tank-png` places the four cells in their floorplan for `doc/img/tank_layout.png`.
+`make latchup` (`layout/latchup.py`, run by `make test`) checks that every part of each block's
+N+Activ outside NWell lies within the 20 um of the kit's rule LU.b from a substrate tie, which
+the sign-off's DRC judges only a whole shape at a time (see Known issues).
 
 `signoff/vco.toml` runs the core extracted but the bank, the varactor and the divider still as
 schematics, because the drawn tank adds far more capacitance than the tank's budget holds, and
 the band row itself then fails (`signoff/pending`, row tank-extracted). The table sets
 each block's figures on its schematic beside its extraction at the three corners (typical,
 slow_cold, fast_hot). The extracted figures come from `signoff run signoff/vco_NAME.toml` on each
-block at commit 8356d56, the schematic figures from `signoff sim` of the same bench with the
-block as a schematic at commit 4f179d3.
+block, at commit 30d208b for the varactor and the divider and at commit 8356d56 for the bank, the
+schematic figures from `signoff sim` of the same bench with the block as a schematic at commit
+4f179d3.
 
 | Block and figure | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
@@ -167,13 +171,22 @@ block as a schematic at commit 4f179d3.
 | varactor, least capacitance | none | 42.8, 42.1, 45.5 fF | 75.4, 74.6, 77.7 fF | |
 | divider, capacitance with bit 3 on | at least 750 fF | 866, 951, 780 | 873, 957, 787 | met |
 | divider, Q with bit 3 on | at least 12 | 15.6, 13.7, 16.4 | 14.1, 12.3, 14.9 | met |
-| divider, capacitance with bit 3 off | none | 84, 85, 82 fF | 150, 153, 147 fF | |
+| divider, capacitance with bit 3 off | none | 84, 85, 82 fF | 151, 155, 148 fF | |
 
 The varactor's schematic figures include its former estimated wire loads of 4 fF a side. Its
 extracted Q is higher than the schematic's because the extraction gives the gate nodes' wiring
 capacitance no loss, and its range is lower because sign-off simulates every extracted MOS in
 the kit's post-layout mode. The block sizes are 225 by 168 um (bank), 268 by 226 um (varactor)
 and 90 by 102 um (divider).
+
+## Known issues
+
+The sign-off's DRC runs the kit's KLayout deck, whose LU.b flags a shape of N+Activ outside NWell
+only when all of it lies beyond 20 um of a substrate tie. A long device with a tie at one end passes
+there even where its far end is out of reach. `make latchup` measures each part instead, and
+`make test` fails on any part beyond 20 um. All four drawn blocks pass it at commit 30d208b. A rule
+of the kit that the sign-off does not judge and that a block misses is listed here by its check
+name, with its figure.
 
 ## Release
 
@@ -215,7 +228,7 @@ Two commands do everything:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic, the save lists and the core's layout, then runs the whole circuit at typical with the core extracted and every other block as a schematic (start-up, first search step, supply current with the code held), about 13 minutes (13.0 on a fresh clone of commit e2b652b with an empty HOME while other simulations shared the machine), reports progress while ngspice runs, and prints each row with its verdict; an open row is printed with its reason from the pending list, and the job fails only when a simulation or a check cannot run |
-| `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | installs the Python packages, checks the tools, and runs `make test`: builds everything from source, runs the unit tests with pytest, checks the drawn blocks' substrate tie distance (`make latchup`), then `signoff run` on every configuration in `signoff/` |
 
 More targets run parts of the job alone, or work that CI leaves out:
 
@@ -224,6 +237,7 @@ More targets run parts of the job alone, or work that CI leaves out:
 | `make crossings` | runs each block's benches at the five crossing corners, one crossing a core at its own supply and temperature, about 35 minutes on 5 cores, and writes `doc/crossings_table.rst` |
 | `make datasheet-runs` | runs the datasheet's PLL figures outside CI through `signoff sim` on `datasheet/vco.toml` (pushing, drift and settling at typical and the calibrated code, core extracted), about 40 minutes on 3 cores, and prints each figure with its run |
 | `make sense-run` | adds the drawn sense-wire resistance to a copy of the core's schematic and runs the `band` bench at slow_cold on the copy and on the project |
+| `make latchup` | checks LU.b on each part of the N+Activ of the four drawn blocks |
 | `make layout-png`, `make layout-sense` | draw the core's picture, and print the sense wires' resistance from the drawn geometry |
 | `make model` | compiles `model/vco.va` into `build/model/vco.osdi` |
 | `make flow`, `make flow-bench`, `make logic-plot` | take the logic through the OpenROAD flow into `build/flow`, print its figures, and draw `doc/img/logic.png` |
