@@ -10,7 +10,6 @@
 import argparse
 import json
 import os
-import sys
 
 # layers (layer, datatype) of the kit's layer table
 ACTIV = (1, 0)
